@@ -1,0 +1,37 @@
+* Lervane offset trim
+
+.include $ROOT/cells/front_end.sp
+.include $ROOT/benches/trim_logic.sp
+
+* balanced bridge, start at 11 us
+.param t_start=11u t_signal=1 vd_signal=0
+.include $ROOT/benches/whole_circuit.sp
+
+.tran 20n 81u
+.save v(OUT) v(VMID) v(DONE) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
+
+* offset at code 32, before start
+.meas tran out_before avg v(OUT) from=9u to=11u
+.meas tran mid_before avg v(VMID) from=9u to=11u
+.meas tran offset_before_mv param='abs(out_before-mid_before)/16*1000'
+
+* DONE must rise at least 10 us before the end
+.meas tran t_done when v(DONE)=0.6 rise=1
+.meas tran done_us param='t_done*1e6'
+.meas tran done_margin_us param='(81u-t_done)*1e6-10'
+
+* offset after trim, trim released
+.meas tran out_after avg v(OUT) from=79u to=81u
+.meas tran mid_after avg v(VMID) from=79u to=81u
+.meas tran offset_after_mv param='abs(out_after-mid_after)/16*1000'
+
+* final code from the logic outputs
+.meas tran bit5 find v(D5) at=81u
+.meas tran bit4 find v(D4) at=81u
+.meas tran bit3 find v(D3) at=81u
+.meas tran bit2 find v(D2) at=81u
+.meas tran bit1 find v(D1) at=81u
+.meas tran bit0 find v(D0) at=81u
+.meas tran code param='32*(bit5>vdd_core/2)+16*(bit4>vdd_core/2)+8*(bit3>vdd_core/2)+4*(bit2>vdd_core/2)+2*(bit1>vdd_core/2)+(bit0>vdd_core/2)'
+
+.end

@@ -1,0 +1,42 @@
+* Lervane whole-circuit fixture
+
+* supplies ramped from zero
+VDD VDD 0 pwl(0 0 5u {vdd})
+VDDL VDDL 0 pwl(0 0 5u {vdd_core})
+IREF VDD IREF pwl(0 0 5u 5u)
+
+* bridge, 2 kOhm arms on its own supply
+VBR BRIDGE 0 pwl(0 0 5u {vdd})
+RTP BRIDGE ARMP 2k
+RBP ARMP 0 2k
+RTN BRIDGE ARMN 2k
+RBN ARMN 0 2k
+
+* bridge signal, -vd_signal then +vd_signal, Vd/2 on each side
+VDP BRP ARMP pwl(0 0 {t_signal} 0 {t_signal+0.2u} {-vd_signal/2} {t_signal+10u} {-vd_signal/2} {t_signal+10.2u} {vd_signal/2})
+VDN ARMN BRN pwl(0 0 {t_signal} 0 {t_signal+0.2u} {-vd_signal/2} {t_signal+10u} {-vd_signal/2} {t_signal+10.2u} {vd_signal/2})
+
+* mid-supply and ladder references
+VMIDS MIDS 0 pwl(0 0 5u {vdd/2})
+RMID MIDS VMID 1k
+CMID VMID 0 10p
+VREFHS REFHS 0 pwl(0 0 5u {vdd/2+0.256})
+RREFH REFHS VREFH 100
+VREFLS REFLS 0 pwl(0 0 5u {vdd/2-0.256})
+RREFL REFLS VREFL 100
+
+* 1 MHz clock, reset released at 10 us, start pulse at t_start
+VCLK CLKS 0 pulse(0 {vdd_core} 0.5u 2n 2n 498n 1u)
+RCLK CLKS CLK 50
+VRSTN RSTNS 0 pwl(0 0 10u 0 10.002u {vdd_core})
+RRSTN RSTNS RSTN 1k
+VSTART STARTS 0 pwl(0 0 {t_start} 0 {t_start+2n} {vdd_core} {t_start+2u} {vdd_core} {t_start+2.002u} 0)
+RSTART STARTS START 1k
+
+* trim logic and front end
+XLOGIC CLK RSTN START DECISION D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DONE VDDL trim_logic
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION VDD VDDL 0 front_end
+
+* load
+CL OUT 0 10p
+RL OUT 0 100k

@@ -1,0 +1,41 @@
+* Lervane front end
+
+.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION VDD VDDL VSS
+
+* bias and amplifier
+xbias IREF NBIAS VDD VSS bias_mirrors
+xpair VP VN OUT1 NBIAS VDD VSS diff_pair
+xstage OUT1 OUT NBIAS VDD VSS second_stage
+
+* feedback network and trim ladder
+xarray BRP BRN VP VN OUT REF VSS feedback_array
+xladder DH5 DH4 DH3 DH2 DH1 DH0 DL5 DL4 DL3 DL2 DL1 DL0 HH HL VREFH VREFL REF VDD VSS trim_ladder
+
+* test switch across the bridge
+xshort BRP BRN TRIMH TRIML VDD VSS input_short
+
+* comparator against mid-supply
+xlatch OUT VMID STROBEH Q QB VDD VSS strongarm_latch
+xdown Q DECISION VDDL VSS level_down
+
+* level shifters from the trim logic
+xup5 D5 DH5 DL5 VDDL VDD VSS level_up
+xup4 D4 DH4 DL4 VDDL VDD VSS level_up
+xup3 D3 DH3 DL3 VDDL VDD VSS level_up
+xup2 D2 DH2 DL2 VDDL VDD VSS level_up
+xup1 D1 DH1 DL1 VDDL VDD VSS level_up
+xup0 D0 DH0 DL0 VDDL VDD VSS level_up
+xuph HALF HH HL VDDL VDD VSS level_up
+xupt TRIM TRIMH TRIML VDDL VDD VSS level_up
+xups STROBE STROBEH STROBEL VDDL VDD VSS level_up
+
+* wiring between blocks
+xwout OUT VSS cparasitic c=40f
+xwvn VN VSS cparasitic c=10f
+xwvp VP VSS cparasitic c=10f
+xwref REF VSS cparasitic c=15f
+xwmid VMID VSS cparasitic c=20f
+xwbrp BRP VSS cparasitic c=20f
+xwbrn BRN VSS cparasitic c=20f
+
+.ends front_end

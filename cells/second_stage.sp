@@ -1,0 +1,14 @@
+* Second stage
+
+.subckt second_stage OUT1 OUT NBIAS VDD VSS
+
+* drive the output
+XM6 OUT OUT1 VDD VDD sg13_hv_pmos w=800u l=2u ng=32 as=159.5p ad=152p ps=862.8u pd=812.2u $ 8 x M4, 80 uA
+XM7 OUT NBIAS VSS VSS sg13_hv_nmos w=320u l=3u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u $ 16 bias units, 80 uA
+
+* compensate
+* Rz is about 21 kOhm, far above 1/gm6, which puts a left-half-plane zero near 2 MHz. It recovers
+* the lag of the input pair's capacitance at VN, so the margin at ff_cold is 70 deg against 60 deg with 2.5 kOhm.
+XRZ OUT1 ZERO VSS rppd w=2u l=160u
+XCC ZERO OUT cap_cmim w=51.6u l=51.6u $ 4 pF, 8 MHz GBW with 200 uS of gm1
+.ends second_stage

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases through it. Each finding is listed below in the terms of this project, with its severity, the fix that is in the design, and the run that covers it. A finding whose covering run does not exist yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A bench that divides OUT by the loaded pin difference V(BRP) - V(BRN) reads R2/R1 = 16.32, a 2.0 % gain error at every corner, because the pins sit behind the bridge's 1 kOhm.
+     - Blocks gain_error
+     - Vd is the bridge's open-circuit differential voltage. Every bench injects Vd/2 in series between each arm junction and its pin, and takes every gain against Vd.
+     - closed_loop (gain_error, bandwidth), linearity, noise and function benches. The Python model is not built yet.
+   * - 2
+     - The search keeps a bit while OUT <= VMID, so it ends on the highest such code and leaves -1 to 0 of a code. With OUT = VMID + 1 mV at code 32 the trim ends worse than it started.
+     - Costs margin on trimmed_offset
+     - trim_ladder has a half-step leg (4 mV at REF) that is held off during the search and switched on with DONE, which centres the residue at +-0.5 of a code.
+     - trim row at every corner over 12 samples. The Icarus testbench in tests/test_logic.py checks the final code, HALF and DONE for one offset in every code. The model's trim residue is not built yet.
+   * - 3
+     - While input_short is closed the offset sees a noise gain of 17.30 instead of 17.00, so 1.8 % of the trimmed offset returns when TRIM is released (-0.29 mV at Vos = 15 mV).
+     - Costs margin on trimmed_offset
+     - Budgeted as 1.8 % of Vos. The input pair is sized for an amplifier offset sigma well under 2 mV (0.45 mV over 30 samples at tt).
+     - trim row. The recorded run with an offset forced near +15 mV and -15 mV is not made yet.
+   * - 4
+     - A bridge that is not balanced during trim leaks Ron/(Ron + 2 kOhm) of its imbalance into the trim (0.47 mV for 100 Ohm and 9.9 mV).
+     - Costs margin (product)
+     - input_short is sized for at most 40 Ohm at ss_hot (26 Ohm in the schematic). The datasheet must state the leak.
+     - The recorded run with a 10 mV bridge imbalance during trim is not made yet, and the datasheet is not written yet.
+   * - 5
+     - At ff_cold a 2 pF Miller capacitor gives 23 MHz of GBW, and the R2 string (0.44 pF at w = 1 um) lags 26 deg as a distributed RC, leaving 49 to 56 deg of phase margin.
+     - Blocks phase_margin
+     - Cc is 4 pF (GBW 8.7 MHz at tt, 11.6 MHz at ff_cold). Units are 0.6 um wide, so a string carries about 0.2 pF. The string is simulated as 16 distributed units with their wire loads, and Rz places a zero near 2 MHz.
+     - loop_gain row at every corner on the schematic. The extracted run comes with the drawn core.
+   * - 6
+     - Every ladder leg is 2R + Ron but every series arm is R, so the ratio is 2 + Ron/R, which gives 0.61 LSB of DNL as Ron rises from ss_cold to ss_hot.
+     - Costs margin on trimmed_offset
+     - Each series arm has an always-on transmission gate of twice the leg gate's width, and the termination has one of the leg gate's width.
+     - trim row. benches/ladder_transfer.sp steps all 128 settings. Its record at every corner is not made yet.
+   * - 7
+     - At ss_hot the passives alone give 48.8 nV/rtHz and an amplifier of 30 nV/rtHz brings the total to 60 against the 55 nV/rtHz stretch limit.
+     - Minor (stretch row)
+     - M1 and M2 are 300u/3u and M3 and M4 100u/2u, for about 21 nV/rtHz from the amplifier at 85 C.
+     - noise row at every corner, on the schematic until the core is extracted.
+   * - 8
+     - At 120 s a whole-circuit run, the 48 trim runs and a circuit fault aimed at the trim row would push CI past its 30 minute aim.
+     - Costs the CI aim
+     - A whole-circuit run takes under 45 s on one thread at tt (about 29 s measured), the trim bench ends about 11 us after DONE, and planted circuit faults will aim at block benches.
+     - The run time of the trim and function benches, stated in the README. No planted fault exists yet.
+   * - 9
+     - A latch input pair of 12 um2 gives 2.9 mV of offset sigma from Vth alone, close to the 4 mV row over only 30 samples.
+     - Minor
+     - The latch input pair is 28.8 um2 each.
+     - latch_offset_sigma row, 30 samples at tt.
+   * - 10
+     - Units 0.5 to 0.7 um wide match to 0.14 to 0.21 % each, so the array's ratio sigma is 0.2 to 0.3 %, and the worst of 12 seeds can miss a 0.5 % budget.
+     - Minor
+     - The array mismatch is budgeted at 0.8 % (66 dB), about 64 dB together with the amplifier's 75 dB.
+     - cmrr row, worst of 12 samples at every corner.

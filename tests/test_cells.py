@@ -1,0 +1,126 @@
+# Cell netlist rules
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+PORTS = {
+    "bias_mirrors": "IREF NBIAS VDD VSS",
+    "diff_pair": "VP VN OUT1 NBIAS VDD VSS",
+    "second_stage": "OUT1 OUT NBIAS VDD VSS",
+    "feedback_array": "BRP BRN VP VN OUT REF VSS",
+    "trim_ladder": "D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 H HB VREFH VREFL REF VDD VSS",
+    "strongarm_latch": "INP INN CLK Q QB VDD VSS",
+    "input_short": "BRP BRN EN ENB VDD VSS",
+    "level_up": "A Y YB VDDL VDD VSS",
+    "level_down": "A Y VDDL VSS",
+}
+HV_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
+LV_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+JUNCTIONS = ("as", "ad", "ps", "pd")
+
+
+def statements(text):
+    """Netlist lines with comments dropped and continuations joined."""
+    lines = [re.sub(r"\s\$\s.*$|;.*$", "", line).rstrip() for line in text.splitlines()]
+    lines = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    return "\n".join(lines).replace("\n+", " ").splitlines()
+
+
+def subcircuits(text):
+    """{name: (ports, [instance words])} of a netlist."""
+    found, inside = {}, None
+    for line in statements(text):
+        words = line.split()
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = words[1]
+            found[inside] = (" ".join(word for word in words[2:] if "=" not in word), [])
+        elif first == ".ends":
+            inside = None
+        elif inside and first[0] in "xmrc":
+            found[inside][1].append(words)
+    return found
+
+
+def faults(text, name, allowed):
+    """Every break of the cell rules in one cell's netlist."""
+    found = []
+    parts = subcircuits(text)
+    if list(parts) != [name]:
+        return [f"defines {list(parts)}, not exactly {name}"]
+    ports, instances = parts[name]
+    if ports != PORTS[name]:
+        found.append(f"ports '{ports}', expected '{PORTS[name]}'")
+    for words in instances:
+        model = next(word for word in reversed(words) if "=" not in word)
+        values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+        if words[0][0].lower() != "x" or model not in allowed:
+            found.append(f"{words[0]}: {model} is not an allowed kit device here")
+        if "m" in values:
+            found.append(f"{words[0]}: m= shares one mismatch draw, repeat the device")
+        if model.startswith("sg13_") and not all(key in values for key in JUNCTIONS):
+            found.append(f"{words[0]}: junction areas as, ad, ps and pd are not all given")
+    return found
+
+
+def allowed_devices(name):
+    return HV_DEVICES | LV_DEVICES if name == "level_up" else HV_DEVICES
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_cell_keeps_the_rules(name):
+    path = ROOT / "cells" / f"{name}.sp"
+    assert path.is_file(), f"{path} is missing"
+    print(f"checking {path.name}")
+    assert faults(path.read_text(), name, allowed_devices(name)) == []
+
+
+def test_front_end_joins_every_cell():
+    parts = subcircuits((ROOT / "cells" / "front_end.sp").read_text())
+    used = {words[-1] for words in parts["front_end"][1] if "=" not in words[-1]}
+    print(f"front_end uses {len(used)} cells")
+    assert set(PORTS) <= used
+
+
+def test_feedback_units_match_the_ladder():
+    def units(name):
+        text = (ROOT / "cells" / f"{name}.sp").read_text()
+        return {tuple(word for word in words if word.startswith(("w=", "l="))) for words in subcircuits(text)[name][1] if "rppd" in words}
+
+    array, ladder = units("feedback_array"), units("trim_ladder")
+    print(f"rppd sizes: array {sorted(array)}, ladder {sorted(ladder)}")
+    assert ladder and ladder <= array
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("cell_with_multiplier.sp", "m= shares one mismatch draw"),
+    ("cell_without_junctions.sp", "junction areas"),
+    ("cell_with_lv_device.sp", "not an allowed kit device"),
+    ("cell_with_wrong_ports.sp", "ports"),
+])
+def test_rules_catch_a_bad_cell(case, expected):
+    path = CASES / case
+    assert path.is_file(), f"{path} is missing"
+    print(f"checking planted case {case}")
+    found = faults(path.read_text(), "level_down", HV_DEVICES)
+    assert any(expected in fault for fault in found), found
+
+
+def test_rules_refuse_a_garbled_file():
+    found = faults("this is not a netlist\n", "level_down", HV_DEVICES)
+    assert found and "not exactly level_down" in found[0]
+
+
+def test_feedback_array_is_its_writer_output():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("feedback_array", ROOT / "cells" / "feedback_array.py")
+    writer = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(writer)
+    print("comparing cells/feedback_array.sp with its writer")
+    assert writer.netlist() == (ROOT / "cells" / "feedback_array.sp").read_text()
