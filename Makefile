@@ -5,7 +5,7 @@ RTL := rtl/trim_sar.sv rtl/trim_cosim.sv
 COSIM := $(BUILD)/trim_cosim.so
 VENV := $(BUILD)/venv
 
-.PHONY: all clean test function trim signoff
+.PHONY: all clean test function trim ladder signoff
 
 all: $(COSIM)
 
@@ -33,6 +33,12 @@ function: $(COSIM)
 
 trim: $(COSIM)
 	signoff sim signoff/lervane.toml trim --corner tt --samples 0
+
+# Step the trim ladder through all 128 settings at every corner
+ladder:
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim signoff/lervane.toml ladder_transfer --corner $$corner --out build/ladder/$$corner || exit 1; \
+	done
 
 # Run the whole sign-off
 signoff: $(COSIM)

@@ -55,7 +55,7 @@ XWREF REF 0 cparasitic c=15f
 let refs = vector(128)
 let mids = vector(128)
 
-* step every setting, bit 5 down to the half step
+* step all 128 settings, the half step as the lowest bit
 let k = 0
 while k < 128
   let b5v = floor(k/64) - 2*floor(k/128)
@@ -83,6 +83,7 @@ end
 
 * refer REF to the open-circuit ladder output through the 765k/816k load divider
 let open = mids + (refs - mids) * 816/765
+* Step error is taken against the nominal 4 mV, INL against the end-point line.
 let lsb = 4m
 let step = open[1,127] - open[0,126]
 let steperr = abs(step - lsb) / lsb

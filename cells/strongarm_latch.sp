@@ -6,8 +6,8 @@
 * more gain before regeneration, and the kit's 3 nm length mismatch is then small.
 XM0 TAIL CLK VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Input pair of 32 um2 each. Twice that area halved the offset but doubled the
-* kickback (26 mV on 10 pF at ff_cold).
+* Input pair of 32 um2 each. Twice the area lowered the offset sigma only from
+* 1.5 to 1.2 mV but doubled the kickback to 26 mV on 10 pF at ff_cold.
 XM1 XP INP TAIL VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XM2 XN INN TAIL VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 

@@ -32,3 +32,18 @@ Automatic variables in ``always`` blocks
 
 ``>`` in an ngspice ``let``
    Inside ``.control``, ``>`` redirects output to a file. The check deck compares with ``gt``.
+
+Latch and switches
+------------------
+
+Latch hysteresis over 10 mV
+   At -10 mV of input the first latch still decided that INP was above INN. The NAND gates sat directly on the StrongARM outputs, so the load of each output depended on the last decision. Each output now drives two inverters before the NAND latch.
+
+Latch offset sigma near the limit
+   The first latch had a 24u/1.2u input pair, an 8u/0.45u tail and cross-coupled pairs at L = 1u, and gave 4.03 mV over 8 samples. The kit's length mismatch on short devices at high overdrive dominated (a 3 nm change on M1 alone moved the offset by 1.2 mV). A weak 2u/2u tail and L = 2u on every pair bring the sigma to 1.2 mV with 64 um2 inputs.
+
+Kickback onto VMID
+   With 64 um2 inputs the latch kicked 26 mV onto the 10 pF at INN at ff_cold. The input pair is now 16u/2u (32 um2 each), which halves the kickback and leaves a sigma of 1.53 mV over 30 samples.
+
+Timestep too small at a strobe edge
+   Three of about fifty latch runs stopped with 'timestep too small' at node INN at the start of a strobe edge, with either solver, after steps of 50 ns. No circuit cause was found. The latch testbench limits the step to 10 ns, and every run since has finished. The whole-circuit testbenches already step at most 20 ns.
