@@ -5,7 +5,7 @@ RTL := rtl/trim_sar.sv rtl/trim_cosim.sv
 COSIM := $(BUILD)/trim_cosim.so
 VENV := $(BUILD)/venv
 
-.PHONY: all clean test function trim ladder signoff
+.PHONY: all clean test function trim ladder imbalance signoff
 
 all: $(COSIM)
 
@@ -38,6 +38,12 @@ trim: $(COSIM)
 ladder:
 	for corner in tt ss_hot ss_cold ff_cold; do \
 		signoff sim signoff/lervane.toml ladder_transfer --corner $$corner --out build/ladder/$$corner || exit 1; \
+	done
+
+# Trim with balanced and unbalanced bridges at every corner
+imbalance: $(COSIM)
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim signoff/lervane.toml trim trim_imbalance --corner $$corner --samples 0 --out build/imbalance/$$corner || exit 1; \
 	done
 
 # Run the whole sign-off

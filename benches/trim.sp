@@ -4,7 +4,7 @@
 .include $ROOT/benches/trim_logic.sp
 
 * balanced bridge, start at 11 us
-.param t_start=11u t_signal=1 vd_signal=0
+.param t_start=11u t_signal=1 vd_signal=0 t_hold=1 vd_zero=0
 .include $ROOT/benches/whole_circuit.sp
 
 .tran 20n 81u

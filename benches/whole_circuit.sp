@@ -12,9 +12,9 @@ RBP ARMP 0 2k
 RTN BRIDGE ARMN 2k
 RBN ARMN 0 2k
 
-* bridge signal, -vd_signal then +vd_signal, Vd/2 on each side
-VDP BRP ARMP pwl(0 0 {t_signal} 0 {t_signal+0.2u} {-vd_signal/2} {t_signal+10u} {-vd_signal/2} {t_signal+10.2u} {vd_signal/2})
-VDN ARMN BRN pwl(0 0 {t_signal} 0 {t_signal+0.2u} {-vd_signal/2} {t_signal+10u} {-vd_signal/2} {t_signal+10.2u} {vd_signal/2})
+* bridge zero offset vd_zero, then -vd_signal and +vd_signal for t_hold each, Vd/2 on each side
+VDP BRP ARMP pwl(0 {vd_zero/2} {t_signal} {vd_zero/2} {t_signal+0.2u} {(vd_zero-vd_signal)/2} {t_signal+t_hold} {(vd_zero-vd_signal)/2} {t_signal+t_hold+0.2u} {(vd_zero+vd_signal)/2})
+VDN ARMN BRN pwl(0 {vd_zero/2} {t_signal} {vd_zero/2} {t_signal+0.2u} {(vd_zero-vd_signal)/2} {t_signal+t_hold} {(vd_zero-vd_signal)/2} {t_signal+t_hold+0.2u} {(vd_zero+vd_signal)/2})
 
 * mid-supply and ladder references
 VMIDS MIDS 0 pwl(0 0 5u {vdd/2})

@@ -30,8 +30,8 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
    * - 4
      - A bridge that is not balanced during trim leaks Ron/(Ron + 2 kOhm) of its imbalance into the trim (0.47 mV for 100 Ohm and 9.9 mV).
      - Costs margin (product)
-     - input_short is sized for at most 40 Ohm at ss_hot (26 Ohm in the schematic). The datasheet must state the leak.
-     - The recorded run with a 10 mV bridge imbalance during trim is not made yet, and the datasheet is not written yet.
+     - input_short is sized for at most 40 Ohm at ss_hot (28.7 Ohm in the schematic). The datasheet must state the leak.
+     - ``make imbalance``, recorded in doc/records.rst at every corner. The datasheet is not written yet.
    * - 5
      - At ff_cold a 2 pF Miller capacitor gives 23 MHz of GBW, and the R2 string (0.44 pF at w = 1 um) lags 26 deg as a distributed RC, leaving 49 to 56 deg of phase margin.
      - Blocks phase_margin
@@ -41,7 +41,7 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
      - Every ladder leg is 2R + Ron but every series arm is R, so the ratio is 2 + Ron/R, which gives 0.61 LSB of DNL as Ron rises from ss_cold to ss_hot.
      - Costs margin on trimmed_offset
      - Each series arm has an always-on transmission gate of twice the leg gate's width, and the termination has one of the leg gate's width.
-     - trim row. benches/ladder_transfer.sp steps all 128 settings. Its record at every corner is not made yet.
+     - trim row, and ``make ladder`` (all 128 settings at every corner, recorded in doc/records.rst).
    * - 7
      - At ss_hot the passives alone give 48.8 nV/rtHz and an amplifier of 30 nV/rtHz brings the total to 60 against the 55 nV/rtHz stretch limit.
      - Minor (stretch row)
@@ -50,12 +50,12 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
    * - 8
      - At 120 s a whole-circuit run, the 48 trim runs and a circuit fault aimed at the trim row would push CI past its 30 minute aim.
      - Costs the CI aim
-     - A whole-circuit run takes under 45 s on one thread at tt (about 29 s measured), the trim bench ends about 11 us after DONE, and planted circuit faults will aim at block benches.
-     - The run time of the trim and function benches, stated in the README. No planted fault exists yet.
+     - A whole-circuit run takes under 45 s on one thread at tt (about 29 s measured), the trim testbench ends 11.5 us after DONE, and the planted circuit fault aims at the cmrr testbench.
+     - The run time of the trim and function testbenches and of CI, stated in the README.
    * - 9
      - A latch input pair of 12 um2 gives 2.9 mV of offset sigma from Vth alone, close to the 4 mV row over only 30 samples.
      - Minor
-     - The latch input pair is 28.8 um2 each.
+     - The latch input pair is 16u/2u (32 um2 each).
      - latch_offset_sigma row, 30 samples at tt.
    * - 10
      - Units 0.5 to 0.7 um wide match to 0.14 to 0.21 % each, so the array's ratio sigma is 0.2 to 0.3 %, and the worst of 12 seeds can miss a 0.5 % budget.
