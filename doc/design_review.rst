@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases through it. Each finding is listed below in the terms of this project, with its severity, the fix that is in the design, and the run that covers it. A finding whose covering run does not exist yet says so.
+The design review of the architecture worked concrete failing cases through it before any circuit was designed. Each finding is listed below in the terms of this project, with its severity, the fix that is in the design, and the run that covers it. A finding whose covering run does not exist yet says so.
 
 .. list-table::
    :header-rows: 1

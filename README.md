@@ -48,7 +48,7 @@ Every figure below comes from the whole `signoff run signoff/lervane.toml` that 
 
 The model agreement and trim yield, the OpenROAD flow of the trim logic and the two kit rules measured on the drawn core are not built yet, and stand in `signoff/pending` with the layouts, the planted faults that still need them, and the records that are not made yet.
 
-A whole-circuit run (trim or function testbench, about 85 us of transient with the logic in d_cosim) takes 32 to 41 s of CPU time on one thread at tt on this machine, measured as three runs of the same function deck with ngspice alone. The spread comes from the host, since every run took the same 9,444 time points. While CI runs eight of them side by side, one takes up to 67 s. CI as a whole took 10.4 minutes on 8 cores, of which the sign-off took 9.7 minutes.
+A whole-circuit run (trim or function testbench, about 85 us of transient with the logic in d_cosim) takes 32 to 41 s of CPU time on one thread at tt on this machine, measured as three runs of the same function deck with ngspice alone. The spread comes from the host, since every run took the same 9,444 time points. While CI runs eight of them side by side, the slowest took 49 s in the last CI run. That CI run took 8.8 minutes on 8 cores, of which the sign-off took 8.3 minutes.
 
 ## Getting started
 
