@@ -4,6 +4,7 @@ BUILD := build
 RTL := rtl/trim_sar.sv rtl/trim_cosim.sv
 COSIM := $(BUILD)/trim_cosim.so
 VENV := $(BUILD)/venv
+CORNERS := tt ss_hot ss_cold ff_cold
 
 .PHONY: all clean test function trim ladder imbalance signoff
 
@@ -36,13 +37,13 @@ trim: $(COSIM)
 
 # Step the trim ladder through all 128 settings at every corner
 ladder:
-	for corner in tt ss_hot ss_cold ff_cold; do \
+	for corner in $(CORNERS); do \
 		signoff sim signoff/lervane.toml ladder_transfer --corner $$corner --out build/ladder/$$corner || exit 1; \
 	done
 
 # Trim with balanced and unbalanced bridges at every corner
 imbalance: $(COSIM)
-	for corner in tt ss_hot ss_cold ff_cold; do \
+	for corner in $(CORNERS); do \
 		signoff sim signoff/lervane.toml trim trim_imbalance --corner $$corner --samples 0 --out build/imbalance/$$corner || exit 1; \
 	done
 
