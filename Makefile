@@ -44,7 +44,7 @@ ladder:
 # Trim with balanced and unbalanced bridges at every corner
 imbalance: $(COSIM)
 	for corner in $(CORNERS); do \
-		signoff sim signoff/lervane.toml trim trim_imbalance --corner $$corner --samples 0 --out build/imbalance/$$corner || exit 1; \
+		signoff sim signoff/lervane.toml trim --corner $$corner --samples 0 --at vd_zero=0,10m --out build/imbalance/$$corner || exit 1; \
 	done
 
 # Run the whole sign-off

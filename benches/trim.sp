@@ -20,10 +20,11 @@
 .meas tran done_us param='t_done*1e6'
 .meas tran done_margin_us param='(81u-t_done)*1e6-10'
 
-* offset after trim, trim released
+* offset after trim, trim released, less any bridge zero offset
 .meas tran out_after avg v(OUT) from=79u to=81u
 .meas tran mid_after avg v(VMID) from=79u to=81u
-.meas tran offset_after_mv param='abs(out_after-mid_after)/16*1000'
+.meas tran residual_mv param='(out_after-mid_after-16*vd_zero)/16*1000'
+.meas tran offset_after_mv param='abs(residual_mv)'
 
 * final code from the logic outputs
 .meas tran bit5 find v(D5) at=81u

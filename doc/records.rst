@@ -42,7 +42,7 @@ Every step is positive at every corner, so the search sees a monotonic ladder.
 Trim with an unbalanced bridge
 ------------------------------
 
-``make imbalance`` runs the trim testbench (balanced bridge) and trim_imbalance (a 10 mV bridge zero offset through the whole run) at each corner, on the schematic with no mismatch. The residual is the input-referred error left after TRIM is released, signed, with the bridge's own 10 mV taken out. For the balanced bridge it is OUT - VMID referred to the input.
+``make imbalance`` runs the trim testbench at each corner with a balanced bridge and with a 10 mV bridge zero offset through the whole run (vd_zero), on the schematic with no mismatch. The residual (residual_mv) is the input-referred error left after TRIM is released, signed, with the bridge's own zero offset taken out.
 
 .. list-table::
    :header-rows: 1
