@@ -47,3 +47,9 @@ Kickback onto VMID
 
 Timestep too small at a strobe edge
    Three of about fifty latch runs stopped with 'timestep too small' at node INN at the start of a strobe edge, with either solver, after steps of 50 ns. No circuit cause was found. The latch testbench limits the step to 10 ns, and every run since has finished. The whole-circuit testbenches already step at most 20 ns.
+
+Planted faults
+--------------
+
+A 16-unit reference string slipped past the gain row
+   The planted fault that adds a sixteenth unit to the reference string was first aimed at the gain_error row, and left the gain error between 0.11 % and 0.32 % over the four corners, inside the 1 % limit. The same slip takes CMRR to 49 dB at tt, so the fault is aimed at the cmrr row.
