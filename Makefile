@@ -5,10 +5,17 @@ RTL := rtl/trim_sar.sv rtl/trim_cosim.sv
 COSIM := $(BUILD)/trim_cosim.so
 VENV := $(BUILD)/venv
 CORNERS := tt ss_hot ss_cold ff_cold
+BLOCKS := diff_pair second_stage feedback_array
+LAYOUTS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all clean test function trim ladder imbalance signoff
+CROSSINGS := ss_cold_hv ff_hot_lv ss_fast_passives ff_slow_passives sf_hot_lv fs_cold_hv
+CROSSING_BENCHES := closed_loop loop_gain cm_window linearity supply cmrr latch ladder_transfer function noise
 
-all: $(COSIM)
+.PHONY: all clean test function trim ladder imbalance signoff layout picture crossings
+
+all: $(COSIM) layout
 
 # Build the trim logic for d_cosim. vlnggen names its library after the
 # first source that ends in .v, so the wrapper is given to it through a
@@ -20,6 +27,19 @@ $(COSIM): $(RTL)
 	cd $(BUILD) && ngspice -b vlnggen -- --top-module trim_cosim $(CURDIR)/rtl/trim_sar.sv trim_cosim.v
 	test -f $@
 
+# Draw the core from the kit's PCells
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.py layout/kit.py
+	LAYOUT_DIR=$(BUILD)/layout klayout -zz -r layout/$*.py
+	test -f $@
+
+# Draw the three blocks side by side into the picture of the core
+picture: doc/layout.png
+
+doc/layout.png: layout/picture.py $(LAYOUTS)
+	klayout -zz -r layout/picture.py -rd gds_dir=$(BUILD)/layout -rd picture=$@
+
 # Set up tools and the Python environment
 $(VENV)/bin/pytest: tools/install.sh tools/requirements.txt
 	tools/install.sh $(VENV)
@@ -29,26 +49,38 @@ test: $(VENV)/bin/pytest $(COSIM)
 	$(VENV)/bin/python -m pytest -v tests
 
 # Trim and amplify with the whole circuit at tt
-function: $(COSIM)
+function: $(COSIM) $(LAYOUTS)
 	signoff sim signoff/lervane.toml function --corner tt
 
-trim: $(COSIM)
+trim: $(COSIM) $(LAYOUTS)
 	signoff sim signoff/lervane.toml trim --corner tt --samples 0
 
 # Step the trim ladder through all 128 settings at every corner
-ladder:
+ladder: $(LAYOUTS)
 	for corner in $(CORNERS); do \
 		signoff sim signoff/lervane.toml ladder_transfer --corner $$corner --out build/ladder/$$corner || exit 1; \
 	done
 
 # Trim with balanced and unbalanced bridges at every corner
-imbalance: $(COSIM)
+imbalance: $(COSIM) $(LAYOUTS)
 	for corner in $(CORNERS); do \
 		signoff sim signoff/lervane.toml trim --corner $$corner --samples 0 --at vd_zero=0,10m --out build/imbalance/$$corner || exit 1; \
 	done
 
+# Run each block's shortest benches at the crossing corners, failures kept in the logs
+crossings: $(CROSSINGS:%=$(BUILD)/crossings/%.done)
+
+$(BUILD)/crossings/%.done: $(COSIM) $(LAYOUTS)
+	mkdir -p $(BUILD)/crossings/$*
+	for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $*"; \
+		signoff sim records/crossings.toml $$bench --corner $* --samples 0 --out $(BUILD)/crossings/$*/$$bench \
+			> $(BUILD)/crossings/$*/$$bench.log 2>&1 || echo "crossings: $$bench at $* failed"; \
+	done
+	touch $@
+
 # Run the whole sign-off
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	signoff run signoff/lervane.toml
 
 clean:

@@ -5,7 +5,6 @@ from pathlib import Path
 
 UNIT = "w=0.6u l=119.77u"
 INPUT_UNIT = "w=0.6u l=117.42u"
-WIRE = "c=3f"
 
 
 def string(prefix, start, nodes, end):
@@ -34,11 +33,6 @@ def netlist():
         "* tie VP to the ladder, 15 units",
         "* The ladder's own output resistance is the sixteenth unit.",
         *string("2B", "VP", reference, "REF"),
-        "",
-        "* load the inner nets",
-        "* Each is an estimated 3 fF of strap between interleaved units. Together they cost about 1.3 deg",
-        "* of margin, so they stay until the extracted array replaces them.",
-        *(f"XCW{node} {node} VSS cparasitic {WIRE}" for node in feedback + reference),
         ".ends feedback_array",
     ]
     return "\n".join(lines) + "\n"

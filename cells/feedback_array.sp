@@ -43,37 +43,4 @@ XR2B12 RS11 RS12 VSS rppd w=0.6u l=119.77u
 XR2B13 RS12 RS13 VSS rppd w=0.6u l=119.77u
 XR2B14 RS13 RS14 VSS rppd w=0.6u l=119.77u
 XR2B15 RS14 REF VSS rppd w=0.6u l=119.77u
-
-* load the inner nets
-* Each is an estimated 3 fF of strap between interleaved units. Together they cost about 1.3 deg
-* of margin, so they stay until the extracted array replaces them.
-XCWFB1 FB1 VSS cparasitic c=3f
-XCWFB2 FB2 VSS cparasitic c=3f
-XCWFB3 FB3 VSS cparasitic c=3f
-XCWFB4 FB4 VSS cparasitic c=3f
-XCWFB5 FB5 VSS cparasitic c=3f
-XCWFB6 FB6 VSS cparasitic c=3f
-XCWFB7 FB7 VSS cparasitic c=3f
-XCWFB8 FB8 VSS cparasitic c=3f
-XCWFB9 FB9 VSS cparasitic c=3f
-XCWFB10 FB10 VSS cparasitic c=3f
-XCWFB11 FB11 VSS cparasitic c=3f
-XCWFB12 FB12 VSS cparasitic c=3f
-XCWFB13 FB13 VSS cparasitic c=3f
-XCWFB14 FB14 VSS cparasitic c=3f
-XCWFB15 FB15 VSS cparasitic c=3f
-XCWRS1 RS1 VSS cparasitic c=3f
-XCWRS2 RS2 VSS cparasitic c=3f
-XCWRS3 RS3 VSS cparasitic c=3f
-XCWRS4 RS4 VSS cparasitic c=3f
-XCWRS5 RS5 VSS cparasitic c=3f
-XCWRS6 RS6 VSS cparasitic c=3f
-XCWRS7 RS7 VSS cparasitic c=3f
-XCWRS8 RS8 VSS cparasitic c=3f
-XCWRS9 RS9 VSS cparasitic c=3f
-XCWRS10 RS10 VSS cparasitic c=3f
-XCWRS11 RS11 VSS cparasitic c=3f
-XCWRS12 RS12 VSS cparasitic c=3f
-XCWRS13 RS13 VSS cparasitic c=3f
-XCWRS14 RS14 VSS cparasitic c=3f
 .ends feedback_array

@@ -9,6 +9,6 @@ XM7 OUT NBIAS VSS VSS sg13_hv_nmos w=320u l=3u ng=16 as=66.8p ad=60.8p ps=366.7u
 * compensate
 * Rz is about 21 kOhm, far above 1/gm6, which puts a left-half-plane zero near 2 MHz. It recovers
 * the lag of the input pair's capacitance at VN, so the margin at ff_cold is 70 deg against 60 deg with 2.5 kOhm.
-XRZ OUT1 ZERO VSS rppd w=2u l=160u
+XRZ OUT1 ZERO VSS rppd w=2u l=24.03u b=5 ps=1u $ 160 um unbent, drawn in six stripes
 XCC ZERO OUT cap_cmim w=51.6u l=51.6u $ 4 pF, 8 MHz GBW with 200 uS of gm1
 .ends second_stage

@@ -1,0 +1,234 @@
+# Input pair and mirror load
+
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit
+
+N_PITCH = 3.38
+P_PITCH = 2.38
+N_LENGTH = 3.0
+P_LENGTH = 2.0
+PAIR_FINGERS = "ABBAABBAABBA"
+LOAD_FINGERS = "ABBA"
+
+
+def width(fingers, pitch):
+    """Activ width of a PCell row of fingers."""
+    return fingers * pitch + 0.30
+
+
+def strips(x, fingers, pitch):
+    """Centres of the source and drain strips of a row."""
+    return [x + 0.15 + index * pitch for index in range(fingers + 1)]
+
+
+def gates(x, fingers, pitch, length):
+    """Left and right edges of every gate of a row."""
+    return [(x + 0.34 + index * pitch, x + 0.34 + index * pitch + length) for index in range(fingers)]
+
+
+def bus(top, metal, x1, x2, y, half=0.4):
+    kit.box(top, metal, x1, y - half, x2, y + half)
+
+
+def riser(top, x, y1, y2):
+    """Metal3 from one Metal2 bus to another, with a via stack at each end."""
+    kit.box(top, "Metal3", x - 0.4, min(y1, y2) - 0.4, x + 0.4, max(y1, y2) + 0.4)
+    kit.via(top, x, y1, "Metal2", "Metal3", 2, 2)
+    kit.via(top, x, y2, "Metal2", "Metal3", 2, 2)
+
+
+def tap(top, x, y):
+    """A source or drain strip onto the Metal2 bus at height y."""
+    kit.via(top, x, y, "Metal1", "Metal2", 1, 2)
+
+
+def gate_bar(top, spans, edge, side):
+    """Join gates with a GatPoly bar beyond the Activ edge and contact it to Metal1.
+
+    The bar keeps 0.1 um off the Activ and its Metal1 keeps 0.35 um off the strip ends.
+    Returns the height of its centre line, where the Metal2 bus and the vias go.
+    """
+    x1, x2 = spans[0][0], spans[-1][1]
+    centre = edge + side * 0.6
+    kit.box(top, "GatPoly", x1, edge + side * 0.1, x2, edge + side * 1.0)
+    kit.box(top, "Metal1", x1, edge + side * 0.35, x2, edge + side * 0.8)
+    for left, right in spans:
+        middle = (left + right) / 2
+        step = (right - left) / 2 - 0.5
+        for x in (middle - step, middle, middle + step):
+            kit.box(top, "Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
+        kit.via(top, middle + step / 2, centre, "Metal1", "Metal2")
+    return centre
+
+
+def dummy(top, name, x, y, height, side, reach, pitch, length):
+    """One dummy finger with gate, source and drain tied to the rail that Metal1 reaches at x = reach."""
+    kit.device(top, name, x, y, w=f"{height:g}u", l=f"{length:g}u", ng=1)
+    edge = y if side < 0 else y + height
+    left, right = strips(x, 1, pitch)
+    span = (x + 0.34, x + 0.34 + length)
+    centre = edge + side * 0.6
+    kit.box(top, "GatPoly", span[0], edge + side * 0.1, span[1], edge + side * 1.0)
+    kit.box(top, "Cont", sum(span) / 2 - 0.08, centre - 0.08, sum(span) / 2 + 0.08, centre + 0.08)
+    for strip in (left, right):
+        kit.box(top, "Metal1", strip - 0.08, edge, strip + 0.08, edge + side * 0.4)
+    kit.box(top, "Metal1", min(left - 0.08, reach), edge + side * 0.35, max(right + 0.08, reach), edge + side * 0.8)
+
+
+def label(top, metal, net, x, y):
+    """A net name on metal with no pin shape, so that it names the net without making a port."""
+    layout = top.layout()
+    top.shapes(kit.layer(layout, metal, 25)).insert(db.DText(net, db.DTrans(x, y)))
+
+
+layout, top = kit.new("diff_pair")
+
+# place the pair row, dummies at both ends
+pair_x, pair_y, pair_h = 0.0, 0.0, 25.0
+pair_w = width(24, N_PITCH)
+centre = pair_x + pair_w / 2
+kit.device(top, "nmosHV", pair_x, pair_y, w="600u", l="3u", ng=24)
+pair_strips = strips(pair_x, 24, N_PITCH)
+pair_gates = gates(pair_x, 24, N_PITCH, N_LENGTH)
+dummy_w = width(1, N_PITCH)
+left_dummy = pair_x - 0.21 - dummy_w
+right_dummy = pair_x + pair_w + 0.21
+
+# place the load row above it
+load_y = 31.0
+load_w = width(8, P_PITCH)
+load_x = centre - load_w / 2
+kit.device(top, "pmosHV", load_x, load_y, w="200u", l="2u", ng=8)
+load_strips = strips(load_x, 8, P_PITCH)
+load_gates = gates(load_x, 8, P_PITCH, P_LENGTH)
+load_dummy_w = width(1, P_PITCH)
+load_left_dummy = load_x - 0.21 - load_dummy_w
+load_right_dummy = load_x + load_w + 0.21
+
+# place the tail as two halves beside the load
+# Two bias units sit on each side of the centre line, so the tail current reaches the pair's
+# sources from both ends alike.
+tail_y, tail_h = load_y, 20.0
+tail_w = width(2, N_PITCH)
+tail_xs = (centre - 19.0 - tail_w, centre + 19.0)
+for x in tail_xs:
+    kit.device(top, "nmosHV", x, tail_y, w="40u", l="3u", ng=2)
+
+# ring the pair with substrate ties
+ring_left = left_dummy - 1.11 - 1.0
+ring_right = right_dummy + dummy_w + 1.11
+ring_bottom, ring_top = pair_y - 3.0, pair_y + pair_h + 3.0
+ring_h = ring_top - ring_bottom
+kit.device(top, "ptap1", ring_left, ring_bottom, w="1u", l=f"{ring_h:.2f}u")
+kit.device(top, "ptap1", ring_right, ring_bottom, w="1u", l=f"{ring_h:.2f}u")
+inner_w = ring_right - ring_left - 3.0
+for y in (ring_bottom, ring_top - 1.0):
+    kit.device(top, "ptap1", ring_left + 1.5, y, w=f"{inner_w:.2f}u", l="1u")
+    kit.box(top, "Metal1", ring_left + 0.5, y + 0.1, ring_left + 2.5, y + 0.9)
+    kit.box(top, "Metal1", ring_right - 2.5, y + 0.1, ring_right + 0.5, y + 0.9)
+
+# wire the pair row
+# The pair sits common-centroid as ABBA ABBA ABBA, each letter two fingers around one drain strip,
+# and every source strip is TAIL.
+tail_bus, out_bus, mirror_bus = pair_y + 12.5, pair_y + 6.5, pair_y + 18.5
+first, last = pair_strips[1], pair_strips[-2]
+bus(top, "Metal2", pair_strips[0] - 0.4, pair_strips[-1] + 0.4, tail_bus)
+bus(top, "Metal2", first - 0.4, last + 0.4, out_bus)
+bus(top, "Metal2", first - 0.4, last + 0.4, mirror_bus)
+for x in pair_strips[0::2]:
+    tap(top, x, tail_bus)
+for index, side in enumerate(PAIR_FINGERS):
+    drain = pair_strips[2 * index + 1]
+    tap(top, drain, mirror_bus if side == "A" else out_bus)
+
+# join the pair's gates, VN above and VP below
+vn_spans = [pair_gates[2 * index:2 * index + 2] for index, side in enumerate(PAIR_FINGERS) if side == "A"]
+vp_spans = [pair_gates[2 * index:2 * index + 2] for index, side in enumerate(PAIR_FINGERS) if side == "B"]
+for spans in vn_spans:
+    vn_bus = gate_bar(top, spans, pair_y + pair_h, +1)
+for spans in vp_spans:
+    vp_bus = gate_bar(top, spans, pair_y, -1)
+port_x = ring_left - 2.5
+bus(top, "Metal2", port_x, pair_gates[-1][1], vn_bus, 0.25)
+bus(top, "Metal2", port_x, pair_gates[-1][1], vp_bus, 0.25)
+
+# tie the pair's dummies to the ring
+dummy(top, "nmosHV", left_dummy, pair_y, pair_h, -1, ring_left + 0.5, N_PITCH, N_LENGTH)
+dummy(top, "nmosHV", right_dummy, pair_y, pair_h, -1, ring_right + 0.5, N_PITCH, N_LENGTH)
+
+# wire the load row
+vdd_bus, load_out_bus, load_mirror_bus = load_y + 12.5, load_y + 6.5, load_y + 18.5
+tap_left = load_left_dummy - 2.0
+tap_right = load_right_dummy + load_dummy_w + 1.0
+bus(top, "Metal2", tap_left + 0.1, tap_right + 0.9, vdd_bus)
+bus(top, "Metal2", load_strips[1] - 0.4, load_strips[-2] + 0.4, load_out_bus)
+bus(top, "Metal2", load_strips[1] - 0.4, load_strips[-2] + 0.4, load_mirror_bus)
+for x in load_strips[0::2]:
+    tap(top, x, vdd_bus)
+for index, side in enumerate(LOAD_FINGERS):
+    drain = load_strips[2 * index + 1]
+    tap(top, drain, load_mirror_bus if side == "A" else load_out_bus)
+
+# join every load gate below the row onto MIRROR
+load_gate_bus = gate_bar(top, load_gates, load_y, -1)
+bus(top, "Metal2", load_gates[0][0], load_gates[-1][1], load_gate_bus, 0.25)
+
+# tie the load's dummies and the well to VDD
+# Each well tie is 1 um wide (NBL.a) and the two sit at the row's ends, under 14 um from any P+ area.
+tap_bottom, tap_top = load_y - 1.0, load_y + 26.0
+kit.device(top, "ntap1", tap_left, tap_bottom, w="1u", l=f"{tap_top - tap_bottom:.2f}u")
+kit.device(top, "ntap1", tap_right, tap_bottom, w="1u", l=f"{tap_top - tap_bottom:.2f}u")
+kit.box(top, "NWell", tap_left - 0.5, tap_bottom - 0.5, tap_right + 1.5, tap_top + 0.5)
+dummy(top, "pmosHV", load_left_dummy, load_y, 25.0, +1, tap_left + 0.5, P_PITCH, P_LENGTH)
+dummy(top, "pmosHV", load_right_dummy, load_y, 25.0, +1, tap_right + 0.5, P_PITCH, P_LENGTH)
+for x in (tap_left + 0.5, tap_right + 0.5):
+    kit.via(top, x, vdd_bus, "Metal1", "Metal2", 2, 2)
+
+# rise from the pair to the load, MIRROR and OUT1 side by side
+# Both risers climb the same 31 um at the same distance from the centre line, and each row places
+# its OUT1 and MIRROR buses at the same heights, so neither side carries more wire.
+riser(top, centre - 2.0, mirror_bus, load_mirror_bus)
+riser(top, centre + 2.0, out_bus, load_out_bus)
+kit.via(top, centre - 2.0, load_gate_bus, "Metal2", "Metal3", 2, 1)
+
+# wire each tail half
+# The outer strip of each half faces its own substrate tie, and the sources join below the row.
+nbias_y = tap_top + 0.2
+for number, x in enumerate(tail_xs):
+    source_left, drain, source_right = strips(x, 2, N_PITCH)
+    outside = x - 2.11 if number == 0 else x + tail_w + 1.11
+    kit.device(top, "ptap1", outside, ring_top + 0.5, w="1u", l=f"{tail_y + tail_h - ring_top - 0.5:.2f}u")
+    kit.box(top, "Metal1", outside + 0.1, ring_top - 0.9, outside + 0.9, ring_top + 1.0)
+    for strip in (source_left, source_right):
+        kit.box(top, "Metal1", strip - 0.08, tail_y - 0.4, strip + 0.08, tail_y)
+    kit.box(top, "Metal1", min(source_left - 0.08, outside + 0.1), tail_y - 0.8,
+            max(source_right + 0.08, outside + 0.9), tail_y - 0.35)
+    tap(top, drain, tail_y + 2.0)
+    riser(top, drain, tail_y + 2.0, tail_bus)
+    bar = gate_bar(top, gates(x, 2, N_PITCH, N_LENGTH), tail_y + tail_h, +1)
+    bus(top, "Metal2", x + 0.34, x + tail_w - 0.34, bar, 0.25)
+    kit.box(top, "Metal2", x + tail_w / 2 - 0.25, bar, x + tail_w / 2 + 0.25, nbias_y + 0.25)
+
+# join both halves over the load onto NBIAS
+bus(top, "Metal2", port_x, tail_xs[1] + tail_w / 2 + 0.25, nbias_y, 0.25)
+
+# label the ports and the two inner nets
+kit.pin(top, "Metal2", "NBIAS", port_x, nbias_y - 0.25, port_x + 1.5, nbias_y + 0.25)
+kit.pin(top, "Metal2", "VP", port_x, vp_bus - 0.25, port_x + 1.5, vp_bus + 0.25)
+kit.pin(top, "Metal2", "VN", port_x, vn_bus - 0.25, port_x + 1.5, vn_bus + 0.25)
+out_end = tap_right + 3.0
+bus(top, "Metal2", load_strips[-2], out_end, load_out_bus)
+kit.pin(top, "Metal2", "OUT1", out_end - 1.5, load_out_bus - 0.4, out_end, load_out_bus + 0.4)
+kit.pin(top, "Metal2", "VDD", tap_left - 2.0, vdd_bus - 0.4, tap_left + 0.1, vdd_bus + 0.4)
+middle = pair_y + pair_h / 2
+kit.via(top, ring_left + 0.5, middle, "Metal1", "Metal2", 2, 2)
+kit.pin(top, "Metal2", "VSS", port_x, middle - 0.4, ring_left + 0.85, middle + 0.4)
+label(top, "Metal2", "TAIL", centre, tail_bus)
+label(top, "Metal2", "MIRROR", centre, load_mirror_bus)
+
+kit.write(layout)
