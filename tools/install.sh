@@ -15,13 +15,15 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 # Check the tools that come with the machine
-for tool in ngspice verilator iverilog vvp signoff; do
+for tool in ngspice verilator iverilog vvp klayout signoff; do
     command -v "$tool" >/dev/null || { echo "install: $tool is missing from PATH"; exit 1; }
 done
 
 # Make the Python environment
-if [ ! -x "$venv/bin/pytest" ]; then
+if [ ! -x "$venv/bin/python" ]; then
     echo "install: Python environment in $venv"
     /usr/bin/python3 -m venv "$venv"
-    "$venv/bin/pip" install --no-cache-dir -q -r tools/requirements.txt
 fi
+echo "install: Python packages of tools/requirements.txt"
+"$venv/bin/pip" install --no-cache-dir -q -r tools/requirements.txt
+touch "$venv/bin/pytest"
