@@ -29,14 +29,18 @@ RL OUT 0 100k
 .control
 save v(out) v(vn) v(vdd) v(half) v(xpair.tail) v(xpair.mirror) v(nbias)
 
-* apply the hand formula at VDD/2
+* read the headroom nodes at VDD/2
+* TAIL and MIRROR are labelled in the drawn pair, so these survive extraction. The hand formula
+* of the window adds the thresholds of M1 and M5, which the model supplies.
 op
-let vgs1 = v(vn) - v(xpair.tail)
-let vov5 = v(nbias) - @n.xpair.xm5.nsg13_hv_nmos[vth]
-let formula_low_v = vgs1 + vov5
-let formula_high_v = v(xpair.mirror) + @n.xpair.xm1.nsg13_hv_nmos[vth]
-echo "formula_low_v = $&formula_low_v"
-echo "formula_high_v = $&formula_high_v"
+let vgs1_v = v(vn) - v(xpair.tail)
+let tail_v = v(xpair.tail)
+let vsg3_v = v(vdd) - v(xpair.mirror)
+let nbias_v = v(nbias)
+echo "vgs1_v = $&vgs1_v"
+echo "tail_v = $&tail_v"
+echo "vsg3_v = $&vsg3_v"
+echo "nbias_v = $&nbias_v"
 let supply_op = v(vdd)
 let half_op = v(half)
 set supply_text = $&supply_op

@@ -4,11 +4,12 @@
 .include $ROOT/benches/trim_logic.sp
 
 * trim from 11 us, then Vd of -40 mV from 71 us and +40 mV from 77 us
-.param t_start=11u t_signal=71u t_hold=6u vd_signal=40m vd_zero=0
+* The ladder sits 160 mV low at REF, the opposite sign to the trim testbench.
+.param t_start=11u t_signal=71u t_hold=6u vd_signal=40m vd_zero=0 ref_shift=-0.16
 .include $ROOT/benches/whole_circuit.sp
 
 .tran 20n 83u
-.save v(OUT) v(VMID) v(DONE)
+.save v(OUT) v(VMID) v(DONE) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 
 * trim must be done before the signal
 .meas tran t_done when v(DONE)=0.6 rise=1
@@ -23,5 +24,14 @@
 .meas tran mid_positive avg v(VMID) from=82u to=83u
 .meas tran error_positive_mv param='abs(out_positive-mid_positive-16*vd_signal)/16*1000'
 .meas tran error_mv param='max(error_negative_mv, error_positive_mv)'
+
+* trimmed code, read before the signal
+.meas tran bit5 find v(D5) at=71u
+.meas tran bit4 find v(D4) at=71u
+.meas tran bit3 find v(D3) at=71u
+.meas tran bit2 find v(D2) at=71u
+.meas tran bit1 find v(D1) at=71u
+.meas tran bit0 find v(D0) at=71u
+.meas tran code param='32*(bit5>vdd_core/2)+16*(bit4>vdd_core/2)+8*(bit3>vdd_core/2)+4*(bit2>vdd_core/2)+2*(bit1>vdd_core/2)+(bit0>vdd_core/2)'
 
 .end

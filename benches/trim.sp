@@ -4,16 +4,19 @@
 .include $ROOT/benches/trim_logic.sp
 
 * balanced bridge, start at 11 us
-.param t_start=11u t_signal=1 vd_signal=0 t_hold=1 vd_zero=0
+* The ladder sits 160 mV high at REF (10 mV input-referred, 20 codes), so the search must
+* move REF well beyond the trimmed-offset limit to pass. The function testbench takes the other sign.
+.param t_start=11u t_signal=1 vd_signal=0 t_hold=1 vd_zero=0 ref_shift=0.16
 .include $ROOT/benches/whole_circuit.sp
 
 .tran 20n 81u
 .save v(OUT) v(VMID) v(DONE) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 
-* offset at code 32, before start
+* amplifier offset at code 32, before start, with the ladder's shift taken out
 .meas tran out_before avg v(OUT) from=9u to=11u
 .meas tran mid_before avg v(VMID) from=9u to=11u
-.meas tran offset_before_mv param='abs(out_before-mid_before)/16*1000'
+.meas tran start_mv param='(out_before-mid_before)/16*1000'
+.meas tran offset_before_mv param='abs(out_before-mid_before-ref_shift)/16*1000'
 
 * DONE must rise at least 10 us before the end
 .meas tran t_done when v(DONE)=0.6 rise=1

@@ -16,13 +16,13 @@ RBN ARMN 0 2k
 VDP BRP ARMP pwl(0 {vd_zero/2} {t_signal} {vd_zero/2} {t_signal+0.2u} {(vd_zero-vd_signal)/2} {t_signal+t_hold} {(vd_zero-vd_signal)/2} {t_signal+t_hold+0.2u} {(vd_zero+vd_signal)/2})
 VDN ARMN BRN pwl(0 {vd_zero/2} {t_signal} {vd_zero/2} {t_signal+0.2u} {(vd_zero-vd_signal)/2} {t_signal+t_hold} {(vd_zero-vd_signal)/2} {t_signal+t_hold+0.2u} {(vd_zero+vd_signal)/2})
 
-* mid-supply and ladder references
+* mid-supply and ladder references, centred ref_shift above VMID
 VMIDS MIDS 0 pwl(0 0 5u {vdd/2})
 RMID MIDS VMID 1k
 CMID VMID 0 10p
-VREFHS REFHS 0 pwl(0 0 5u {vdd/2+0.256})
+VREFHS REFHS 0 pwl(0 0 5u {vdd/2+ref_shift+0.256})
 RREFH REFHS VREFH 100
-VREFLS REFLS 0 pwl(0 0 5u {vdd/2-0.256})
+VREFLS REFLS 0 pwl(0 0 5u {vdd/2+ref_shift-0.256})
 RREFL REFLS VREFL 100
 
 * 1 MHz clock, reset released at 10 us, start pulse at t_start

@@ -31,9 +31,9 @@ def statements(text):
     return "\n".join(lines).replace("\n+", " ").splitlines()
 
 
-def subcircuits(text):
-    """{name: (ports, [instance words])} of a netlist."""
-    found, inside = {}, None
+def scopes(text):
+    """{subcircuit name, or None for the top level: (ports, [instance words])} of a netlist."""
+    found, inside = {None: ("", [])}, None
     for line in statements(text):
         words = line.split()
         first = words[0].lower()
@@ -42,9 +42,14 @@ def subcircuits(text):
             found[inside] = (" ".join(word for word in words[2:] if "=" not in word), [])
         elif first == ".ends":
             inside = None
-        elif inside and first[0] in "xmrc":
+        elif first[0] in "xmrc":
             found[inside][1].append(words)
     return found
+
+
+def subcircuits(text):
+    """{name: (ports, [instance words])} of a netlist."""
+    return {name: part for name, part in scopes(text).items() if name is not None}
 
 
 def faults(text, name, allowed):
@@ -124,3 +129,53 @@ def test_feedback_array_is_its_writer_output():
     spec.loader.exec_module(writer)
     print("comparing cells/feedback_array.sp with its writer")
     assert writer.netlist() == (ROOT / "cells" / "feedback_array.sp").read_text()
+
+
+def instance(words):
+    """(nets, cell, parameters) of one instance line, with ground as VSS."""
+    nets = [word for word in words[1:] if "=" not in word]
+    values = tuple(word for word in words[1:] if "=" in word)
+    return tuple("VSS" if net == "0" else net.upper() for net in nets[:-1]), nets[-1], values
+
+
+def top_instances(text):
+    """Top-level X instances of a deck by lower-case name."""
+    return {words[0].lower(): instance(words) for words in scopes(text)[None][1] if words[0].lower().startswith("x")}
+
+
+def front_end_instances():
+    _, instances = subcircuits((ROOT / "cells" / "front_end.sp").read_text())["front_end"]
+    return {words[0].lower(): instance(words) for words in instances}
+
+
+def loop_gain_differences(deck_text):
+    """Where a loop-gain deck leaves front_end, once the loop is broken at the second stage's output."""
+    expected = front_end_instances()
+    nets, cell, values = expected["xstage"]
+    expected["xstage"] = (tuple("OUTA" if net == "OUT" else net for net in nets), cell, values)
+    found = top_instances(deck_text)
+    differences = [f"{name}: missing" for name in expected if name not in found]
+    differences += [f"{name}: not in front_end" for name in found if name not in expected]
+    differences += [f"{name}: {found[name]} against {expected[name]}" for name in expected if name in found and found[name] != expected[name]]
+    return differences
+
+
+def test_loop_gain_is_front_end():
+    print("comparing benches/loop_gain.sp with cells/front_end.sp")
+    assert loop_gain_differences((ROOT / "benches" / "loop_gain.sp").read_text()) == []
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("loop_gain_without_wire.sp", "xwref: missing"),
+    ("loop_gain_with_swapped_pins.sp", "xarray:"),
+])
+def test_loop_gain_check_catches_a_change(case, expected):
+    path = CASES / case
+    assert path.is_file(), f"{path} is missing"
+    print(f"checking planted case {case}")
+    assert any(difference.startswith(expected) for difference in loop_gain_differences(path.read_text()))
+
+
+def test_loop_gain_check_refuses_a_garbled_deck():
+    differences = loop_gain_differences("this is not a deck\n")
+    assert "xstage: missing" in differences

@@ -79,8 +79,8 @@ def test_make_builds_cosim_library(tmp_path, say):
     for part in BUILD_PARTS:
         (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / part, tmp_path / part)
-    say("make in a copy of the project")
-    run(["make"], tmp_path, 300)
+    say("make the library in a copy of the project")
+    run(["make", "build/trim_cosim.so"], tmp_path, 300)
     library = tmp_path / "build" / "trim_cosim.so"
     assert library.is_file(), "make left no build/trim_cosim.so"
 
