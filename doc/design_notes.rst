@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while the first cut of Lervane was built, with its cause and the fix that is now in the design. Figures are from schematic runs of the named bench.
+Each failure met while Lervane was built and drawn, with its cause and the fix that is now in the design. Figures are from runs of the named testbench, on the schematic unless a note says extracted.
 
 Amplifier
 ---------
@@ -48,8 +48,56 @@ Kickback onto VMID
 Timestep too small at a strobe edge
    Three of about fifty latch runs stopped with 'timestep too small' at node INN at the start of a strobe edge, with either solver, after steps of 50 ns. No circuit cause was found. The latch testbench limits the step to 10 ns, and every run since has finished. The whole-circuit testbenches already step at most 20 ns.
 
+Latch budget
+   The latch testbench ramps up and back down. Over 30 samples at tt the rising and falling flips are one ramp step (0.2 mV) apart in every sample, so any hysteresis is below the testbench's resolution. The centre of the two flips has a signed mean of -0.24 mV over the samples. The trim budget carries the mean plus half the hysteresis, 0.34 mV at OUT, as 0.02 mV input-referred, because the latch offset is divided by the gain of 16.
+
+Layout
+------
+
+Rz failed LVS when bent
+   Rz was given as one straight rppd of l = 160u, and the drawn resistor is bent into six stripes. Magic measured the bent body's centre line (169.18 um) against 160 um. The schematic now gives the PCell's own l = 24.03u, b = 5 and ps = 1u, which the model sums to the same 160.02 um.
+
+rppd PCell crashed with some bends
+   The kit's rppd PCell stopped with a NameError or UnboundLocalError for b = 2 and b = 4 with ps of 0.39 um or more, b = 3 with ps of 0.39 to 0.4 um, and b = 5 with ps = 0.5 um. Rz uses b = 5 with ps = 1 um, which draws correctly.
+
+pSD spacing between tie pieces
+   A 0.3 um gap in Activ between ptap columns and strips in second_stage left 0.24 um between their pSD shapes (pSD.b asks 0.31 um). The gaps are now 0.4 um.
+
+Metal1 gap at the ring corners
+   In diff_pair the Metal1 that joins the ring's corner ties began 0.23 um past the end of the horizontal tie's Metal1 (M1.b). The link now overlaps the tie's Metal1.
+
+Stacked Via2 on the tail drains
+   A Metal1 to Metal3 via stack sat on the riser's own Metal2 to Metal3 stack (V2.b). The drain now goes up to Metal2 only and the riser provides the Via2.
+
+Uneven wire load on the input pair
+   With the TAIL bus beside the VP bus, VP carried 17.1 fF to TAIL against 14.9 fF on VN. TAIL now runs on the row's centre line, which gives 15.3 fF against 14.9 fF.
+
+Resistor pitch in the array
+   The SalBlock rules allow rppd units either abutting or at least 0.82 um apart. The units sit 0.9 um apart (1.5 um pitch), clear of the exact abutment case.
+
+Wiring figure of the array
+   pex reports 550.6 fF of wiring for feedback_array, of which 519 fF sits on the 35 unconnected nets that Magic gives the resistor bodies. The signal nets carry 31.8 fF. Each R2 string carries 0.226 pF extracted against 0.207 pF unwired.
+
+CMRR spread moved after extraction
+   With the extracted array the worst of 12 CMRR samples at tt fell from 69.0 dB to 66.6 dB, while the circuit without mismatch reads 93.05 dB in both views. Extraction renumbers the devices, so each seed draws its mismatch onto other devices. The worst sample still meets 60 dB.
+
+cm_window lost its device probes
+   The hand-formula lines read @n.xpair.xm1 and @n.xpair.xm5, which the extracted pair does not have, and ngspice stopped. TAIL and MIRROR are labelled in the drawn pair, and the testbench prints node voltages only.
+
+One-point AC sweep left a measure empty
+   ``meas ac ... find ... at=10`` on ``ac lin 1 10 10`` found nothing, because a single point has no interval. The pair testbench sweeps ``ac dec 5 1 100`` and reads 10 Hz from it.
+
+Simulation time
+---------------
+
+Whole-circuit run over its 45 s budget
+   With the core extracted, the function testbench at tt took 44 to 54 s of CPU time on one thread (three runs of the same deck with ngspice alone), against 25 s for the same deck with the core from its schematic. Magic extracts every finger as its own device, so the pair, the load, the tail and the second stage grow from 7 devices to 90, and the time goes into evaluating them. The drawn matching needs the separate fingers, so the budget is exceeded rather than the layout changed. The CI time, which the budget served, is stated in the README.
+
 Planted faults
 --------------
 
 A 16-unit reference string slipped past the gain row
    The planted fault that adds a sixteenth unit to the reference string was first aimed at the gain_error row, and left the gain error between 0.11 % and 0.32 % over the four corners, inside the 1 % limit. The same slip takes CMRR to 49 dB at tt, so the fault is aimed at the cmrr row.
+
+The reference-string fault no longer applied once the array's wire loads left the netlist
+   The patch now adds the sixteenth unit in the netlist writer, its netlist and the layout script together, and the fault's build redraws the array, so the extracted array still matches its schematic and the cmrr row fails (48.4 to 49.9 dB over the samples at tt).

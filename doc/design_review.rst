@@ -36,7 +36,7 @@ The design review of the architecture worked concrete failing cases through it b
      - At ff_cold a 2 pF Miller capacitor gives 23 MHz of GBW, and the R2 string (0.44 pF at w = 1 um) lags 26 deg as a distributed RC, leaving 49 to 56 deg of phase margin.
      - Blocks phase_margin
      - Cc is 4 pF (GBW 8.7 MHz at tt, 11.6 MHz at ff_cold). Units are 0.6 um wide, so a string carries about 0.2 pF. The string is simulated as 16 distributed units with their wire loads, and Rz places a zero near 2 MHz.
-     - loop_gain row at every corner on the schematic. The extracted run comes with the drawn core.
+     - loop_gain row at every corner, simulated on the extracted second_stage, diff_pair and feedback_array. The array's own configuration holds each string's extracted capacitance to 0.25 pF at every corner.
    * - 6
      - Every ladder leg is 2R + Ron but every series arm is R, so the ratio is 2 + Ron/R, which gives 0.61 LSB of DNL as Ron rises from ss_cold to ss_hot.
      - Costs margin on trimmed_offset
@@ -46,7 +46,7 @@ The design review of the architecture worked concrete failing cases through it b
      - At ss_hot the passives alone give 48.8 nV/rtHz and an amplifier of 30 nV/rtHz brings the total to 60 against the 55 nV/rtHz stretch limit.
      - Minor (stretch row)
      - M1 and M2 are 300u/3u and M3 and M4 100u/2u, for about 21 nV/rtHz from the amplifier at 85 C.
-     - noise row at every corner, on the schematic until the core is extracted.
+     - noise row at every corner, from .noise on the extracted core.
    * - 8
      - At 120 s a whole-circuit run, the 48 trim runs and a circuit fault aimed at the trim row would push CI past its 30 minute aim.
      - Costs the CI aim
@@ -62,3 +62,40 @@ The design review of the architecture worked concrete failing cases through it b
      - Minor
      - The array mismatch is budgeted at 0.8 % (66 dB), about 64 dB together with the amplifier's 75 dB.
      - cmrr row, worst of 12 samples at every corner.
+
+The first circuit was then reviewed by reading its netlists, testbenches and waveforms, with a few short runs. The circuit, the loop and search polarities, the budgets and the ladder weights held. The faults below are in what the testbenches could see, and each fix is in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Over 48 samples the offset before trim was at most 1.39 mV, under the 1.5 mV limit, so a search that never moves REF (a dead level shifter, swapped VREFH and VREFL, a short ladder) would still pass the trimmed-offset row. The function testbench started 0.2 mV off.
+     - Blocks the meaning of trimmed_offset
+     - The trim and function testbenches centre VREFH and VREFL 160 mV away from VMID (ref_shift, +160 mV in trim and -160 mV in function), which is 10 mV input-referred, so the search must move about 20 codes. Both print the final code. offset_before_mv is the amplifier's own offset, with the known shift taken out.
+     - trim row (48 runs) and function row at every corner, each with its final code printed.
+   * - 12
+     - The latch testbench ramped only upward and its row is a sigma, so a systematic offset or hysteresis common to every sample dropped out. A 10 mV shift at OUT is 0.63 mV input-referred.
+     - Costs margin on trimmed_offset
+     - The latch testbench ramps back down over another 200 strobes and prints the falling flip point, hysteresis_mv and the centre of the two flips. The mean and the hysteresis are carried in the trim budget of the design notes.
+     - latch testbench, 30 samples at tt, recorded in doc/design_notes.rst.
+   * - 13
+     - cm_window's edges are where the open-loop gain moves 1 dB, which is gain flatness, not headroom, and its formula lines read device probes that do not survive extraction.
+     - Minor
+     - The 1 dB edges stay as the row's figures. TAIL and MIRROR are labelled in the drawn pair, and cm_window prints Vgs1, V(TAIL), Vsg3 and NBIAS from node voltages on the extracted pair. The hand formula adds the thresholds of M1 and M5, which come from the Python model.
+     - cm_window at ss_cold on the extracted pair. The model's formula lines are not built yet.
+   * - 14
+     - benches/loop_gain.sp repeats the instance list of cells/front_end.sp by hand, so a change to front_end could leave the stability row on another circuit.
+     - Costs the meaning of phase_margin
+     - A test compares the two instance by instance, with only the second stage's output renamed where the loop is broken.
+     - tests/test_cells.py (test_loop_gain_is_front_end, with two planted decks that it must refuse).
+   * - 15
+     - During trim the offset sees a gain of about 17.3, so codes 0 to 63 null about +-14.8 mV of amplifier offset, not +-16 mV. A bridge signal of more than about 35 mV during trim at ss_hot uses up the 0.5 mV margin through the test switch alone.
+     - Minor (product statement)
+     - The datasheet states the trim range and the leak.
+     - The datasheet and the forced +-15 mV record are not written yet. ``make imbalance`` records the leak of a 10 mV imbalance in doc/records.rst.

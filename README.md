@@ -24,35 +24,55 @@ The gain is taken against the bridge's open-circuit differential voltage Vd, so 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs, on the schematic (no block is drawn or extracted yet, and the Python model is not built yet). The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
+Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs. The amplifier core (diff_pair, second_stage and feedback_array) is simulated from its extracted layout, with wiring capacitance, and the other six cells from their schematics, with junction areas and estimated wire loads. The Python model is not built yet. The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Closed-loop gain error against Vd | at most 1 % | 0.280 % | ff_cold | schematic |
-| -3 dB bandwidth | at least 200 kHz | 498 kHz | ss_hot | schematic |
-| Loop phase margin (Tian) | at least 55 deg | 69.9 deg | ff_cold | schematic |
-| Incremental gain, OUT from 0.3 to 2.7 V | within 1 % | 0.119 % | ss_cold | schematic |
-| Input common-mode window, low edge | at most 1.40 V | 1.02 V | ss_cold | schematic |
-| Input common-mode window, high edge | at least 1.60 V | 1.89 V | ss_cold | schematic |
-| Supply current, trim idle, bridge excluded | at most 300 uA | 124 uA | tt | schematic |
-| Input-referred offset after trim, 12 samples | at most 1.5 mV | 0.421 mV | ff_cold | schematic with the trim logic |
-| Input-referred offset before trim, 12 samples (stretch) | at most 16 mV | 1.39 mV | ss_hot | schematic |
+| Closed-loop gain error against Vd | at most 1 % | 0.280 % | ff_cold | extracted core |
+| -3 dB bandwidth | at least 200 kHz | 500 kHz | ss_hot | extracted core |
+| Loop phase margin (Tian) | at least 55 deg | 69.7 deg | ff_cold | extracted core |
+| Incremental gain, OUT from 0.3 to 2.7 V | within 1 % | 0.119 % | ss_cold | extracted core |
+| Input common-mode window, low edge | at most 1.40 V | 1.02 V | ss_cold | extracted core |
+| Input common-mode window, high edge | at least 1.60 V | 1.89 V | ss_cold | extracted core |
+| Supply current, trim idle, bridge excluded | at most 300 uA | SUPPLY uA | tt | extracted core |
+| Input-referred offset after trim, 12 samples | at most 1.5 mV | 0.427 mV | ss_hot | extracted core with the trim logic |
+| Amplifier offset before trim, 12 samples (stretch) | at most 16 mV | 0.852 mV | ff_cold | extracted core |
 | Latch input offset sigma, 30 samples | at most 4 mV | 1.53 mV | tt | schematic |
-| Front-end DC CMRR, worst of 12 samples | at least 60 dB | 68.7 dB | ss_hot | schematic |
-| Whole circuit after trim, error at +-40 mV, tt | at most 1.9 mV | 0.220 mV | tt | schematic with the trim logic |
-| Whole circuit after trim, error at +-40 mV | at most 1.9 mV | 0.320 mV | ff_cold | schematic with the trim logic |
-| Input-referred noise at 10 kHz (stretch) | at most 55 nV/rtHz | 53.6 nV/rtHz | ss_hot | schematic (the row asks for the extracted netlist) |
+| Front-end DC CMRR, worst of 12 samples | at least 60 dB | 66.6 dB | ff_cold | extracted core |
+| Whole circuit after trim, error at +-40 mV, tt | at most 1.9 mV | 0.195 mV | tt | extracted core with the trim logic |
+| Whole circuit after trim, error at +-40 mV | at most 1.9 mV | 0.290 mV | ff_cold | extracted core with the trim logic |
+| Input-referred noise at 10 kHz (stretch) | at most 55 nV/rtHz | 53.6 nV/rtHz | ss_hot | .noise on the extracted core |
+| N+ areas beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | drawn core, tools/kit_rules.py |
+| Spacing faults beside wide metal | 0 | 0 | | drawn core, tools/kit_rules.py |
 | Trim logic testbench failures | 0 | 0 | | RTL in Icarus |
 | Trim logic cases | at least 64 | 132 | | RTL in Icarus |
 | Unknown output bits after reset | 0 | 0 | | RTL in Icarus |
 
-The model agreement and trim yield, the OpenROAD flow of the trim logic and the two kit rules measured on the drawn core are not built yet, and stand in `signoff/pending` with the layouts, the planted faults that still need them, and the records that are not made yet.
+Every trim and function run starts about 10 mV off, because the testbenches centre the ladder references 160 mV above VMID (trim) or below it (function). The search then has to move about 20 codes. The trim runs ended on codes 9 to 13 and every function run on code 52, against 32 at the start. The offset before trim is the amplifier's own, with that known shift taken out.
 
-A whole-circuit run (trim or function testbench, about 85 us of transient with the logic in d_cosim) takes 32 to 41 s of CPU time on one thread at tt on this machine, measured as three runs of the same function deck with ngspice alone. The spread comes from the host, since every run took the same 9,444 time points. While CI runs eight of them side by side, the slowest took 49 s in the last CI run. That CI run took 8.8 minutes on 8 cores, of which the sign-off took 8.3 minutes.
+The model agreement and trim yield and the OpenROAD flow of the trim logic are not built yet, and stand in `signoff/pending` with the planted fault that needs the model, the forced-offset record and the datasheet.
+
+### Drawn core
+
+![Layout of diff_pair, second_stage and feedback_array](doc/layout.png)
+
+`make layout` draws the three blocks from the kit's PCells with one short klayout.db script a block (layout/), and `make picture` renders the picture above. Each block has its own configuration of kind analog, in which `signoff run` reads the kit's KLayout DRC deck, matches the extracted netlist against the schematic and holds one row of the block at every corner, extracted.
+
+| Block | Area | DRC | LVS | Own row | Worst |
+|---|---|---|---|---|---|
+| diff_pair | 5,808 um2 | 0 errors | match | pair gain Ad1, at least 40 dB | 52.5 dB at ss_cold |
+| second_stage | 11,180 um2 | 0 errors | match | stage gain into its load, at least 35 dB | 37.4 dB at ss_hot |
+| feedback_array | 7,483 um2 | 0 errors | match | capacitance of an R2 string, at most 0.25 pF | 0.226 pF |
+
+The input pair is common-centroid (ABBA three times) between dummy fingers, the mirror load is interdigitated in its own well, and the tail and the second stage's sink are unit fingers of the bias mirror. The resistor array interleaves the R2a and R2b units about the centre, with R1a and R1b in the middle, a dummy at each end and a substrate ring.
+
+### Run time
+
+CITIME
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off.
+You need the tools of this machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout with the kit's PCells, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the whole circuit at the typical corner (power-up, trim through the logic, then a bridge signal of -40 and +40 mV):
 
@@ -60,7 +80,7 @@ Run the whole circuit at the typical corner (power-up, trim through the logic, t
 make function
 ```
 
-It builds the trim logic into `build/trim_cosim.so` and prints the input-referred output error, for example `row function_typical, met on the schematic: 0.2197 mV (at most 1.9) at tt`.
+It builds the trim logic into `build/trim_cosim.so`, draws the core into `build/layout/`, and prints the final code and the input-referred output error, for example `row function_typical, met on the schematic: 0.195056 mV (at most 1.9) at tt`. signoff says "on the schematic" while any cell of the run is still simulated from its schematic, and names those cells in its last line.
 
 Run the project's tests (the install step adds any missing Debian packages and a Python environment in `build/venv`):
 
@@ -68,7 +88,7 @@ Run the project's tests (the install step adds any missing Debian packages and a
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does, and `.ci/run` runs the tests and then the sign-off of every configuration in signoff/. Items that are not met or not built yet are listed in `signoff/pending` with their reasons. `make ladder` and `make imbalance` make the records of doc/records.rst.
+`make signoff` runs the whole sign-off, as CI does, and `.ci/run` builds everything, runs the tests and then the sign-off of every configuration in signoff/ (lervane.toml and the three drawn blocks). Items that are not met or not built yet are listed in `signoff/pending` with their reasons. `make ladder`, `make imbalance` and `make crossings` make the records of doc/records.rst.
 
 ## Repository
 
@@ -77,6 +97,9 @@ make test
 | cells/ | One SPICE subcircuit a block, and `front_end.sp`, which joins them. Every cell is hand-written except `feedback_array.sp`, which `feedback_array.py` types out |
 | benches/ | Plain ngspice testbenches, one a figure group, and their shared fixtures |
 | rtl/ | The trim search and its d_cosim wrapper in SystemVerilog |
-| signoff/ | The sign-off configuration, the locked limits and corners, and the pending list |
+| layout/ | The klayout.db script of each drawn block and a small module of the kit's layers, and the script that renders doc/layout.png |
+| signoff/ | The sign-off configurations, the locked limits and corners, and the pending list |
+| records/ | The crossing corners of `make crossings`, outside the sign-off |
+| tools/ | The install step and the project's own measurement of two kit rules on the drawn GDS |
 | tests/ | The project's own tests, with their inputs in tests/cases/ |
-| doc/ | The design review, the design notes and the records of runs outside CI |
+| doc/ | The design review, the design notes, the records of runs outside CI and the picture of the drawn core (made by `make picture`) |
