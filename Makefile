@@ -7,8 +7,7 @@ VENV := $(BUILD)/venv
 CORNERS := tt ss_hot ss_cold ff_cold
 BLOCKS := diff_pair second_stage feedback_array
 LAYOUTS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
-KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 CROSSINGS := ss_cold_hv ff_hot_lv ss_fast_passives ff_slow_passives sf_hot_lv fs_cold_hv
 CROSSING_BENCHES := closed_loop loop_gain cm_window linearity supply cmrr latch ladder_transfer function noise
@@ -30,15 +29,20 @@ $(COSIM): $(RTL)
 # Draw the core from the kit's PCells
 layout: $(LAYOUTS)
 
+# The kit's PCell library writes preprocessed modules into the temporary folder under fixed
+# names, so two KLayout runs that share it can delete each other's files. Give each block its own.
 $(BUILD)/layout/%.gds: layout/%.py layout/kit.py
-	LAYOUT_DIR=$(BUILD)/layout klayout -zz -r layout/$*.py
+	rm -rf $@ $(BUILD)/layout/$*.tmp
+	mkdir -p $(BUILD)/layout/$*.tmp
+	TMPDIR=$(BUILD)/layout/$*.tmp LAYOUT_DIR=$(BUILD)/layout $(KLAYOUT) -r layout/$*.py
 	test -f $@
 
 # Draw the three blocks side by side into the picture of the core
 picture: doc/layout.png
 
 doc/layout.png: layout/picture.py $(LAYOUTS)
-	klayout -zz -r layout/picture.py -rd gds_dir=$(BUILD)/layout -rd picture=$@
+	mkdir -p $(BUILD)/layout/picture.tmp
+	TMPDIR=$(BUILD)/layout/picture.tmp $(KLAYOUT) -r layout/picture.py -rd gds_dir=$(BUILD)/layout -rd picture=$@
 
 # Set up tools and the Python environment
 $(VENV)/bin/pytest: tools/install.sh tools/requirements.txt

@@ -101,3 +101,6 @@ A 16-unit reference string slipped past the gain row
 
 The reference-string fault no longer applied once the array's wire loads left the netlist
    The patch now adds the sixteenth unit in the netlist writer, its netlist and the layout script together, and the fault's build redraws the array, so the extracted array still matches its schematic and the cmrr row fails (48.4 to 49.9 dB over the samples at tt).
+
+Two fault builds redrew the core at once and one lost its PCells
+   In a clean-clone CI run the reference-string fault was not caught. Its ``make layout`` ran beside the tie-strip fault's, and the kit's PCell library writes its preprocessed modules into the temporary folder under fixed names, so one KLayout run deleted the other's file and stopped. The stale array GDS that the copy already held was then simulated, and the cmrr row passed. Each block is now drawn with its own TMPDIR, and the old GDS is removed before the script runs, so a failed drawing fails the build.

@@ -50,7 +50,7 @@ The design review of the architecture worked concrete failing cases through it b
    * - 8
      - At 120 s a whole-circuit run, the 48 trim runs and a circuit fault aimed at the trim row would push CI past its 30 minute aim.
      - Costs the CI aim
-     - A whole-circuit run takes under 45 s on one thread at tt (about 29 s measured), the trim testbench ends 11.5 us after DONE, and the planted circuit fault aims at the cmrr testbench.
+     - A whole-circuit run is budgeted at 45 s on one thread, the trim testbench ends 11.5 us after DONE, and the planted circuit faults aim at short testbenches. With the core extracted a whole-circuit run takes 44 to 54 s at tt, over the budget, because every drawn finger is its own device (doc/design_notes.rst).
      - The run time of the trim and function testbenches and of CI, stated in the README.
    * - 9
      - A latch input pair of 12 um2 gives 2.9 mV of offset sigma from Vth alone, close to the 4 mV row over only 30 samples.
