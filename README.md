@@ -34,7 +34,7 @@ Every figure below comes from the whole `signoff run signoff/lervane.toml` that 
 | Incremental gain, OUT from 0.3 to 2.7 V | within 1 % | 0.119 % | ss_cold | extracted core |
 | Input common-mode window, low edge | at most 1.40 V | 1.02 V | ss_cold | extracted core |
 | Input common-mode window, high edge | at least 1.60 V | 1.89 V | ss_cold | extracted core |
-| Supply current, trim idle, bridge excluded | at most 300 uA | SUPPLY uA | tt | extracted core |
+| Supply current, trim idle, bridge excluded | at most 300 uA | 124 uA | tt | extracted core |
 | Input-referred offset after trim, 12 samples | at most 1.5 mV | 0.427 mV | ss_hot | extracted core with the trim logic |
 | Amplifier offset before trim, 12 samples (stretch) | at most 16 mV | 0.852 mV | ff_cold | extracted core |
 | Latch input offset sigma, 30 samples | at most 4 mV | 1.53 mV | tt | schematic |
@@ -68,7 +68,9 @@ The input pair is common-centroid (ABBA three times) between dummy fingers, the 
 
 ### Run time
 
-CITIME
+The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 15.9 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took 15 minutes of it (855 s of testbenches and 46 s for the three planted faults), each drawn block's sign-off (DRC, LVS, extraction and its own row) about 10 s, and the build and tests under a minute.
+
+A whole-circuit run (the function testbench, about 83 us of transient with the logic in d_cosim) takes 44 to 54 s of CPU time on one thread at tt, over three runs of the same deck on this machine. With the core taken from its schematic the same deck takes 25 s. Magic extracts every drawn finger as its own device, so the core grows from 7 devices to 90, and the run is over its 45 s budget. doc/design_notes.rst has the details.
 
 ## Getting started
 
