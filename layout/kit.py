@@ -25,7 +25,6 @@ LAYERS = {
     "TopMetal1": (126, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-UM = 1000
 
 
 def new(name):
@@ -43,7 +42,6 @@ def layer(layout, name, purpose=0):
 
 def device(top, name, x, y, rotation=0, mirror=False, **params):
     """Place one of the kit's SG13_dev PCells with its origin at (x, y) um."""
-    params = {key: value for key, value in params.items()}
     cell = top.layout().create_cell(name, "SG13_dev", params)
     if cell is None:
         sys.exit(f"kit: no PCell {name} in SG13_dev")
@@ -79,8 +77,7 @@ def via(top, x, y, bottom, upper, columns=1, rows=1):
 def pin(top, name, net, x1, y1, x2, y2):
     """A port: metal, its pin shape and the net's label, all in the top cell."""
     layout = top.layout()
-    box(top, name, x1, y1, x2, y2)
-    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    shape = box(top, name, x1, y1, x2, y2).dbox
     top.shapes(layer(layout, name, 2)).insert(shape)
     top.shapes(layer(layout, name, 25)).insert(db.DText(net, db.DTrans(shape.center().x, shape.center().y)))
 
