@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSINGS := ss_cold_hv ff_hot_lv ss_fast_passives ff_slow_passives sf_hot_lv fs_cold_hv
 CROSSING_BENCHES := closed_loop loop_gain cm_window linearity supply cmrr latch ladder_transfer function noise
 
-.PHONY: all clean test function trim ladder imbalance signoff layout picture crossings
+.PHONY: all clean test function trim ladder imbalance signoff layout picture crossings forced-offset
 
 all: $(COSIM) layout
 
@@ -82,6 +82,46 @@ $(BUILD)/crossings/%.done: $(COSIM) $(LAYOUTS)
 			> $(BUILD)/crossings/$*/$$bench.log 2>&1 || echo "crossings: $$bench at $* failed"; \
 	done
 	touch $@
+
+# Draw the datasheet's curves from signoff sim runs
+.PHONY: plots
+plots: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS)
+	$(VENV)/bin/python doc/plots.py
+
+# Put the trim logic through the stock flow and time it at both corners
+.PHONY: flow
+flow:
+	flow/run.sh
+
+# Fit the model at tt and ss_hot, then record its drift after a trim at 27 C and its noise spectra
+MODEL_RECORDS := $(BUILD)/model-records
+MODEL_RECORD := $(VENV)/bin/python -m model.lervane
+
+.PHONY: model-records
+model-records: $(VENV)/bin/pytest $(LAYOUTS)
+	signoff sim signoff/lervane.toml model --corner tt --out $(MODEL_RECORDS)/fit-tt
+	signoff sim signoff/lervane.toml model --corner ss_hot --out $(MODEL_RECORDS)/fit-ss_hot
+	$(MODEL_RECORD) drift --fit $(MODEL_RECORDS)/fit-tt/spec/model/tt/fit.json --out $(MODEL_RECORDS)/drift-tt > $(MODEL_RECORDS)/drift-tt.txt
+	cat $(MODEL_RECORDS)/drift-tt.txt
+	$(MODEL_RECORD) spectrum --fit $(MODEL_RECORDS)/fit-tt/spec/model/tt/fit.json --out $(MODEL_RECORDS)/spectrum-tt > $(MODEL_RECORDS)/spectrum-tt.txt
+	cat $(MODEL_RECORDS)/spectrum-tt.txt
+	$(MODEL_RECORD) spectrum --fit $(MODEL_RECORDS)/fit-ss_hot/spec/model/ss_hot/fit.json --out $(MODEL_RECORDS)/spectrum-ss_hot > $(MODEL_RECORDS)/spectrum-ss_hot.txt
+	cat $(MODEL_RECORDS)/spectrum-ss_hot.txt
+
+# Trim with an offset forced near both ends of the ladder at every corner, beside the model
+FORCED_MV := 15 14 -14 -15
+
+forced-offset: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS)
+	for corner in $(CORNERS); do \
+		signoff sim records/forced_offset.toml forced_offset --corner $$corner --samples 0 \
+			--at vos=15m,14m,-14m,-15m --out $(BUILD)/forced-offset/$$corner || exit 1; \
+		signoff sim signoff/lervane.toml model --corner $$corner --out $(BUILD)/forced-offset/$$corner/model || exit 1; \
+		for offset in $(FORCED_MV); do \
+			echo "model: residue at $$corner, forced $$offset mV"; \
+			$(VENV)/bin/python -m model.lervane residue --offset-mv $$offset \
+				--fit $(BUILD)/forced-offset/$$corner/model/spec/model/$$corner/fit.json || exit 1; \
+		done; \
+	done
 
 # Run the whole sign-off
 signoff: $(COSIM) layout

@@ -30,6 +30,7 @@ ac dec 20 10 100meg
 
 * take the gain against Vd
 let gain = abs(v(out))
+wrdata closed_loop.dat gain
 let gain_lf = -1
 meas ac gain_lf find gain at=100
 if gain_lf > 0

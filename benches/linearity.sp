@@ -30,6 +30,7 @@ save v(out) v(brp) v(armp)
 dc vdp -0.055 0.055 0.00025
 let vd = 2*(v(brp) - v(armp))
 let slope = deriv(v(out))/deriv(vd)
+wrdata linearity.dat vd v(out) slope
 
 * take the worst deviation from 0.3 to 2.7 V
 let inside = (v(out) ge 0.3) * (v(out) le 2.7)

@@ -71,6 +71,7 @@ let denominator = 2*(ac1.iv*vi - ac1.vv*ii) + ac1.vv + ii
 let loop = -1/(1 - 1/denominator)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
+wrdata loop_gain.dat loop_db loop_phase
 
 * read the margin at unity gain
 let loop_dc_db = loop_db[0]

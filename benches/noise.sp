@@ -38,6 +38,16 @@ let gain_10k = $gain_text
 let input_nv_rthz = output_nv_rthz/gain_10k
 echo "output_nv_rthz = $&output_nv_rthz"
 echo "input_nv_rthz = $&input_nv_rthz"
+
+* write the spectrum from 10 Hz to 1 MHz, each point referred by the gain at its frequency
+* The noise sweep ends on its integrated noise, so the spectrum is the plot before it.
+ac dec 10 10 1meg
+let gain_sweep = abs(v(out))
+set gain_plot = $curplot
+noise v(out) vdp dec 10 10 1meg
+setplot previous
+let spectrum_nv_rthz = onoise_spectrum*1e9/{$gain_plot}.gain_sweep
+wrdata noise.dat spectrum_nv_rthz
 .endc
 
 .end

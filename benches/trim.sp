@@ -38,4 +38,13 @@
 .meas tran bit0 find v(D0) at=81u
 .meas tran code param='32*(bit5>vdd_core/2)+16*(bit4>vdd_core/2)+8*(bit3>vdd_core/2)+4*(bit2>vdd_core/2)+2*(bit1>vdd_core/2)+(bit0>vdd_core/2)'
 
+* run, then write the search
+* Quit at the end, because batch mode would otherwise run the .tran a second time.
+.control
+run
+set wr_singlescale
+wrdata trim.dat v(OUT) v(VMID) v(DONE) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
+quit
+.endc
+
 .end

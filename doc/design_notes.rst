@@ -104,3 +104,9 @@ The reference-string fault no longer applied once the array's wire loads left th
 
 Two fault builds redrew the core at once and one lost its PCells
    In a clean-clone CI run the reference-string fault was not caught. Its ``make layout`` ran beside the tie-strip fault's, and the kit's PCell library writes its preprocessed modules into the temporary folder under fixed names, so one KLayout run deleted the other's file and stopped. The stale array GDS that the copy already held was then simulated, and the cmrr row passed. Each block is now drawn with its own TMPDIR, and the old GDS is removed before the script runs, so a failed drawing fails the build.
+
+Records and plots
+-----------------
+
+The trim testbench ran twice when it wrote its waveforms
+   Adding a ``.control`` block with ``run`` and ``wrdata`` to benches/trim.sp for the trim plot made ngspice run the .tran line again after the block, which doubled the testbench's time. The block now ends with ``quit``.

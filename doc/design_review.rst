@@ -16,22 +16,22 @@ The design review of the architecture worked concrete failing cases through it b
      - A bench that divides OUT by the loaded pin difference V(BRP) - V(BRN) reads R2/R1 = 16.32, a 2.0 % gain error at every corner, because the pins sit behind the bridge's 1 kOhm.
      - Blocks gain_error
      - Vd is the bridge's open-circuit differential voltage. Every bench injects Vd/2 in series between each arm junction and its pin, and takes every gain against Vd.
-     - closed_loop (gain_error, bandwidth), linearity, noise and function benches. The Python model is not built yet.
+     - closed_loop (gain_error, bandwidth), linearity, noise and function benches. The model bench takes its gain error against Vd with the bridge's 1 kOhm a side, beside the transistor closed loop at every corner (model_agreement).
    * - 2
      - The search keeps a bit while OUT <= VMID, so it ends on the highest such code and leaves -1 to 0 of a code. With OUT = VMID + 1 mV at code 32 the trim ends worse than it started.
      - Costs margin on trimmed_offset
      - trim_ladder has a half-step leg (4 mV at REF) that is held off during the search and switched on with DONE, which centres the residue at +-0.5 of a code.
-     - trim row at every corner over 12 samples. The Icarus testbench in tests/test_logic.py checks the final code, HALF and DONE for one offset in every code. The model's trim residue is not built yet.
+     - trim row at every corner over 12 samples. The Icarus testbench in tests/test_logic.py checks the final code, HALF and DONE for one offset in every code. The model bench trims 1,000 model samples at every corner (model_trim_yield), with the same search and the half-step leg.
    * - 3
      - While input_short is closed the offset sees a noise gain of 17.30 instead of 17.00, so 1.8 % of the trimmed offset returns when TRIM is released (-0.29 mV at Vos = 15 mV).
      - Costs margin on trimmed_offset
      - Budgeted as 1.8 % of Vos. The input pair is sized for an amplifier offset sigma well under 2 mV (0.45 mV over 30 samples at tt).
-     - trim row. The recorded run with an offset forced near +15 mV and -15 mV is not made yet.
+     - trim row, and ``make forced-offset`` (+-14 and +-15 mV at every corner, beside the model's residue, recorded in doc/records.rst). The model bench prints the returned share at each corner (1.6 to 2.1 %).
    * - 4
      - A bridge that is not balanced during trim leaks Ron/(Ron + 2 kOhm) of its imbalance into the trim (0.47 mV for 100 Ohm and 9.9 mV).
      - Costs margin (product)
      - input_short is sized for at most 40 Ohm at ss_hot (28.7 Ohm in the schematic). The datasheet must state the leak.
-     - ``make imbalance``, recorded in doc/records.rst at every corner. The datasheet is not written yet.
+     - ``make imbalance``, recorded in doc/records.rst at every corner. The datasheet states the leak (1.3 % at ss_hot, with Ron fitted at 26 Ohm by the model bench).
    * - 5
      - At ff_cold a 2 pF Miller capacitor gives 23 MHz of GBW, and the R2 string (0.44 pF at w = 1 um) lags 26 deg as a distributed RC, leaving 49 to 56 deg of phase margin.
      - Blocks phase_margin
@@ -88,7 +88,7 @@ The first circuit was then reviewed by reading its netlists, testbenches and wav
      - cm_window's edges are where the open-loop gain moves 1 dB, which is gain flatness, not headroom, and its formula lines read device probes that do not survive extraction.
      - Minor
      - The 1 dB edges stay as the row's figures. TAIL and MIRROR are labelled in the drawn pair, and cm_window prints Vgs1, V(TAIL), Vsg3 and NBIAS from node voltages on the extracted pair. The hand formula adds the thresholds of M1 and M5, which come from the Python model.
-     - cm_window at ss_cold on the extracted pair. The model's formula lines are not built yet.
+     - cm_window at ss_cold on the extracted pair. The model bench prints the hand formula at every corner (0.97 to 2.98 V at ss_cold), and the datasheet gives both windows.
    * - 14
      - benches/loop_gain.sp repeats the instance list of cells/front_end.sp by hand, so a change to front_end could leave the stability row on another circuit.
      - Costs the meaning of phase_margin
@@ -98,4 +98,4 @@ The first circuit was then reviewed by reading its netlists, testbenches and wav
      - During trim the offset sees a gain of about 17.3, so codes 0 to 63 null about +-14.8 mV of amplifier offset, not +-16 mV. A bridge signal of more than about 35 mV during trim at ss_hot uses up the 0.5 mV margin through the test switch alone.
      - Minor (product statement)
      - The datasheet states the trim range and the leak.
-     - The datasheet and the forced +-15 mV record are not written yet. ``make imbalance`` records the leak of a 10 mV imbalance in doc/records.rst.
+     - The datasheet states the range and the leak. ``make forced-offset`` ends on code 0 at +15 mV and on code 63 at -15 mV, and ``make imbalance`` records the leak of a 10 mV imbalance, both in doc/records.rst.

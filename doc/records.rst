@@ -228,3 +228,166 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 38.6
 
 The latch flips are one ramp step (0.2 mV) either side of zero with no mismatch, which is the testbench's resolution. The noise figure at sf_hot_lv (53.5 nV/rtHz) is close to ss_hot's 53.6 nV/rtHz, so the stretch row's margin is set by the hot corners, whichever MOS is slow.
+
+Trim with a forced offset
+-------------------------
+
+``make forced-offset`` trims the whole circuit with an offset source in series with the gate of the pair's VP input (benches/forced_offset.sp, vos) at each corner, with no mismatch and with the ladder references centred on VMID. The amplifier core is simulated from its extracted layout, the other cells from their schematics and the logic through d_cosim. The same target then runs the model bench at that corner and the model's residue record (``python -m model.lervane residue``) for the same forced offsets, with the latch offset at its measured centre (-0.24 mV). Each cell gives the residual in mV after TRIM is released, input-referred, and the final code, transistors first and model second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Forced offset
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - +15 mV
+     - +0.173, 0 / +0.153, 0
+     - +0.199, 0 / +0.182, 0
+     - +0.200, 0 / +0.183, 0
+     - +0.142, 0 / +0.119, 0
+   * - +14 mV
+     - -0.381, 1 / -0.410, 1
+     - -0.358, 1 / -0.383, 1
+     - -0.357, 1 / -0.382, 1
+     - -0.408, 1 / -0.442, 1
+   * - -14 mV
+     - +0.298, 62 / +0.310, 62
+     - +0.267, 62 / +0.278, 62
+     - +0.280, 62 / +0.292, 62
+     - +0.333, 62 / +0.346, 62
+   * - -15 mV
+     - -0.254, 63 / -0.253, 63
+     - -0.288, 63 / -0.287, 63
+     - -0.274, 63 / -0.273, 63
+     - -0.216, 63 / -0.215, 63
+
+The model finds the transistors' code in all 16 runs, and its residual is within 0.034 mV of theirs. Offsets of +-15 mV are at the ends of the trim range. The search ends on code 0 or 63, and the residual is what the end code leaves, well within 1.5 mV. The trim range is about +-14.8 mV of amplifier offset, because the offset sees a noise gain of 17.3 during the search (model bench, trim_noise_gain at every corner). The 1.8 % of the nulled offset that returns when TRIM is released (returned_pct, 1.6 to 2.1 % over the corners in the model) is in every residual above.
+
+Planted fault in the input legs
+-------------------------------
+
+tests/faults/input_leg_unit.patch draws R1a and R1b a whole unit long (l = 119.77 um) in the netlist writer, the netlist and the layout script, so the extracted array still matches its schematic. It forgets that the bridge's own 1 kOhm completes each input leg to 51 kOhm. The sign-off's faults check applies it to a copy and requires the gain_error row to fail. The figures below come from ``signoff sim signoff/lervane.toml model --corner tt`` in a copy with the patch applied and the three blocks drawn again, and from the same command on the product.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Product
+     - With the fault
+   * - Model gain error (model_gain_error_pct)
+     - -0.047 %
+     - -1.966 %
+   * - Transistor gain error (transistor_gain_error_pct)
+     - -0.048 %
+     - -1.966 %
+   * - Model agreement (gain_error_delta_pp)
+     - 0.0003 pp
+     - 0.0003 pp
+   * - Noise gain after trim
+     - 17.00
+     - 16.69
+
+The fault moves the model's gain error by 1.92 percentage points, past the 1 % limit, and the model follows the transistors. The closed_loop testbench on the same copy read a gain of 15.685 (1.966 % error) at tt.
+
+Trimmed offset over temperature
+-------------------------------
+
+``make model-records`` fits the model at tt, trims 1,000 mismatch samples of the model at 27 C (seed 1), holds each sample's code and refits the blocks at each temperature through the model decks (``python -m model.lervane drift``). The samples ended on codes 28 to 35, and the nominal amplifier on code 32. The figures are from the model, with the core from its extracted layout in the fit decks. The mismatch of each device is held fixed in volts over temperature, so only the fitted gains, the array and the ladder move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - Amplifier's own offset (mV)
+     - Nominal residual (mV)
+     - Mean (mV)
+     - Sigma (mV)
+     - Worst (mV)
+   * - -40
+     - -0.033
+     - +0.204
+     - -0.022
+     - 0.175
+     - 0.535
+   * - 0
+     - -0.036
+     - +0.201
+     - -0.024
+     - 0.175
+     - 0.542
+   * - 27
+     - -0.037
+     - +0.200
+     - -0.026
+     - 0.174
+     - 0.545
+   * - 85
+     - -0.042
+     - +0.195
+     - -0.031
+     - 0.174
+     - 0.550
+
+The trimmed offset moves by less than 0.01 mV from -40 to 85 C after a trim at 27 C. The nominal amplifier sits 0.03 mV above the boundary between codes 31 and 32, so its residual is near the top of its half-code window. Note that the model has no temperature term of the mismatch itself, so a drift of the pair's threshold mismatch is not in these figures.
+
+Noise spectrum
+--------------
+
+``make model-records`` also runs the model's spectrum record (``python -m model.lervane spectrum``) at tt and ss_hot. It takes the amplifier's input noise from .noise on the amplifier, adds 4kTR of each resistor with the bridge's 1 kOhm a side, and refers the sum to Vd. Beside it, .noise on the transistor closed loop at code 32 is divided by the closed-loop gain at each frequency. Both are estimates with the trim idle, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - tt amplifier at VP
+     - tt model
+     - tt transistors
+     - ss_hot amplifier at VP
+     - ss_hot model
+     - ss_hot transistors
+   * - 10 Hz
+     - 482.9
+     - 514.8
+     - 514.8
+     - 557.7
+     - 594.5
+     - 594.5
+   * - 100 Hz
+     - 138.9
+     - 153.6
+     - 153.6
+     - 160.5
+     - 177.3
+     - 177.3
+   * - 1 kHz
+     - 42.3
+     - 61.8
+     - 61.8
+     - 49.0
+     - 71.4
+     - 71.4
+   * - 10 kHz
+     - 17.7
+     - 46.4
+     - 46.4
+     - 20.9
+     - 53.6
+     - 53.6
+   * - 100 kHz
+     - 13.6
+     - 44.8
+     - 44.8
+     - 16.3
+     - 51.8
+     - 51.8
+   * - 1 MHz
+     - 13.5
+     - 44.8
+     - 45.5
+     - 16.4
+     - 51.8
+     - 52.8
+
+All densities are in nV/rtHz. The model agrees with the transistors within 0.03 % up to 100 kHz. At 1 MHz the loop gain has run out and the transistors read 1.6 % (tt) and 2.0 % (ss_hot) higher. The amplifier's flicker noise is the larger part below about 1 kHz. At 10 kHz the resistors are 83 % of the noise power at ss_hot (48.8 of 53.6 nV/rtHz), so the stretch row's margin rests on the passives.

@@ -42,7 +42,7 @@ def scopes(text):
             found[inside] = (" ".join(word for word in words[2:] if "=" not in word), [])
         elif first == ".ends":
             inside = None
-        elif first[0] in "xmrc":
+        elif first[0] in "xmrcv":
             found[inside][1].append(words)
     return found
 
@@ -179,3 +179,41 @@ def test_loop_gain_check_catches_a_change(case, expected):
 def test_loop_gain_check_refuses_a_garbled_deck():
     differences = loop_gain_differences("this is not a deck\n")
     assert "xstage: missing" in differences
+
+
+def forced_offset_differences(deck_text):
+    """Where the forced-offset deck's front end leaves front_end, once VOS is taken out of the pair's VP."""
+    expected = front_end_instances()
+    parts = subcircuits(deck_text)
+    if "front_end" not in parts:
+        return ["front_end: missing"]
+    _, lines = parts["front_end"]
+    sources = [words for words in lines if words[0].lower() == "vos"]
+    if len(sources) != 1 or [net.upper() for net in sources[0][1:3]] != ["VPF", "VP"]:
+        return ["vos: not exactly one source from VPF to VP"]
+    found = {words[0].lower(): instance(words) for words in lines if words[0].lower() != "vos"}
+    if "xpair" in found:
+        nets, cell, values = found["xpair"]
+        found["xpair"] = (tuple("VP" if net == "VPF" else net for net in nets), cell, values)
+    differences = [f"{name}: missing" for name in expected if name not in found]
+    differences += [f"{name}: not in front_end" for name in found if name not in expected]
+    differences += [f"{name}: {found[name]} against {expected[name]}" for name in expected if name in found and found[name] != expected[name]]
+    return differences
+
+
+def test_forced_offset_is_front_end():
+    print("comparing benches/forced_offset.sp with cells/front_end.sp")
+    assert forced_offset_differences((ROOT / "benches" / "forced_offset.sp").read_text()) == []
+
+
+def test_forced_offset_check_catches_a_change():
+    text = (ROOT / "benches" / "forced_offset.sp").read_text()
+    print("checking a forced-offset deck with the source on VN")
+    moved = text.replace("VOS VPF VP", "VOS VNF VN").replace("xpair VPF VN", "xpair VP VNF")
+    assert forced_offset_differences(moved) != []
+    print("checking a forced-offset deck without the OUT wire load")
+    assert "xwout: missing" in forced_offset_differences(text.replace("xwout OUT VSS cparasitic c=40f\n", ""))
+
+
+def test_forced_offset_check_refuses_a_garbled_deck():
+    assert forced_offset_differences("this is not a deck\n") == ["front_end: missing"]

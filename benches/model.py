@@ -1,0 +1,86 @@
+# Lervane model bench
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+# Put the project first, because this script's own name would hide the model package.
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import lervane, spice  # noqa: E402
+
+SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+
+def settings():
+    missing = [name for name in SETTINGS if not os.environ.get(name)]
+    if missing:
+        raise spice.DeckError(f"not set: {', '.join(missing)}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise spice.DeckError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {error}") from None
+    return os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]), vdd, temp
+
+
+def run():
+    corner, folder, vdd, temp = settings()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+
+    # fit the blocks at this corner
+    fit, figures = spice.fit_block(header, netlist, folder, vdd, temp, retune=False)
+
+    # run the transistor closed loop
+    transistor = spice.run_deck("closed_loop", {"header": header, "netlist": netlist, "root": ROOT}, folder)
+
+    # evaluate the model beside it
+    print(f"model: {lervane.SAMPLES} mismatch samples at {corner}, seed {lervane.SEED}", file=sys.stderr)
+    results = lervane.evaluate(fit)
+    results["transistor_gain_error_pct"] = transistor["gain_error_pct"]
+    results["transistor_noise_nv_rthz"] = transistor["input_nv_rthz"]
+    results["gain_error_delta_pp"] = abs(results["model_gain_error_pct"] - transistor["gain_error_pct"])
+    results.update(
+        gm1_us=fit["gm1"] * 1e6,
+        gm3_us=fit["gm3"] * 1e6,
+        gm6_us=fit["gm6"] * 1e6,
+        ro24_mohm=fit["ro24"] * 1e-6,
+        ro5_mohm=fit["ro5"] * 1e-6,
+        ro67_kohm=fit["ro67"] * 1e-3,
+        gbw_mhz=fit["gbw"] * 1e-6,
+        unit_kohm=fit["r2a"] / 16e3,
+        r1_kohm=fit["r1a"] * 1e-3,
+        ladder_rout_kohm=fit["ladder_rout"] * 1e-3,
+        switch_ron_ohm=fit["switch_ron"],
+        amp_noise_nv_rthz=fit["amp_noise"] * 1e9,
+        vth1_v=fit["vth1"],
+        vth5_v=fit["vth5"],
+    )
+    bad = [name for name, value in results.items() if not math.isfinite(value)]
+    if bad:
+        raise spice.DeckError(f"not a number: {', '.join(bad)}")
+
+    # keep the fit for the records
+    document = {"corner": corner, "header": str(header), "netlist": str(netlist), "fit": fit,
+                "figures": {**figures, "closed_loop": transistor}, "results": results}
+    (folder / "fit.json").write_text(json.dumps(document, indent=2) + "\n")
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        run()
+    except spice.DeckError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,361 @@
+Lervane bridge-sensor front end
+===============================
+
+Lervane amplifies the differential output of a resistive sensor bridge by 16 and nulls its own input offset with an on-chip successive-approximation trim. A Miller two-stage amplifier on sg13_hv devices sits in a four-resistor difference amplifier of rppd units, so the gain is set by a ratio of matched resistors and holds within 1 % over process, a 3.0 to 3.6 V supply and -40 to 85 C. The output drives 10 pF in parallel with 100 kOhm. At power-up a 6-bit R-2R ladder on the reference side of the difference amplifier is searched by a StrongARM latch and a small SystemVerilog state machine until the output sits at mid-supply with the bridge pins shorted, which leaves at most 1.5 mV of input-referred offset.
+
+The figures in this datasheet come from simulation on the IHP SG13G2 PDK. The amplifier core (diff_pair, second_stage and feedback_array) is simulated from its extracted layout with wiring capacitance, and the other six cells from their schematics with junction areas and estimated wire loads. Each figure names the run that made it.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    bridge ──BRP──┬── R1b ── VP ─(+)                 ┌── OUT ──> 10 pF || 100 kOhm
+                  │                    amplifier ────┤
+           input_short                               │
+                  │                                  │
+    bridge ──BRN──┴── R1a ── VN ─(-)── R2a (16 units)┘
+                         VP ── R2b (15 units) ── REF <── trim_ladder <── trim logic
+                                                                             ^
+                         OUT ── strongarm_latch (against VMID) ──────────────┘
+
+The output is OUT = REF + 16 (Vd + Vos), where Vd is the bridge's open-circuit differential voltage (the figure that a sensor datasheet gives in mV/V) and Vos is the amplifier's input offset. Each input leg is R1 (50 kOhm) plus the bridge's own 1 kOhm Thevenin resistance, and R2 is 816 kOhm on both sides. On the reference side the ladder's output resistance (51 kOhm) is the sixteenth unit of R2b.
+
+Pins
+----
+
+Lervane is the front end (cells/front_end.sp) together with the trim logic (rtl/trim_sar.sv). The pins between the two, D5 to D0, HALF, TRIM, STROBE and DECISION, are internal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Type
+     - Function
+   * - BRP, BRN
+     - input
+     - Bridge terminals. The gain is specified against the bridge's open-circuit differential voltage for a bridge of 2 kOhm arms (1 kOhm Thevenin resistance a side).
+   * - OUT
+     - output
+     - Amplifier output, REF + 16 (Vd + Vos). Rated for 10 pF in parallel with 100 kOhm to VSS.
+   * - VMID
+     - input
+     - Mid-supply reference, VDD/2. The latch compares OUT with it during trim.
+   * - VREFH, VREFL
+     - input
+     - Ladder references, VMID + 256 mV and VMID - 256 mV. They set the trim range and the output's zero.
+   * - IREF
+     - input
+     - Bias current, 5 uA into the pin from VDD.
+   * - CLK
+     - input
+     - Trim clock, 1 MHz, on VDDL.
+   * - RSTN
+     - input
+     - Reset of the trim logic, active low, on VDDL. Reset loads code 32.
+   * - START
+     - input
+     - Starts a trim on its rising edge, on VDDL.
+   * - DONE
+     - output
+     - Asserted when the trim has ended and the code is held, on VDDL.
+   * - VDD
+     - supply
+     - Analog supply, 3.0 to 3.6 V.
+   * - VDDL
+     - supply
+     - Logic supply for the trim logic and the low side of the level shifters, 1.2 V +-10 %.
+   * - VSS
+     - supply
+     - Ground and substrate.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VDD
+     - 3.0 to 3.6 V
+   * - VDDL
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Load on OUT
+     - 10 pF in parallel with 100 kOhm
+   * - Bridge
+     - 2 kOhm arms, balanced within 10 mV during trim
+   * - Input common mode
+     - VDD/2, from the bridge's own supply
+
+The simulated corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the resistors and capacitors at their matching extremes (slow with the highest values, fast with the lowest). The crossings of these ranges are recorded in doc/records.rst.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed below with its limit, the worst figure over the corners (and mismatch samples, where a row has them) and the corner where it occurred. Unless stated otherwise, a figure comes from the whole sign-off run, ``signoff run signoff/lervane.toml``, of the last CI run recorded in the README, and the Source column says what was simulated: the extracted core with the other cells from their schematics, the schematic alone, the Python model (model/lervane.py), the RTL, or the drawn layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 10 18 12
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Testbench
+   * - Closed-loop gain error against Vd, \|G/16 - 1\|
+     - at most 1 %
+     - 0.280 %
+     - ff_cold
+     - extracted core
+     - closed_loop
+   * - -3 dB bandwidth, 10 pF || 100 kOhm
+     - at least 200 kHz
+     - 500 kHz
+     - ss_hot
+     - extracted core
+     - closed_loop
+   * - Phase margin of the loop, array and load in place
+     - at least 55 deg
+     - 69.7 deg
+     - ff_cold
+     - extracted core
+     - loop_gain
+   * - Incremental gain, OUT from 0.3 to 2.7 V
+     - within 1 %
+     - 0.119 %
+     - ss_cold
+     - extracted core
+     - linearity
+   * - Input common-mode window, low edge (1 dB flatness)
+     - at most 1.40 V
+     - 1.02 V
+     - ss_cold
+     - extracted core
+     - cm_window
+   * - Input common-mode window, high edge (1 dB flatness)
+     - at least 1.60 V
+     - 1.89 V
+     - ss_cold
+     - extracted core
+     - cm_window
+   * - Supply current from VDD, trim idle, bridge excluded
+     - at most 300 uA
+     - 124 uA
+     - tt
+     - extracted core
+     - supply
+   * - Input-referred offset after trim, 12 samples a corner
+     - at most 1.5 mV
+     - 0.427 mV
+     - ss_hot
+     - extracted core, logic in d_cosim
+     - trim
+   * - Amplifier offset before trim, 12 samples a corner (stretch)
+     - at most 16 mV
+     - 0.852 mV
+     - ff_cold
+     - extracted core
+     - trim
+   * - Latch input offset sigma, 30 samples
+     - at most 4 mV
+     - 1.53 mV
+     - tt
+     - schematic
+     - latch
+   * - Front-end DC CMRR against Vd, worst of 12 samples
+     - at least 60 dB
+     - 66.6 dB
+     - ff_cold
+     - extracted core
+     - cmrr
+   * - Whole circuit after trim, error at +-40 mV, typical
+     - at most 1.9 mV
+     - 0.195 mV
+     - tt
+     - extracted core, logic in d_cosim
+     - function
+   * - Whole circuit after trim, error at +-40 mV
+     - at most 1.9 mV
+     - 0.290 mV
+     - ff_cold
+     - extracted core, logic in d_cosim
+     - function
+   * - Model gain error against the transistors
+     - at most 0.2 pp
+     - 0.0003 pp
+     - tt
+     - model fitted to the extracted core
+     - model
+   * - Model trim yield, 1,000 samples within 1.5 mV (stretch)
+     - at least 99 %
+     - 100 %
+     - every corner
+     - model
+     - model
+   * - Input-referred noise at 10 kHz (stretch)
+     - at most 55 nV/rtHz
+     - 53.6 nV/rtHz
+     - ss_hot
+     - .noise on the extracted core
+     - noise
+   * - Trim logic testbench failures
+     - 0
+     - 0
+     - none
+     - RTL in Icarus
+     - logic
+   * - Trim logic offsets tried
+     - at least 64
+     - 132
+     - none
+     - RTL in Icarus
+     - logic
+   * - Unknown output bits after reset
+     - 0
+     - 0
+     - none
+     - RTL in Icarus
+     - logic
+   * - Route and DRC violations of the trim logic
+     - 0
+     - 0
+     - none
+     - OpenROAD flow
+     - flow
+   * - Worst setup slack, 1 MHz, 5 % derate
+     - at least 0 ns
+     - 498.632 ns
+     - slow
+     - OpenROAD flow, routed
+     - flow
+   * - Worst hold slack, 1 MHz, 5 % derate
+     - at least 0 ns
+     - 0.124 ns
+     - fast
+     - OpenROAD flow, routed
+     - flow
+   * - N+ areas beyond 20 um of a substrate tie (LU.b)
+     - 0
+     - 0
+     - none
+     - drawn core
+     - kit_rules
+   * - Spacing faults beside wide metal
+     - 0
+     - 0
+     - none
+     - drawn core
+     - kit_rules
+
+The model agreement row holds at every corner when the model's gain error is within 0.2 percentage points of the transistors' at the same corner. Stretch rows are printed and do not gate the sign-off.
+
+Typical curves
+--------------
+
+The curves are made by ``make plots`` (doc/plots.py), which runs the named testbench with ``signoff sim`` at the named corner, with no mismatch, the amplifier core from its extracted layout and the other cells from their schematics.
+
+.. figure:: closed_loop_gain.png
+   :alt: Closed-loop gain against frequency at the four corners
+
+   Closed-loop gain against Vd. The gain at 100 Hz is 15.955 to 16.023 V/V and the -3 dB bandwidth 500 kHz (ss_hot) to 1,060 kHz (ff_cold). Testbench closed_loop at every corner.
+
+.. figure:: loop_gain.png
+   :alt: Loop gain and phase at tt and ff_cold
+
+   Loop gain and phase, broken at OUT with the array and the load in place. At tt the loop gain is 66.1 dB at 100 Hz and crosses 0 dB at 508 kHz with 75.5 deg of margin. At ff_cold it crosses at 670 kHz with 69.7 deg. Testbench loop_gain at tt and ff_cold.
+
+.. figure:: linearity.png
+   :alt: Incremental gain over the output range at ss_cold
+
+   Incremental gain as OUT is swept from 0.3 to 2.7 V at 3.0 V and -40 C. It stays between 16.015 and 16.019 V/V. Testbench linearity at ss_cold.
+
+.. figure:: trim_search.png
+   :alt: OUT and the code during a trim at tt
+
+   A trim at tt. The testbench centres the ladder references 160 mV above VMID, so the search starts with OUT 159 mV above VMID, ends on code 12 and asserts DONE at 69.5 us. Testbench trim at tt.
+
+.. figure:: noise.png
+   :alt: Input-referred noise against frequency at tt and ss_hot
+
+   Input-referred noise density against Vd, from .noise at code 32 referred by the closed-loop gain at each frequency. It is 46.4 nV/rtHz at 10 kHz at tt and 53.6 nV/rtHz at ss_hot. Testbench noise at tt and ss_hot.
+
+The plots run without mismatch, so the trim plot shows the search, not a spread.
+
+Trimming
+--------
+
+You trim Lervane once after power-up, with the bridge at rest:
+
+#. Hold RSTN low while VDD, VDDL, IREF and the references settle, then release it. Reset loads code 32, which puts REF at VMID.
+#. Pulse START high for at least two clock periods.
+#. Wait for DONE. The logic asserts TRIM, which closes input_short across BRP and BRN, then decides one bit a step from bit 5 down to bit 0, eight clocks a bit. It then releases TRIM, switches on the half-step leg and holds the code. DONE rises 58 us after START at 1 MHz (69.5 us after power-up in the testbenches).
+
+The code stays until the next reset. Note that each decision is made with the bridge pins shorted through input_short, so what the bridge does during the search reaches the trim only through that switch.
+
+Trim range
+   The ladder moves REF by 8 mV a code, from -256 mV (code 0) to +248 mV (code 63) about VMID, and REF reaches OUT with a gain of 1. During the search the offset sees a noise gain of 17.3, because input_short puts its own resistance (Ron, at most 40 Ohm) between the inputs in place of the bridge's 2 kOhm. The codes therefore null amplifier offsets of about +-14.8 mV (256 mV / 17.3), not +-16 mV. An offset beyond that ends the search on code 0 or 63. ``make forced-offset`` forces offsets of +-14 mV and +-15 mV at every corner (doc/records.rst, "Trim with a forced offset"). With +15 mV the search ended on code 0 and with -15 mV on code 63 at every corner, and the residual was at most 0.29 mV. The model found the same codes, with residuals within 0.034 mV of the transistors'.
+
+Offset returned when the switch opens
+   After TRIM is released the noise gain falls from 17.3 to 17.0, so about 1.8 % of the offset that the trim nulled returns at the output (-0.27 mV input-referred for +15 mV).
+
+Bridge imbalance and signal during trim
+   A bridge that is not balanced during trim leaks Ron/(Ron + 2 kOhm) of its imbalance into the trim, 1.3 % at ss_hot, where the model bench fits Ron at 26 Ohm. ``make imbalance`` ran the trim with a 10 mV bridge zero offset at every corner. The search ended one code lower than with a balanced bridge (code 11 against 12), and the residual moved from +0.22 to +0.24 mV to -0.26 to -0.28 mV, which is within half a code of the ideal either way. A bridge signal above about 38 mV during trim takes up the 0.5 mV that the trimmed-offset budget leaves for it at ss_hot, so keep the bridge at rest while DONE is low.
+
+What the residue is made of
+   The search ends on the highest code with OUT at or below VMID, and the half-step leg (4 mV at REF) that turns on with DONE centres the residue at +-0.5 of a code (+-0.23 mV input-referred). The latch offset at OUT is divided by the gain of about 17, and the trim release adds 1.8 % of the nulled offset. The trim testbench, which starts every run about 10 mV off, ended within 0.427 mV (at ss_hot) over 12 mismatch samples at each corner. The model trims 1,000 mismatch samples at each corner to a sigma of 0.174 mV and a worst of 0.552 mV (ss_hot), and all of them within 1.5 mV.
+
+Input common-mode range
+-----------------------
+
+The specification's rows judge the input common-mode window as gain flatness. The cm_window testbench holds OUT at VDD/2 with a DC servo, moves the common mode from VDD/2 in 10 mV steps, and stops where the open-loop gain has moved by 1 dB. At ss_cold the window is 1.02 to 1.89 V, against the specification's 1.40 and 1.60 V.
+
+The headroom of the input pair is wider. By hand it runs from Vgs(M1) + Vov(M5), where the tail transistor leaves saturation, up to VDD - Vsg(M3) + Vth(M1), where the input transistors leave saturation. With the model's figures at ss_cold (Vgs(M1) 0.851 V, Vth(M1) 0.835 V, Vgs(M5) 0.782 V, Vth(M5) 0.662 V and Vsg(M3) 0.855 V) the headroom runs from 0.97 to 2.98 V. The low edges nearly agree. The high edge of flatness is much lower because the output resistance of the sg13_hv input devices falls as their drain-source voltage shrinks. The model's amplifier deck, run at ss_cold with the common mode at 1.02, 1.5 and 1.89 V, gave Ad1 of 471, 419 and 373 V/V, with the pair's output resistance at 1.87, 1.60 and 1.40 MOhm. With 66 dB of loop gain a 1 dB change of the open-loop gain moves the closed-loop gain by less than 0.01 %. In the application the input common mode is VDD/2 from the bridge, which is inside both windows at ss_cold and inside the headroom that the model bench prints at every corner (0.88 to 3.05 V at ss_hot, the narrowest).
+
+Noise
+-----
+
+The noise row is an estimate from ngspice's .noise analysis on the operating point at code 32, with the trim idle and the latch and logic not clocking. ngspice has no periodic noise analysis and its devices are silent in transient, so what the clocked trim circuit adds is not in the figure. In normal operation the latch and the logic are idle after DONE. The input-referred density at 10 kHz is 46.4 nV/rtHz at tt and 53.6 nV/rtHz at ss_hot, against the stretch limit of 55 nV/rtHz. The passives (the bridge's 1 kOhm a side and R1 and R2 referred to the input) are 83 % of the noise power at ss_hot (48.8 nV/rtHz), and the amplifier is the rest. The amplifier's flicker noise is the larger part below about 1 kHz. doc/records.rst has the spectrum from 10 Hz to 1 MHz, from the model and from .noise on the transistors.
+
+From the discrete matched-pair amplifier
+----------------------------------------
+
+Lervane takes the topology of "Lab 4: Operational Amplifier", a CMOS amplifier built from ALD1101 and ALD1102 matched pairs on a breadboard, and moves it onto the SG13G2 kit. The changes and their reasons are:
+
+Two stages instead of one
+   The lab's amplifier is a single stage, a differential pair with a mirror load, with Ad = gm (ro2 || ro4). At IB = 1 mA its TA notes give 36.3 dB of differential gain, 83.6 dB of CMRR and a 5.18 kHz bandwidth into 1 nF (TA notes, Preparation 2). In a difference amplifier with a gain of 16, the feedback factor is 1/17, so 36.3 dB (65) would leave a loop gain of about 4 and a gain error near 20 %. Lervane keeps the same input stage (Ad1 = gm1 (ro2 || ro4), at least 52 dB from the extracted pair) and adds a common-source second stage, which brings the open-loop gain to about 90 dB (Ad1 and the second stage's gain from the model bench, 90.2 dB at ss_hot) and the gain error under 0.3 %.
+
+Miller compensation and a small load
+   The lab's bandwidth is set by the output resistance against 1 nF at the single high-impedance node. Lervane drives 10 pF || 100 kOhm at about 124 uA in all, an eighth of the lab's bias current, and has two high-impedance nodes, so it needs compensation to be stable in the feedback loop. A 4 pF cap_cmim with a 21 kOhm rppd nulling resistor splits the poles. The loop keeps at least 69.7 deg of phase margin at every corner, and the closed-loop bandwidth is at least 500 kHz.
+
+Matching on chip
+   The lab relies on two matched transistors in one package and notes that the measured common-mode gain is much worse than the calculated one because of mismatch (TA notes, Lab). On chip the input pair is drawn as a common centroid (ABBA three times) between dummies, with 900 um2 a device for offset and flicker noise, and the resistor array interleaves the two R2 strings about their common centre. CMRR then rests mostly on the array's ratio matching (at least 66.6 dB over 12 mismatch samples), not on the amplifier's 2 gm1 gm3 ro5 (ro2 || ro4).
+
+Common-mode choice
+   The lab chooses its input common mode as Vov5 + Vgs4 for the widest output swing (Preparation 3). Lervane's common mode is fixed at VDD/2 by the bridge, and the same expression sets the low edge of its headroom (see Input common-mode range).
+
+Successive-approximation trim instead of a potentiometer
+   The lab nulls the offset by hand with multi-turn potentiometers on the inputs until the output reaches its equilibrium (Lab 2 and 3). Lervane does the same null by itself at power-up. The search runs against the amplifier's own output with the bridge pins shorted, and moves the reference side of the difference amplifier, so nothing is added in the signal path and no adjustment is needed after assembly.
+
+Trim logic
+----------
+
+The search (rtl/trim_sar.sv) is synthesisable SystemVerilog. In the simulations of the whole circuit it runs in ngspice through d_cosim, built with Verilator, behind a wrapper with one input and one output vector. It is checked by a self-checking Icarus testbench against its model, with one offset in every code, and by a reset test that fails on any unknown output. The kit's stock OpenROAD flow takes it from RTL to a routed block on the ihp-sg13g2 platform at 1 MHz with a 5 % derate. The detailed router and the platform's minimal KLayout DRC deck (sg13g2_minimal, density rules off for a bare block) leave no violation, and with each corner timed on its own after routing the worst setup slack is 498.632 ns (slow) and the worst hold slack 0.124 ns (fast). ``make flow`` runs the flow (flow/run.sh) in about a minute.
+
+Layout
+------
+
+.. image:: layout.png
+   :alt: Layout of diff_pair, second_stage and feedback_array
+
+The picture shows the drawn core, from left to right diff_pair, second_stage and feedback_array, made by ``make layout`` and ``make picture`` from one klayout.db script a block. Each block has no DRC error in the kit's KLayout deck, its extraction matches its schematic, and the two kit rules that the deck leaves out (LU.b and the spacing beside wide metal) are measured by tools/kit_rules.py with no fault. The other six cells are not drawn yet.
+
+Later work
+----------
+
+A chopped first stage is the next step. It would move the pair's flicker noise, the larger part of the amplifier's noise below about 1 kHz, out of the signal band, and the drift of the pair's offset with it, which the model's record over temperature does not cover. The six cells that are still simulated from their schematics are to be drawn.

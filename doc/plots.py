@@ -1,0 +1,290 @@
+# Datasheet curves
+
+import concurrent.futures
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import time
+
+import matplotlib
+import matplotlib.ticker
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/lervane.toml"
+RUNS_DIR = ROOT / "build" / "plots"
+DOC = ROOT / "doc"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+GAIN = 16.0
+PARALLEL = 2
+
+# The trim run is the long one, so it goes first and the short ones share the other slot.
+RUNS = [
+    ("trim", "tt"),
+    *[("closed_loop", corner) for corner in CORNERS],
+    ("loop_gain", "tt"),
+    ("loop_gain", "ff_cold"),
+    ("linearity", "ss_cold"),
+    ("noise", "tt"),
+    ("noise", "ss_hot"),
+]
+
+# Columns that each bench's wrdata line writes
+COLUMNS = {"closed_loop": 2, "loop_gain": 4, "linearity": 6, "noise": 2, "trim": 10}
+
+
+class PlotError(Exception):
+    pass
+
+
+def run_folder(bench, corner):
+    return RUNS_DIR / f"{bench}-{corner}"
+
+
+def data_path(bench, corner):
+    return run_folder(bench, corner) / "spec" / bench / corner / f"{bench}.dat"
+
+
+def simulate(bench, corner):
+    folder = run_folder(bench, corner)
+    data_path(bench, corner).unlink(missing_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"plots: {bench} at {corner} started", flush=True)
+    start = time.monotonic()
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", os.path.relpath(folder, ROOT)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = folder.with_suffix(".log")
+    log.write_text(result.stdout + result.stderr)
+    seconds = time.monotonic() - start
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-6:])
+        raise PlotError(f"{bench} at {corner} exited with {result.returncode} after {seconds:.0f} s (log {os.path.relpath(log, ROOT)}):\n{tail}")
+    print(f"plots: {bench} at {corner} done in {seconds:.0f} s", flush=True)
+    return seconds
+
+
+def read_data(bench, corner):
+    path = data_path(bench, corner)
+    name = os.path.relpath(path, ROOT)
+    if not path.is_file():
+        raise PlotError(f"{bench} at {corner} wrote no {name}")
+    if path.stat().st_size == 0:
+        raise PlotError(f"{name} is empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{name} cannot be read: {error}") from None
+    if data.shape[0] < 2:
+        raise PlotError(f"{name} holds {data.shape[0]} rows")
+    if data.shape[1] != COLUMNS[bench]:
+        raise PlotError(f"{name} has {data.shape[1]} columns, not {COLUMNS[bench]}")
+    if not np.all(np.isfinite(data)):
+        raise PlotError(f"{name} holds values that are not finite")
+    return data
+
+
+def falling_crossing(x, y, level, log_x=True):
+    """First x at which y falls through level, interpolated on a log axis where asked."""
+    below = np.nonzero((y[:-1] >= level) & (y[1:] < level))[0]
+    if below.size == 0:
+        return None
+    i = below[0]
+    u = np.log10(x[i:i + 2]) if log_x else x[i:i + 2]
+    point = u[0] + (level - y[i]) * (u[1] - u[0]) / (y[i + 1] - y[i])
+    return 10 ** point if log_x else point
+
+
+def value_at(x, y, at):
+    return float(np.interp(np.log10(at), np.log10(x), y))
+
+
+def save(figure, name, text):
+    figure.text(0.01, 0.01, text, fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    path = DOC / name
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    plt.close(figure)
+    size = path.stat().st_size
+    print(f"plots: wrote doc/{name} ({size // 1024} kB)", flush=True)
+    if size > 100_000:
+        raise PlotError(f"doc/{name} is {size} bytes, over 100 kB")
+
+
+def closed_loop_plot():
+    figure, axes = plt.subplots(figsize=(6.4, 4))
+    figures = {}
+    for corner in CORNERS:
+        data = read_data("closed_loop", corner)
+        frequency, gain = data[:, 0], data[:, 1]
+        low = value_at(frequency, gain, 100.0)
+        corner_hz = falling_crossing(frequency, gain, low / np.sqrt(2))
+        if corner_hz is None:
+            raise PlotError(f"closed_loop at {corner}: the gain never falls 3 dB")
+        figures[corner] = (low, corner_hz)
+        axes.semilogx(frequency, 20 * np.log10(gain), label=f"{corner}, -3 dB at {corner_hz / 1e3:.0f} kHz")
+        print(f"plots: closed_loop at {corner}: gain at 100 Hz {low:.4f} V/V, -3 dB at {corner_hz / 1e3:.1f} kHz")
+
+    axes.axhline(20 * np.log10(GAIN) - 3, color="0.6", linestyle=":", linewidth=1)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Gain Vout/Vd (dB)")
+    axes.set_ylim(-20, 30)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    axes.set_title("Closed-loop gain, 10 pF || 100 kOhm load", fontsize=10)
+    save(figure, "closed_loop_gain.png", "Bench closed_loop at tt, ss_hot, ss_cold and ff_cold, extracted core")
+    return figures
+
+
+def loop_gain_plot():
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.4, 4), sharex=True)
+    figures = {}
+    for corner in ["tt", "ff_cold"]:
+        data = read_data("loop_gain", corner)
+        frequency, loop_db, loop_phase = data[:, 0], data[:, 1], data[:, 3]
+        unity_hz = falling_crossing(frequency, loop_db, 0.0)
+        if unity_hz is None:
+            raise PlotError(f"loop_gain at {corner}: the loop gain never crosses 0 dB")
+        margin = 180 + value_at(frequency, loop_phase, unity_hz)
+        figures[corner] = (loop_db[0], unity_hz, margin)
+        label = f"{corner}, {unity_hz / 1e3:.0f} kHz, {margin:.1f} deg margin"
+        line, = magnitude.semilogx(frequency, loop_db, label=label)
+        phase.semilogx(frequency, loop_phase, color=line.get_color())
+        phase.plot([unity_hz], [margin - 180], "o", color=line.get_color(), markersize=4)
+        print(f"plots: loop_gain at {corner}: {loop_db[0]:.1f} dB at 100 Hz, crossover {unity_hz / 1e3:.1f} kHz, phase margin {margin:.1f} deg")
+
+    magnitude.axhline(0, color="0.6", linestyle=":", linewidth=1)
+    phase.axhline(-180, color="0.6", linestyle=":", linewidth=1)
+    magnitude.set_ylabel("Loop gain (dB)")
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(True, which="both", linewidth=0.3)
+    magnitude.legend(fontsize=8, loc="lower left")
+    magnitude.set_title("Loop gain, broken at OUT", fontsize=10)
+    save(figure, "loop_gain.png", "Bench loop_gain at tt and ff_cold, extracted core")
+    return figures
+
+
+def linearity_plot():
+    data = read_data("linearity", "ss_cold")
+    output, slope = data[:, 3], data[:, 5]
+    inside = (output >= 0.3) & (output <= 2.7)
+    if np.count_nonzero(inside) < 10:
+        raise PlotError("linearity at ss_cold: the sweep barely reaches 0.3 to 2.7 V")
+    lowest, highest = slope[inside].min(), slope[inside].max()
+    print(f"plots: linearity at ss_cold: incremental gain {lowest:.4f} to {highest:.4f} V/V from 0.3 to 2.7 V")
+
+    figure, axes = plt.subplots(figsize=(6.4, 4))
+    axes.axvspan(0.3, 2.7, color="0.93")
+    axes.axhspan(GAIN * 0.99, GAIN * 1.01, color="tab:green", alpha=0.12, label="16 V/V +-1 %")
+    axes.plot(output, slope, label=f"ss_cold, {lowest:.3f} to {highest:.3f} V/V inside")
+    axes.set_xlim(0, 3.0)
+    axes.set_ylim(GAIN * 0.975, GAIN * 1.025)
+    axes.set_xlabel("Output (V)")
+    axes.set_ylabel("Incremental gain dVout/dVd (V/V)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower center")
+    axes.set_title("Incremental gain over the output range, 3.0 V, -40 C", fontsize=10)
+    save(figure, "linearity.png", "Bench linearity at ss_cold, extracted core")
+    return lowest, highest
+
+
+def trim_plot():
+    data = read_data("trim", "tt")
+    time_us, out, mid, done = data[:, 0] * 1e6, data[:, 1], data[:, 2], data[:, 3]
+    bits = data[:, 4:10]
+
+    # Take the logic's high level from DONE, which must rise once the search ends
+    threshold = done.max() / 2
+    rises = np.nonzero(done > threshold)[0]
+    if threshold < 0.1 or rises.size == 0:
+        raise PlotError("trim at tt: DONE never rises")
+    done_us = time_us[rises[0]]
+    code = (bits > threshold) @ (2 ** np.arange(5, -1, -1))
+    print(f"plots: trim at tt: DONE at {done_us:.2f} us, final code {code[-1]}, OUT - VMID at the end {(out[-1] - mid[-1]) * 1e3:.2f} mV")
+
+    # Leave out the supply ramp, which would hide the steps of the search
+    shown = time_us >= 9
+    figure, (voltage, steps) = plt.subplots(2, 1, figsize=(6.4, 4), sharex=True, height_ratios=(3, 2))
+    voltage.plot(time_us[shown], (out - mid)[shown] * 1e3, linewidth=0.8)
+    voltage.set_ylabel("OUT - VMID (mV)")
+    steps.step(time_us[shown], code[shown], where="post", color="tab:purple")
+    steps.set_ylabel("Code")
+    steps.set_ylim(-2, 66)
+    steps.set_yticks([0, 16, 32, 48, 63])
+    steps.set_xlabel("Time (us)")
+    for axes in (voltage, steps):
+        axes.axvline(done_us, color="0.6", linestyle=":", linewidth=1)
+        axes.grid(True, linewidth=0.3)
+    steps.annotate(f"DONE, code {code[-1]}", (done_us, code[-1]), xytext=(-70, 12), textcoords="offset points", fontsize=8)
+    voltage.set_title("Offset trim search, balanced bridge", fontsize=10)
+    save(figure, "trim_search.png", "Bench trim at tt, extracted core")
+    return done_us, int(code[-1])
+
+
+def noise_plot():
+    figure, axes = plt.subplots(figsize=(6.4, 4))
+    figures = {}
+    for corner in ["tt", "ss_hot"]:
+        data = read_data("noise", corner)
+        frequency, density = data[:, 0], data[:, 1]
+        at_10k = 10 ** value_at(frequency, np.log10(density), 1e4)
+        figures[corner] = at_10k
+        axes.loglog(frequency, density, label=f"{corner}, {at_10k:.1f} nV/rtHz at 10 kHz")
+        axes.plot([1e4], [at_10k], "o", markersize=4, color=axes.lines[-1].get_color())
+        print(f"plots: noise at {corner}: {at_10k:.2f} nV/rtHz at 10 kHz, {density[0]:.0f} nV/rtHz at {frequency[0]:.0f} Hz")
+
+    axes.set_ylim(20, 1000)
+    axes.set_yticks([20, 30, 50, 100, 200, 300, 500, 1000])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input-referred noise (nV/rtHz)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="upper right")
+    axes.set_title("Input-referred noise against Vd", fontsize=10)
+    save(figure, "noise.png", "Bench noise at tt and ss_hot, extracted core, output noise over the closed-loop gain at each frequency")
+    return figures
+
+
+def main():
+    start = time.monotonic()
+    if shutil.which("signoff") is None:
+        print("plots: signoff is not on PATH", file=sys.stderr)
+        return 1
+
+    # Run the benches, two at a time
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = {pool.submit(simulate, bench, corner): (bench, corner) for bench, corner in RUNS}
+        for job in concurrent.futures.as_completed(jobs):
+            try:
+                job.result()
+            except PlotError as error:
+                print(f"plots: {error}", file=sys.stderr, flush=True)
+                failures.append(jobs[job])
+    if failures:
+        print(f"plots: {len(failures)} of {len(RUNS)} runs failed, no curves drawn", file=sys.stderr)
+        return 1
+
+    # Draw the curves
+    try:
+        closed_loop_plot()
+        loop_gain_plot()
+        linearity_plot()
+        trim_plot()
+        noise_plot()
+    except PlotError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    print(f"plots: {len(RUNS)} runs and 5 curves in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

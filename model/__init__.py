@@ -1,0 +1,1 @@
+# Lervane behavioural model

@@ -1,0 +1,249 @@
+# Lervane model decks and fit
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b|simulation interrupted|no simulations run|doanalyses|aborted"
+    r"|timestep too small|checkvalid|unable to find definition|unknown subckt|could not find",
+    re.IGNORECASE,
+)
+PLACEHOLDER = re.compile(r"<<(\w+)>>")
+
+EXPECTED = {
+    "amplifier": (
+        "vp_v", "tail_v", "mirror_v", "nbias_v", "out1_v", "tail_ua", "offset_mv", "ad1", "a0", "a_1k",
+        "rout1", "rout2", "cm_tail", "cm_mirror", "cm_current", "input_nv_rthz",
+    ),
+    "thresholds": ("vth1_v", "vth5_v", "id1_ua", "id5_ua", "gm1_device_us"),
+    "array": ("r1a", "r1b", "r2a", "r2b"),
+    "trim_parts": ("code32_v", "switch_ron", "ladder_rout", "code32_half_v", "code0_v", "code63_v"),
+    "closed_loop": ("gain_100", "gain_error_pct", "gain_10k", "input_nv_rthz"),
+}
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def parse_figures(text, expected=()):
+    """{name: number} of every "name = number" line of an ngspice log.
+
+    Any error line, a value that is not a finite number, a name printed twice or a missing
+    expected name raises DeckError.
+    """
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if FAILURE.search(line):
+            raise DeckError(f"line {number} reports a failure: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figure = float(value)
+        except ValueError:
+            raise DeckError(f"line {number}: {name} is not a number: '{value}'") from None
+        if not math.isfinite(figure):
+            raise DeckError(f"line {number}: {name} is {value}")
+        if name in figures:
+            raise DeckError(f"line {number}: {name} is printed twice")
+        figures[name] = figure
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise DeckError(f"missing {', '.join(missing)}")
+    return figures
+
+
+def fill(template, values):
+    """The template with each <<name>> replaced, every one of them known."""
+    unknown = sorted(set(PLACEHOLDER.findall(template)) - set(values))
+    if unknown:
+        raise DeckError(f"no value for {', '.join(unknown)}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), template)
+
+
+def userinit(folder):
+    """Point ngspice at a .spiceinit that loads the kit's OSDI models, unless signoff already has."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    missing = [name for name in OSDI if not (osdi / name).is_file()]
+    if missing:
+        raise DeckError(f"the kit's OSDI models are missing from {osdi}: {', '.join(missing)}")
+    folder = Path(folder) / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {osdi / name}" for name in OSDI)]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
+
+
+def run_deck(name, values, folder, expected=None):
+    """Write deck name into folder, run it in ngspice on one thread and return its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    userinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(fill((DECKS / f"{name}.sp").read_text(), values))
+    log = folder / f"{name}.log"
+    print(f"model: running {deck}", file=sys.stderr)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                env=environment, check=False)
+    except OSError as error:
+        raise DeckError(f"{name}: cannot run ngspice: {error}") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise DeckError(f"{name}: ngspice exited with {result.returncode}; see {log}")
+    try:
+        return parse_figures(result.stdout + result.stderr, EXPECTED[name] if expected is None else expected)
+    except DeckError as error:
+        raise DeckError(f"{name}: {error}; see {log}") from None
+
+
+def fit_parameters(amplifier, thresholds, array, trim_parts, vdd, temp_c):
+    """Model parameters from the figures of the four fit decks."""
+    gm1 = amplifier["ad1"] / amplifier["rout1"]
+    a2 = amplifier["a0"] / amplifier["ad1"]
+    gm6 = a2 / amplifier["rout2"]
+
+    # take the 100 kOhm load back out of the stage's output resistance
+    output = 1 / amplifier["rout2"] - 1 / 100e3
+    if output <= 0:
+        raise DeckError(f"the stage's output resistance {amplifier['rout2']:.4g} Ohm is not below its 100 kOhm load")
+
+    # find the dominant pole from the gain at 1 kHz
+    drop = (amplifier["a0"] / amplifier["a_1k"]) ** 2 - 1
+    if drop <= 0:
+        raise DeckError("the open-loop gain does not fall between 1 Hz and 1 kHz")
+    pole = 1e3 / math.sqrt(drop)
+
+    # The pair's supply carries the whole tail, so half of its change runs through the diode M3.
+    ro5 = amplifier["cm_tail"] / amplifier["cm_current"]
+    gm3 = amplifier["cm_current"] / 2 / amplifier["cm_mirror"]
+
+    return {
+        "vdd": vdd,
+        "temp_c": temp_c,
+        "gm1": gm1,
+        "ro24": amplifier["rout1"],
+        "gm3": gm3,
+        "ro5": ro5,
+        "gm6": gm6,
+        "ro67": 1 / output,
+        "gbw": amplifier["a0"] * pole,
+        "offset": amplifier["offset_mv"] * 1e-3,
+        "drain_current": amplifier["tail_ua"] * 1e-6 / 2,
+        "amp_noise": amplifier["input_nv_rthz"] * 1e-9,
+        "vgs1": amplifier["vp_v"] - amplifier["tail_v"],
+        "vsg3": vdd - amplifier["mirror_v"],
+        "vgs5": amplifier["nbias_v"],
+        "vth1": thresholds["vth1_v"],
+        "vth5": thresholds["vth5_v"],
+        "r1a": array["r1a"],
+        "r1b": array["r1b"],
+        "r2a": array["r2a"],
+        "r2b": array["r2b"],
+        "ladder_rout": trim_parts["ladder_rout"],
+        "switch_ron": trim_parts["switch_ron"],
+        "code0_v": trim_parts["code0_v"],
+        "code32_v": trim_parts["code32_v"],
+        "code32_half_v": trim_parts["code32_half_v"],
+        "code63_v": trim_parts["code63_v"],
+    }
+
+
+def retemper(header, folder, temp_c):
+    """A copy of the header in folder with its .temp line set to temp_c."""
+    text = Path(header).read_text()
+    changed, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp_c:g}", text)
+    if count != 1:
+        raise DeckError(f"{header} has {count} .temp lines, expected one")
+    path = Path(folder) / "header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(changed)
+    return path
+
+
+def fit_block(header, netlist, folder, vdd, temp_c, retune=True):
+    """Run the fit decks and return (parameters, figures of each deck).
+
+    With retune, the header is copied with its temperature set to temp_c, for runs outside signoff.
+    """
+    folder = Path(folder)
+    if retune:
+        header = retemper(header, folder, temp_c)
+    paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
+    amplifier = run_deck("amplifier", paths, folder)
+    biases = {name: f"{amplifier[name]:.9g}" for name in ("vp_v", "tail_v", "mirror_v", "nbias_v")}
+    thresholds = run_deck("thresholds", {**paths, **biases}, folder)
+    array = run_deck("array", paths, folder)
+    trim_parts = run_deck("trim_parts", paths, folder)
+    figures = {"amplifier": amplifier, "thresholds": thresholds, "array": array, "trim_parts": trim_parts}
+    return fit_parameters(amplifier, thresholds, array, trim_parts, vdd, temp_c), figures
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file as lists of floats, each row exactly columns wide."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DeckError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise DeckError(f"{path}:{number} is not numeric: {line.strip()}") from None
+        if len(row) != columns or not all(math.isfinite(value) for value in row):
+            raise DeckError(f"{path}:{number} does not hold {columns} finite numbers")
+        rows.append(row)
+    if not rows:
+        raise DeckError(f"{path} is empty")
+    return rows
+
+
+def refer_spectra(amplifier, output, gain):
+    """Frequencies, the amplifier's input noise and the closed loop's output noise over its gain.
+
+    Each argument holds (frequency, value) rows as wrdata writes them with wr_singlescale.
+    """
+    frequency = [row[0] for row in amplifier]
+    for name, rows in (("output noise", output), ("gain", gain)):
+        if len(rows) != len(frequency) or not all(
+            math.isclose(row[0], point, rel_tol=1e-6) for row, point in zip(rows, frequency)
+        ):
+            raise DeckError(f"the {name} sweep does not share the amplifier noise's frequencies")
+    if any(row[1] <= 0 for row in gain):
+        raise DeckError("the closed-loop gain is not positive at every frequency")
+    transistor = [noise[1] / loop[1] for noise, loop in zip(output, gain)]
+    return frequency, [row[1] for row in amplifier], transistor
+
+
+def noise_spectra(header, netlist, folder):
+    """Frequencies, the amplifier's input noise and the transistor closed loop's noise against Vd."""
+    folder = Path(folder)
+    paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "root": ROOT}
+    files = ("amplifier_noise.txt", "closed_loop_noise.txt", "closed_loop_gain.txt")
+
+    # clear the spectra of an earlier run
+    # A deck that stops before its wrdata would otherwise leave the old file to be read.
+    for name in files:
+        (folder / name).unlink(missing_ok=True)
+
+    run_deck("amplifier_spectrum", paths, folder, ())
+    run_deck("closed_loop_spectrum", paths, folder, ())
+    amplifier, output, gain = (read_columns(folder / name, 2) for name in files)
+    return refer_spectra(amplifier, output, gain)

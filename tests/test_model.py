@@ -1,0 +1,464 @@
+# Model parsing, fitting and equations
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "benches" / "model.py"
+sys.path.insert(0, str(ROOT))
+
+from model import lervane, spice  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+
+def rounded_fit():
+    return json.loads((CASES / "model_fit_rounded.json").read_text())["fit"]
+
+
+def figure_lines(text):
+    return [line for line in text.splitlines() if " = " in line]
+
+
+# ngspice logs
+
+
+def test_real_log_gives_its_figures():
+    print("reading the amplifier fit log of a tt run")
+    figures = spice.parse_figures((CASES / "model_fit_amplifier_tt.log").read_text(), spice.EXPECTED["amplifier"])
+    assert len(figures) == 17
+    assert figures["ad1"] == 435.065
+    assert figures["a0"] == 40944.2
+    assert figures["rout1"] == 1.88888e6
+    assert figures["offset_mv"] == -0.0373678
+    assert figures["cm_current"] == 6.5907e-7
+    assert figures["out1_from_out"] == 3.79857
+
+
+BAD_LOGS = {
+    "error line": ("Note: Simulation executed", "Error: &a_1k: no such variable.\nNote: Simulation executed", "failure"),
+    "nan as ngspice prints it": ("a0 = 40944.2", "a0 = -NAN", "-NAN"),
+    "infinite value": ("a0 = 40944.2", "a0 = -INF", "-INF"),
+    "name printed twice": ("rout1 = 1.88888E+06", "rout1 = 1.88888E+06\nad1 = 435.065", "printed twice"),
+    "expected name missing": ("rout2 = 78562.9\n", "", "missing rout2"),
+    "value with a unit": ("rout1 = 1.88888E+06", "rout1 = 1.88888E+06 ohm", "not a number"),
+    "empty value of an unknown vector": ("a_1k = 8575.99", "a_1k = ", "not a number"),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_LOGS))
+def test_bad_log_fails(case):
+    print(case)
+    old, new, message = BAD_LOGS[case]
+    text = (CASES / "model_fit_amplifier_tt.log").read_text()
+    assert old in text
+    with pytest.raises(spice.DeckError, match=message):
+        spice.parse_figures(text.replace(old, new), spice.EXPECTED["amplifier"])
+
+
+def test_log_of_a_missing_header_fails():
+    print("reading the log of a run whose header was missing")
+    with pytest.raises(spice.DeckError, match="failure"):
+        spice.parse_figures((CASES / "model_fit_no_header.log").read_text(), spice.EXPECTED["amplifier"])
+
+
+def test_fill_replaces_every_placeholder():
+    print("filling the amplifier deck with its header and netlist")
+    deck = spice.fill((ROOT / "benches" / "model" / "amplifier.sp").read_text(), {"header": "h.spice", "netlist": "n.spice"})
+    assert ".include h.spice" in deck and ".include n.spice" in deck
+    assert "<<" not in deck
+
+
+def test_fill_refuses_an_unknown_placeholder():
+    print("filling the amplifier deck without its netlist")
+    with pytest.raises(spice.DeckError, match="netlist"):
+        spice.fill((ROOT / "benches" / "model" / "amplifier.sp").read_text(), {"header": "h.spice"})
+
+
+# Fit
+
+
+def hand_figures(**changes):
+    """Round amplifier figures whose parameters follow by hand."""
+    amplifier = {
+        "vp_v": 1.65, "tail_v": 0.85, "mirror_v": 2.56, "nbias_v": 0.69, "out1_v": 2.5, "tail_ua": 20.0,
+        "offset_mv": -0.5, "ad1": 400.0, "a0": 40000.0, "a_1k": 40000.0 / math.sqrt(26), "rout1": 2e6,
+        "rout2": 80e3, "cm_tail": 0.8, "cm_mirror": 0.0025, "cm_current": 0.8e-6, "input_nv_rthz": 18.0,
+    }
+    amplifier.update(changes)
+    thresholds = {"vth1_v": 0.8, "vth5_v": 0.57}
+    array = {"r1a": 50e3, "r1b": 50e3, "r2a": 816e3, "r2b": 765e3}
+    trim_parts = {"ladder_rout": 51e3, "switch_ron": 15.0, "code0_v": -0.256, "code32_v": 0.0,
+                  "code32_half_v": 0.004, "code63_v": 0.248}
+    return amplifier, thresholds, array, trim_parts
+
+
+def test_fit_of_round_figures():
+    print("fitting Ad1 400, A0 40000, a 200 Hz pole, 2 MOhm at OUT1, 80 kOhm at OUT and a 0.8 V/V tail")
+    fit = spice.fit_parameters(*hand_figures(), vdd=3.3, temp_c=27.0)
+
+    # check each parameter against its hand value
+    assert fit["gm1"] == pytest.approx(200e-6, rel=1e-9)
+    assert fit["ro24"] == pytest.approx(2e6, rel=1e-9)
+    assert fit["gm6"] == pytest.approx(100 / 80e3, rel=1e-9)
+    assert fit["ro67"] == pytest.approx(400e3, rel=1e-9)
+    assert fit["gbw"] == pytest.approx(40000 * 200, rel=1e-9)
+    assert fit["ro5"] == pytest.approx(1e6, rel=1e-9)
+    assert fit["gm3"] == pytest.approx(160e-6, rel=1e-9)
+    assert fit["offset"] == pytest.approx(-0.5e-3, rel=1e-9)
+    assert fit["drain_current"] == pytest.approx(10e-6, rel=1e-9)
+    assert fit["amp_noise"] == pytest.approx(18e-9, rel=1e-9)
+    assert fit["vgs1"] == pytest.approx(0.8, rel=1e-9)
+    assert fit["vsg3"] == pytest.approx(0.74, rel=1e-9)
+    assert fit["vgs5"] == pytest.approx(0.69, rel=1e-9)
+
+
+def test_fit_of_a_real_run():
+    print("fitting the four logs of a tt run and comparing with that run's printed parameters")
+    logs = {name: spice.parse_figures((CASES / f"model_fit_{name}_tt.log").read_text(), spice.EXPECTED[name])
+            for name in ("amplifier", "thresholds", "array", "trim_parts")}
+    fit = spice.fit_parameters(logs["amplifier"], logs["thresholds"], logs["array"], logs["trim_parts"], 3.3, 27.0)
+    assert fit["gm1"] * 1e6 == pytest.approx(230.33, rel=1e-5)
+    assert fit["gm3"] * 1e6 == pytest.approx(130.432, rel=1e-5)
+    assert fit["gm6"] * 1e6 == pytest.approx(1197.9, rel=1e-5)
+    assert fit["ro5"] * 1e-6 == pytest.approx(1.22248, rel=1e-5)
+    assert fit["ro67"] * 1e-3 == pytest.approx(366.481, rel=1e-5)
+    assert fit["gbw"] * 1e-6 == pytest.approx(8.77054, rel=1e-5)
+    assert fit["ladder_rout"] == 51301.7
+
+
+IMPOSSIBLE = {
+    "output resistance equal to the load": ({"rout2": 100e3}, "not below its 100 kOhm load"),
+    "output resistance above the load": ({"rout2": 120e3}, "not below its 100 kOhm load"),
+    "flat gain": ({"a_1k": 40000.0}, "does not fall"),
+    "rising gain": ({"a_1k": 41000.0}, "does not fall"),
+}
+
+
+@pytest.mark.parametrize("case", list(IMPOSSIBLE))
+def test_impossible_figures_fail(case):
+    print(case)
+    changes, message = IMPOSSIBLE[case]
+    with pytest.raises(spice.DeckError, match=message):
+        spice.fit_parameters(*hand_figures(**changes), vdd=3.3, temp_c=27.0)
+
+
+# wrdata columns
+
+
+def test_columns_of_a_real_spectrum():
+    print("reading the noise of 1 kOhm || 1 kOhm at 27 C, three points")
+    rows = spice.read_columns(CASES / "model_columns_divider_noise.txt", 2)
+    assert [row[0] for row in rows] == [1e3, 2e3, 3e3]
+    density = math.sqrt(4 * BOLTZMANN * (27 + 273.15) * 500)
+    assert [row[1] for row in rows] == pytest.approx([density] * 3, rel=1e-6)
+
+
+BAD_COLUMNS = {
+    "garbled number": lambda text: text.replace("2.87889442e-09", "2.8788y442e-09", 1),
+    "nan": lambda text: text.replace("2.87889442e-09", "nan", 1),
+    "third column": lambda text: text.replace("2.87889442e-09", "2.87889442e-09  0.0", 1),
+    "cut short": lambda text: text.rsplit("2.87889442e-09", 1)[0],
+    "empty": lambda text: "",
+    "blank lines only": lambda text: "\n \n",
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_COLUMNS))
+def test_bad_columns_fail(case, tmp_path):
+    print(case)
+    path = tmp_path / "noise.txt"
+    path.write_text(BAD_COLUMNS[case]((CASES / "model_columns_divider_noise.txt").read_text()))
+    with pytest.raises(spice.DeckError):
+        spice.read_columns(path, 2)
+
+
+def test_missing_columns_file_fails(tmp_path):
+    print("reading a spectrum that was never written")
+    with pytest.raises(spice.DeckError):
+        spice.read_columns(tmp_path / "noise.txt", 2)
+
+
+# Gain and feedback array
+
+
+def test_ideal_array_gives_16():
+    print("closed-loop gain of 51k/816k on both sides with an ideal amplifier")
+    gain = lervane.closed_loop_gain(51e3, 51e3, 816e3, 816e3)
+    assert gain == pytest.approx(16.0, rel=1e-12)
+    assert lervane.gain_error_pct(gain) == pytest.approx(0.0, abs=1e-10)
+
+
+def test_gain_error_sign():
+    print("gain error of a loop gain of 1000, and of 16.16 and 15.84 against 16")
+    short = lervane.closed_loop_gain(51e3, 51e3, 816e3, 816e3, loop_gain=1000.0)
+    assert lervane.gain_error_pct(short) == pytest.approx(-100 / 1001, rel=1e-9)
+    assert lervane.gain_error_pct(16.16) == pytest.approx(1.0, rel=1e-9)
+    assert lervane.gain_error_pct(15.84) == pytest.approx(-1.0, rel=1e-9)
+    assert lervane.gain_error_pct(-16.16) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_open_switch_coefficients():
+    print("OUT against Va, Vd and VL with R1 50k, R2 816k, 1k bridge pins, switch open")
+    offset, signal, reference = lervane.output_coefficients(50e3, 50e3, 816e3, 816e3)
+
+    # An offset at the VP gate sees the noise gain 1 + 816k/51k and keeps its sign.
+    assert offset == pytest.approx(17.0, rel=1e-12)
+    assert signal == pytest.approx(16.0, rel=1e-12)
+    assert reference == pytest.approx(1.0, rel=1e-12)
+
+
+def test_closed_switch_raises_the_offset_gain():
+    print("offset gain with a 15 Ohm switch against 1 + R2a/(R1 + Ron/2)")
+    offset, _, reference = lervane.output_coefficients(50e3, 50e3, 816e3, 816e3, ron=15.0)
+    assert offset == pytest.approx(1 + 816e3 / (50e3 + 7.5), rel=1e-5)
+    assert offset != pytest.approx(1 + 816e3 / (50e3 + 15), rel=1e-5)
+    assert lervane.trim_noise_gain(50e3, 816e3, 15.0) == pytest.approx(offset, rel=1e-5)
+    assert reference == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("ron", [15.0, 1e3, 10e3])
+def test_closed_switch_with_the_bridge_pins(ron):
+    # The bridge's two 1k pins shunt the switch, so the half resistance is (Ron || 2 Rs) / 2.
+    print(f"offset gain with a {ron:g} Ohm switch shunted by the two 1 kOhm pins")
+    offset, _, _ = lervane.output_coefficients(50e3, 50e3, 816e3, 816e3, ron=ron)
+    shunt = ron * 2e3 / (ron + 2e3)
+    assert offset == pytest.approx(1 + 816e3 / (50e3 + shunt / 2), rel=1e-9)
+
+
+def test_imbalance_leak():
+    print("share of Vd left across a 15 Ohm and a 2 kOhm switch between 1 kOhm pins")
+    assert lervane.imbalance_leak(15.0) == pytest.approx(15 / 2015, rel=1e-12)
+    assert lervane.imbalance_leak(2e3) == pytest.approx(0.5, rel=1e-12)
+
+    # compare with the network, where the leak sees R2/R1 rather than R2/(R1 + Rs)
+    during = lervane.output_coefficients(50e3, 50e3, 816e3, 816e3, ron=15.0)[1]
+    after = lervane.output_coefficients(50e3, 50e3, 816e3, 816e3)[1]
+    assert during / after == pytest.approx(lervane.imbalance_leak(15.0) * 51 / 50, rel=1e-3)
+
+
+def test_returned_share():
+    print("share of the trimmed offset that returns, ideal switch and 15 Ohm")
+    # An ideal switch gives 1 - 17/17.32 = 8/433.
+    assert lervane.returned_share(50e3, 816e3, 0.0) == pytest.approx(8 / 433, rel=1e-12)
+
+    # compare a 15 Ohm switch with the network
+    during = lervane.output_coefficients(50e3, 50e3, 816e3, 816e3, ron=15.0)[0]
+    after = lervane.output_coefficients(50e3, 50e3, 816e3, 816e3)[0]
+    share = lervane.returned_share(50e3, 816e3, 15.0)
+    assert share > 0
+    assert share == pytest.approx(1 - after / during, rel=1e-3)
+
+
+# Ladder and search
+
+
+@pytest.mark.parametrize("half", [0, 1])
+def test_ideal_ladder(half):
+    print(f"ideal ladder, every code, half step {half}: code/64 + half/128 and one unit out")
+    codes = np.arange(64)
+    voltage, resistance = lervane.ladder_thevenin(codes, half)
+    assert voltage == pytest.approx(codes / 64 + half / 128, abs=1e-12)
+    assert resistance == pytest.approx(1.0, rel=1e-12)
+
+
+def test_ladder_with_every_unit_high():
+    print("ladder with every unit 10 % high keeps its fractions and reads 1.1 units out")
+    codes = np.arange(64)
+    voltage, resistance = lervane.ladder_thevenin(codes, 1, np.full(lervane.LADDER_UNITS, 0.1))
+    assert voltage == pytest.approx(codes / 64 + 1 / 128, abs=1e-12)
+    assert resistance == pytest.approx(1.1, rel=1e-12)
+
+
+def test_ladder_voltage_meets_the_end_codes():
+    print("REF of the rounded fit at codes 0, 32 and 63, and at 32 with the half step")
+    fit = rounded_fit()
+    assert lervane.ladder_voltage(fit, 0, 0) == pytest.approx(-0.256, abs=1e-12)
+    assert lervane.ladder_voltage(fit, 63, 0) == pytest.approx(0.248, abs=1e-12)
+    assert lervane.ladder_voltage(fit, 32, 0) == pytest.approx(0.0, abs=1e-12)
+    assert lervane.ladder_voltage(fit, 32, 1) == pytest.approx(0.004, abs=1e-12)
+
+
+def linear_out(target, step=8e-3, sign=1):
+    """OUT of a ladder that crosses VMID half a code above target."""
+    return lambda code: sign * step * (code - np.asarray(target) - 0.5)
+
+
+def test_search_finds_every_code():
+    print("searching a rising OUT that crosses VMID above each of the 64 codes")
+    targets = np.arange(64)
+    assert np.array_equal(lervane.sar_search(linear_out(targets), np.zeros(64)), targets)
+
+
+def test_latch_offset_moves_the_code_up():
+    print("searching with the latch 2 codes above VMID")
+    targets = np.arange(64)
+    found = lervane.sar_search(linear_out(targets), np.full(64, 2 * 8e-3))
+    assert np.array_equal(found, np.minimum(targets + 2, 63))
+
+
+def test_falling_out_is_not_recovered():
+    print("searching an OUT that falls with the code, as a swapped sign would give")
+    targets = np.arange(1, 64)
+    found = lervane.sar_search(linear_out(targets, sign=-1), np.zeros(63))
+    assert np.all(found != targets)
+
+
+@pytest.mark.parametrize("offset_mv, below_32", [(5.0, True), (-5.0, False)])
+def test_trim_moves_against_the_offset(offset_mv, below_32):
+    print(f"trimming {offset_mv:+g} mV with the rounded fit")
+    residue, code = lervane.trim(rounded_fit(), offset_mv * 1e-3, lervane.LATCH_CENTRE_V)
+    assert (int(code) < 32) == below_32
+    assert abs(float(residue)) < 0.5e-3
+
+
+# Worst pickers
+
+
+@pytest.mark.parametrize("values", [[-0.9, 0.2, 0.5], [0.5, 0.2, -0.9], [0.2, -0.9, 0.5]])
+def test_worst_magnitude(values):
+    print(f"largest magnitude of {values}")
+    assert lervane.worst_magnitude(values) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("values", [[61.6, 70.0, 80.0], [80.0, 70.0, 61.6], [70.0, 61.6, 80.0]])
+def test_lowest(values):
+    print(f"lowest of {values}")
+    assert lervane.lowest(values) == pytest.approx(61.6)
+
+
+@pytest.mark.parametrize("values", [[-2e-3, 0.1e-3, -1.5e-3, 1e-3], [1e-3, -1.5e-3, 0.1e-3, -2e-3]])
+def test_share_within(values):
+    print(f"share of {values} within 1.5 mV")
+    assert lervane.share_within(values, 1.5e-3) == pytest.approx(75.0)
+    assert lervane.share_within(values, 0.5e-3) == pytest.approx(25.0)
+
+
+# Monte Carlo
+
+
+def test_monte_carlo_repeats_with_its_seed():
+    print("200 samples twice with seed 7, then with seed 8")
+    fit = rounded_fit()
+    first = lervane.monte_carlo(fit, 200, 7)
+    again = lervane.monte_carlo(fit, 200, 7)
+    other = lervane.monte_carlo(fit, 200, 8)
+    for name in first:
+        assert np.array_equal(first[name], again[name]), name
+        assert not np.array_equal(first[name], other[name]), name
+    assert np.all((first["code"] >= 0) & (first["code"] <= 63))
+
+
+def test_evaluate_repeats_and_gives_a_yield():
+    print("evaluating the rounded fit twice with seed 1")
+    first = lervane.evaluate(rounded_fit())
+    assert lervane.evaluate(rounded_fit()) == first
+    assert all(math.isfinite(value) for value in first.values())
+    assert 0.0 <= first["trim_yield_pct"] <= 100.0
+    assert first["noise_gain"] == pytest.approx(17.0, rel=1e-9)
+    assert first["reference_gain"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_offset_beyond_the_ladder_gives_no_yield():
+    print("evaluating the rounded fit with a 30 mV amplifier offset, beyond the ladder's reach")
+    fit = dict(rounded_fit(), offset=30e-3)
+    assert lervane.evaluate(fit, samples=200)["trim_yield_pct"] == 0.0
+
+
+# Command bench
+
+
+def bench(tmp_path, **settings):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith(("SIGNOFF_", "SPICE_USERINIT"))}
+    environment.update(settings)
+    done = subprocess.run([sys.executable, str(BENCH)], cwd=tmp_path, env=environment, capture_output=True, text=True,
+                          timeout=120)
+    for line in (done.stdout + done.stderr).splitlines():
+        print(f"  {line}")
+    return done
+
+
+def full_settings(tmp_path):
+    return {
+        "SIGNOFF_CORNER": "tt",
+        "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_HEADER": str(tmp_path / "absent_header.spice"),
+        "SIGNOFF_NETLIST": str(ROOT / "cells" / "front_end.sp"),
+        "SIGNOFF_VDD": "3.3",
+        "SIGNOFF_TEMP": "27",
+    }
+
+
+def test_bench_without_settings_fails(tmp_path):
+    print("running the model bench with no SIGNOFF_ settings")
+    done = bench(tmp_path)
+    assert done.returncode != 0
+    assert "not set" in done.stderr
+    assert not figure_lines(done.stdout)
+
+
+def test_bench_with_a_bad_supply_fails(tmp_path):
+    print("running the model bench with SIGNOFF_VDD 3.3V")
+    done = bench(tmp_path, **dict(full_settings(tmp_path), SIGNOFF_VDD="3.3V"))
+    assert done.returncode != 0
+    assert not figure_lines(done.stdout)
+
+
+def test_bench_with_a_missing_header_fails(tmp_path):
+    print("running the model bench with SIGNOFF_HEADER naming a missing file")
+    done = bench(tmp_path, **full_settings(tmp_path))
+    assert done.returncode != 0
+    assert not figure_lines(done.stdout)
+    log = tmp_path / "amplifier.log"
+    assert log.is_file(), "ngspice never ran"
+    assert "absent_header.spice" in log.read_text()
+
+
+# Residue record
+
+
+@pytest.mark.parametrize("offset_mv, code, residual_mv", [
+    # Released, the rounded fit has an offset gain of exactly 17 and a reference gain of 1, and a code
+    # is 8 mV at REF with the half step 4 mV. A forced 15 mV is beyond both end codes.
+    (15, 0, (17 * 15 - 252) / 16),
+    (-15, 63, (-17 * 15 + 252) / 16),
+    (5, 21, (17 * 5 - 256 + 21 * 8 + 4) / 16),
+    (-5, 42, (-17 * 5 - 256 + 42 * 8 + 4) / 16),
+])
+def test_residue_record(offset_mv, code, residual_mv):
+    print(f"residue of a forced {offset_mv:+d} mV with the rounded fit")
+    done = subprocess.run([sys.executable, "-m", "model.lervane", "residue", "--fit", str(CASES / "model_fit_rounded.json"),
+                           "--offset-mv", str(offset_mv)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    found = {name: float(value) for name, _, value in (line.partition(" = ") for line in figure_lines(done.stdout))}
+    assert found["code"] == code
+    assert found["residual_mv"] == pytest.approx(residual_mv, abs=1e-6)
+    if code in (0, 63):
+        assert "the search ended on the" in done.stdout
+
+
+BAD_FITS = {"missing fit": None, "garbled fit": '{"corner": "tt", "fit": ', "fit without its parameters": '{"corner": "tt"}'}
+
+
+@pytest.mark.parametrize("case", list(BAD_FITS))
+def test_residue_record_without_a_fit_fails(case, tmp_path):
+    print(case)
+    text = BAD_FITS[case]
+    path = tmp_path / "fit.json"
+    if text is not None:
+        path.write_text(text)
+    done = subprocess.run([sys.executable, "-m", "model.lervane", "residue", "--fit", str(path), "--offset-mv", "15"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    assert done.returncode != 0
+    assert "cannot read the fit" in done.stderr
+    assert not figure_lines(done.stdout)

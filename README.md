@@ -24,7 +24,7 @@ The gain is taken against the bridge's open-circuit differential voltage Vd, so 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs. The amplifier core (diff_pair, second_stage and feedback_array) is simulated from its extracted layout, with wiring capacitance, and the other six cells from their schematics, with junction areas and estimated wire loads. The Python model is not built yet. The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
+Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs. The amplifier core (diff_pair, second_stage and feedback_array) is simulated from its extracted layout, with wiring capacitance, and the other six cells from their schematics, with junction areas and estimated wire loads. The Python model (model/lervane.py) is fitted at each corner to runs of those same blocks. The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -42,6 +42,11 @@ Every figure below comes from the whole `signoff run signoff/lervane.toml` that 
 | Whole circuit after trim, error at +-40 mV, tt | at most 1.9 mV | 0.195 mV | tt | extracted core with the trim logic |
 | Whole circuit after trim, error at +-40 mV | at most 1.9 mV | 0.290 mV | ff_cold | extracted core with the trim logic |
 | Input-referred noise at 10 kHz (stretch) | at most 55 nV/rtHz | 53.6 nV/rtHz | ss_hot | .noise on the extracted core |
+| Model gain error against the transistors | at most 0.2 pp | 0.0003 pp | tt | model, fitted to the extracted core |
+| Model trim yield, 1,000 samples (stretch) | at least 99 % | 100 % | every corner | model, fitted to the extracted core |
+| Trim logic route and DRC violations | 0 | 0 | | OpenROAD flow, flow/run.sh |
+| Trim logic setup slack, 1 MHz, 5 % derate | at least 0 ns | 498.632 ns | slow | OpenROAD flow, routed |
+| Trim logic hold slack, 1 MHz, 5 % derate | at least 0 ns | 0.124 ns | fast | OpenROAD flow, routed |
 | N+ areas beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | drawn core, tools/kit_rules.py |
 | Spacing faults beside wide metal | 0 | 0 | | drawn core, tools/kit_rules.py |
 | Trim logic testbench failures | 0 | 0 | | RTL in Icarus |
@@ -50,7 +55,9 @@ Every figure below comes from the whole `signoff run signoff/lervane.toml` that 
 
 Every trim and function run starts about 10 mV off, because the testbenches centre the ladder references 160 mV above VMID (trim) or below it (function). The search then has to move about 20 codes. The trim runs ended on codes 9 to 13 and every function run on code 52, against 32 at the start. The offset before trim is the amplifier's own, with that known shift taken out.
 
-The model agreement and trim yield and the OpenROAD flow of the trim logic are not built yet, and stand in `signoff/pending` with the planted fault that needs the model, the forced-offset record and the datasheet.
+The model bench fits the model to operating-point and small-signal runs of the pair with its mirror, the second stage, the array and the ladder at each corner, and runs the transistor closed loop in the same command. Its gain error agrees with the transistors' within 0.0003 percentage points at every corner. The kit-rule rows come from tools/kit_rules.py on the drawn core, and the flow rows from the kit's stock OpenROAD flow, with each corner timed on its own after routing.
+
+The datasheet, doc/datasheet.rst, gives every row with the run that made it, the pins, how to trim, and the main curves.
 
 ### Drawn core
 
@@ -74,7 +81,7 @@ A whole-circuit run (the function testbench, about 83 us of transient with the l
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout with the kit's PCells, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off.
+You need the tools of this machine: ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout with the kit's PCells, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the whole circuit at the typical corner (power-up, trim through the logic, then a bridge signal of -40 and +40 mV):
 
@@ -90,18 +97,20 @@ Run the project's tests (the install step adds any missing Debian packages and a
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does, and `.ci/run` builds everything, runs the tests and then the sign-off of every configuration in signoff/ (lervane.toml and the three drawn blocks). Items that are not met or not built yet are listed in `signoff/pending` with their reasons. `make ladder`, `make imbalance` and `make crossings` make the records of doc/records.rst.
+`make signoff` runs the whole sign-off, as CI does, and `.ci/run` builds everything, runs the tests and then the sign-off of every configuration in signoff/ (lervane.toml and the three drawn blocks). Items that are not met or not built yet are listed in `signoff/pending` with their reasons. `make ladder`, `make imbalance`, `make crossings`, `make forced-offset` and `make model-records` make the records of doc/records.rst. `make plots` draws the datasheet's curves from `signoff sim` runs (doc/plots.py), and `make flow` puts the trim logic through the stock OpenROAD flow on its own.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and `front_end.sp`, which joins them. Every cell is hand-written except `feedback_array.sp`, which `feedback_array.py` types out |
-| benches/ | Plain ngspice testbenches, one a figure group, and their shared fixtures |
+| benches/ | Plain ngspice testbenches, one a figure group, their shared fixtures, and the model bench with its fit decks (benches/model/) |
 | rtl/ | The trim search and its d_cosim wrapper in SystemVerilog |
+| model/ | The Python model of gain error, CMRR, offset, trim residue and noise, and the runs that fit it |
+| flow/ | The script, configuration and constraints that put the trim logic through the stock OpenROAD flow |
 | layout/ | The klayout.db script of each drawn block and a small module of the kit's layers, and the script that renders doc/layout.png |
 | signoff/ | The sign-off configurations, the locked limits and corners, and the pending list |
-| records/ | The crossing corners of `make crossings`, outside the sign-off |
+| records/ | The configurations of `make crossings` and `make forced-offset`, outside the sign-off |
 | tools/ | The install step and the project's own measurement of two kit rules on the drawn GDS |
 | tests/ | The project's own tests, with their inputs in tests/cases/ |
-| doc/ | The design review, the design notes, the records of runs outside CI and the picture of the drawn core (made by `make picture`) |
+| doc/ | The datasheet with its plots and the script that draws them, the design review, the design notes, the records of runs outside CI and the picture of the drawn core (made by `make picture`) |
