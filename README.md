@@ -75,7 +75,7 @@ The input pair is common-centroid (ABBA three times) between dummy fingers, the 
 
 ### Run time
 
-The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 15.9 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took 15 minutes of it (855 s of testbenches and 46 s for the three planted faults), each drawn block's sign-off (DRC, LVS, extraction and its own row) about 10 s, and the build and tests under a minute.
+The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 14.0 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took 13 minutes of it (742 s of testbenches, among them the model bench at four corners and the OpenROAD flow of the trim logic, and 35 s for the four planted faults), each drawn block's sign-off (DRC, LVS, extraction and its own row) about 10 s, and the build and tests under a minute.
 
 A whole-circuit run (the function testbench, about 83 us of transient with the logic in d_cosim) takes 44 to 54 s of CPU time on one thread at tt, over three runs of the same deck on this machine. With the core taken from its schematic the same deck takes 25 s. Magic extracts every drawn finger as its own device, so the core grows from 7 devices to 90, and the run is over its 45 s budget. doc/design_notes.rst has the details.
 
