@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSINGS := ss_cold_hv ff_hot_lv ss_fast_passives ff_slow_passives sf_hot_lv fs_cold_hv
 CROSSING_BENCHES := closed_loop loop_gain cm_window linearity supply cmrr latch ladder_transfer function noise
 
-.PHONY: all clean test function trim ladder imbalance signoff layout picture crossings forced-offset
+.PHONY: all clean test function trim ladder imbalance signoff layout picture crossings plots flow model-records forced-offset
 
 all: $(COSIM) layout
 
@@ -84,12 +84,10 @@ $(BUILD)/crossings/%.done: $(COSIM) $(LAYOUTS)
 	touch $@
 
 # Draw the datasheet's curves from signoff sim runs
-.PHONY: plots
 plots: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS)
 	$(VENV)/bin/python doc/plots.py
 
 # Put the trim logic through the stock flow and time it at both corners
-.PHONY: flow
 flow:
 	flow/run.sh
 
@@ -97,7 +95,6 @@ flow:
 MODEL_RECORDS := $(BUILD)/model-records
 MODEL_RECORD := $(VENV)/bin/python -m model.lervane
 
-.PHONY: model-records
 model-records: $(VENV)/bin/pytest $(LAYOUTS)
 	signoff sim signoff/lervane.toml model --corner tt --out $(MODEL_RECORDS)/fit-tt
 	signoff sim signoff/lervane.toml model --corner ss_hot --out $(MODEL_RECORDS)/fit-ss_hot
@@ -110,15 +107,18 @@ model-records: $(VENV)/bin/pytest $(LAYOUTS)
 
 # Trim with an offset forced near both ends of the ladder at every corner, beside the model
 FORCED_MV := 15 14 -14 -15
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 forced-offset: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS)
 	for corner in $(CORNERS); do \
 		signoff sim records/forced_offset.toml forced_offset --corner $$corner --samples 0 \
-			--at vos=15m,14m,-14m,-15m --out $(BUILD)/forced-offset/$$corner || exit 1; \
+			--at vos=$(subst $(space),$(comma),$(FORCED_MV:%=%m)) --out $(BUILD)/forced-offset/$$corner || exit 1; \
 		signoff sim signoff/lervane.toml model --corner $$corner --out $(BUILD)/forced-offset/$$corner/model || exit 1; \
 		for offset in $(FORCED_MV); do \
 			echo "model: residue at $$corner, forced $$offset mV"; \
-			$(VENV)/bin/python -m model.lervane residue --offset-mv $$offset \
+			$(MODEL_RECORD) residue --offset-mv $$offset \
 				--fit $(BUILD)/forced-offset/$$corner/model/spec/model/$$corner/fit.json || exit 1; \
 		done; \
 	done

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import spice
+
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 GAIN = 16.0
@@ -292,7 +294,7 @@ def trim(fit, offset, latch_offset, imbalance=0.0, resistors=None, ladder_errors
 
     offset is the amplifier's own at the VP gate and imbalance the bridge's Vd during trim.
     """
-    r1a, r1b, r2a, r2b = resistors or (fit["r1a"], fit["r1b"], fit["r2a"], fit["r2b"] + fit["ladder_rout"])
+    r1a, r1b, r2a, r2b = resistors or legs(fit, source=0.0)
 
     # search with the test switch closed
     during = output_coefficients(r1a, r1b, r2a, r2b, fit["switch_ron"])
@@ -304,17 +306,20 @@ def trim(fit, offset, latch_offset, imbalance=0.0, resistors=None, ladder_errors
     code = sar_search(out_during, np.broadcast_to(latch_offset, np.shape(during[0] * offset)))
 
     # release with the half step on
-    after = output_coefficients(r1a, r1b, r2a, r2b)
-    reference = ladder_voltage(fit, code, 1, ladder_errors)
+    return released(fit, offset, code, 1, imbalance, (r1a, r1b, r2a, r2b), ladder_errors), code
+
+
+def released(fit, offset, code, half=1, imbalance=0.0, resistors=None, ladder_errors=None):
+    """(OUT - VMID)/16 with the test switch open and the code held, less the bridge imbalance."""
+    after = output_coefficients(*(resistors or legs(fit, source=0.0)))
+    reference = ladder_voltage(fit, code, half, ladder_errors)
     out = after[0] * offset + after[1] * imbalance + after[2] * reference
-    return (out - GAIN * imbalance) / GAIN, code
+    return (out - GAIN * imbalance) / GAIN
 
 
 def untrimmed(fit, offset):
     """(OUT - VMID)/16 at code 32 before the search."""
-    r1a, r1b, r2a, r2b = fit["r1a"], fit["r1b"], fit["r2a"], fit["r2b"] + fit["ladder_rout"]
-    after = output_coefficients(r1a, r1b, r2a, r2b)
-    return (after[0] * offset + after[2] * ladder_voltage(fit, 32, 0)) / GAIN
+    return released(fit, offset, 32, half=0)
 
 
 def worst_magnitude(values):
@@ -352,6 +357,11 @@ def sampled_offset(fit, normal):
     return fit["offset"] + pair * normal["pair"] + mirror * normal["mirror"] + factors * normal["factors"]
 
 
+def sampled_ladder_errors(normal):
+    """Relative error of each ladder unit."""
+    return rppd_sigma(UNIT_LENGTH_UM) * normal["ladder"]
+
+
 def sampled_resistors(fit, normal):
     """r1a, r1b, r2a and r2b with the ladder, each with its own error."""
     sigmas = (rppd_sigma(INPUT_LENGTH_UM), rppd_sigma(INPUT_LENGTH_UM), rppd_sigma(UNIT_LENGTH_UM, 16),
@@ -360,7 +370,7 @@ def sampled_resistors(fit, normal):
     r1a, r1b, r2a, r2b = (
         value * (1 + sigma * normal["resistors"][:, index]) for index, (value, sigma) in enumerate(zip(values, sigmas))
     )
-    _, ladder = ladder_thevenin(0, 0, rppd_sigma(UNIT_LENGTH_UM) * normal["ladder"])
+    _, ladder = ladder_thevenin(0, 0, sampled_ladder_errors(normal))
     return r1a, r1b, r2a, r2b + fit["ladder_rout"] * ladder
 
 
@@ -370,8 +380,7 @@ def monte_carlo(fit, samples=SAMPLES, seed=SEED, imbalance=0.0):
     offset = sampled_offset(fit, normal)
     latch = LATCH_CENTRE_V + LATCH_SIGMA_V * normal["latch"]
     resistors = sampled_resistors(fit, normal)
-    ladder_errors = rppd_sigma(UNIT_LENGTH_UM) * normal["ladder"]
-    residue, code = trim(fit, offset, latch, imbalance, resistors, ladder_errors)
+    residue, code = trim(fit, offset, latch, imbalance, resistors, sampled_ladder_errors(normal))
 
     r1a, r1b, r2a, r2b = resistors
     amplifier = amplifier_cmrr(fit["gm1"], fit["gm3"], fit["ro5"], fit["ro24"])
@@ -413,8 +422,8 @@ def evaluate(fit, samples=SAMPLES, seed=SEED):
     amplifier = amplifier_cmrr(fit["gm1"], fit["gm3"], fit["ro5"], fit["ro24"])
     runs = monte_carlo(fit, samples, seed)
     low, high = cm_window(fit["vdd"], fit["vgs1"], fit["vsg3"], fit["vgs5"], fit["vth1"], fit["vth5"])
-    during = output_coefficients(fit["r1a"], fit["r1b"], fit["r2a"], fit["r2b"] + fit["ladder_rout"], fit["switch_ron"])
-    after = output_coefficients(fit["r1a"], fit["r1b"], fit["r2a"], fit["r2b"] + fit["ladder_rout"])
+    during = output_coefficients(*legs(fit, source=0.0), fit["switch_ron"])
+    after = output_coefficients(*legs(fit, source=0.0))
     return {
         "model_gain_error_pct": float(gain_error_pct(gain)),
         "trim_yield_pct": share_within(runs["residue"], TRIM_LIMIT_V),
@@ -470,8 +479,6 @@ def residue_record(arguments):
 
 
 def drift_record(arguments):
-    from model import spice
-
     document, fit27 = load_fit(arguments.fit)
     out = Path(arguments.out)
     temperatures = [float(value) for value in arguments.temps.split(",")]
@@ -480,7 +487,7 @@ def drift_record(arguments):
     # trim every sample at the fit's temperature
     offset = sampled_offset(fit27, normal)
     latch = LATCH_CENTRE_V + LATCH_SIGMA_V * normal["latch"]
-    errors = rppd_sigma(UNIT_LENGTH_UM) * normal["ladder"]
+    errors = sampled_ladder_errors(normal)
     _, code = trim(fit27, offset, latch, 0.0, sampled_resistors(fit27, normal), errors)
     _, code_systematic = trim(fit27, fit27["offset"], LATCH_CENTRE_V)
     print(f"model: {arguments.samples} samples trimmed at {fit27['temp_c']:g} C, {document['corner']}, on codes "
@@ -490,19 +497,13 @@ def drift_record(arguments):
     # hold each code over temperature
     for temp in temperatures:
         fit, _ = spice.fit_block(document["header"], document["netlist"], out / f"t{temp:+.0f}", fit27["vdd"], temp)
-        offset_t = sampled_offset(fit, normal)
-        r1a, r1b, r2a, r2b = sampled_resistors(fit, normal)
-        after = output_coefficients(r1a, r1b, r2a, r2b)
-        residue = (after[0] * offset_t + after[2] * ladder_voltage(fit, code, 1, errors)) / GAIN
-        nominal = output_coefficients(fit["r1a"], fit["r1b"], fit["r2a"], fit["r2b"] + fit["ladder_rout"])
-        systematic = (nominal[0] * fit["offset"] + nominal[2] * ladder_voltage(fit, code_systematic, 1)) / GAIN
+        residue = released(fit, sampled_offset(fit, normal), code, 1, 0.0, sampled_resistors(fit, normal), errors)
+        systematic = released(fit, fit["offset"], code_systematic)
         print(f"{temp:8.0f} {fit['offset'] * 1e3:9.4f} {float(systematic) * 1e3:14.4f} {np.mean(residue) * 1e3:9.4f} "
               f"{np.std(residue) * 1e3:9.4f} {worst_magnitude(residue) * 1e3:9.4f}")
 
 
 def spectrum_record(arguments):
-    from model import spice
-
     document, fit = load_fit(arguments.fit)
     out = Path(arguments.out)
     frequency, amplifier, transistor = spice.noise_spectra(document["header"], document["netlist"], out)
@@ -539,8 +540,6 @@ def main(argv=None):
     spectrum.set_defaults(handler=spectrum_record)
 
     arguments = parser.parse_args(argv)
-    from model import spice
-
     try:
         arguments.handler(arguments)
     except spice.DeckError as error:
