@@ -14,7 +14,7 @@ CROSSING_BENCHES := closed_loop loop_gain cm_window linearity supply cmrr latch 
 
 .PHONY: all clean test function trim ladder imbalance signoff layout picture crossings plots flow model-records forced-offset
 
-all: $(COSIM) layout
+all: $(COSIM) layout $(VENV)/bin/pytest
 
 # Build the trim logic for d_cosim. vlnggen names its library after the
 # first source that ends in .v, so the wrapper is given to it through a
@@ -124,7 +124,8 @@ forced-offset: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS)
 	done
 
 # Run the whole sign-off
-signoff: $(COSIM) layout
+# The model bench and the kit-rule measurement run in the project's Python environment.
+signoff: $(VENV)/bin/pytest $(COSIM) layout
 	signoff run signoff/lervane.toml
 
 clean:

@@ -55,14 +55,14 @@ RL OUT 0 100k
 save v(out) i(vinj)
 
 * inject a voltage
-ac dec 40 100 1g
+ac dec 40 1 1g
 let vv = v(out)
 let iv = i(vinj)
 
 * inject a current
 alter vinj ac = 0
 alter iinj ac = 1
-ac dec 40 100 1g
+ac dec 40 1 1g
 let vi = v(out)
 let ii = i(vinj)
 

@@ -33,17 +33,26 @@ def run():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 
     # fit the blocks at this corner
-    fit, figures = spice.fit_block(header, netlist, folder, vdd, temp, retune=False)
+    fit, figures = lervane.fit_block(header, netlist, folder, vdd, temp, retune=False)
 
-    # run the transistor closed loop
+    # run the transistor closed loop, its loop gain and its common-mode rejection
     transistor = spice.run_deck("closed_loop", {"header": header, "netlist": netlist, "root": ROOT}, folder)
+    loop = spice.run_bench("loop_gain", header, netlist, folder)
+    rejection = spice.run_bench("cmrr", header, netlist, folder)
 
     # evaluate the model beside it
     print(f"model: {lervane.SAMPLES} mismatch samples at {corner}, seed {lervane.SEED}", file=sys.stderr)
     results = lervane.evaluate(fit)
     results["transistor_gain_error_pct"] = transistor["gain_error_pct"]
     results["transistor_noise_nv_rthz"] = transistor["input_nv_rthz"]
-    results["gain_error_delta_pp"] = abs(results["model_gain_error_pct"] - transistor["gain_error_pct"])
+    results["transistor_loop_gain_db"] = loop["loop_dc_db"]
+    results["transistor_cmrr_db"] = rejection["cmrr_db"]
+    results.update(lervane.against_transistors(results, transistor, loop, rejection))
+
+    # print the amplifier's measured gains beside the equations
+    amplifier = figures["amplifier"]
+    results["transistor_ad1_db"] = float(lervane.db(amplifier["ad1"]))
+    results["transistor_amp_cmrr_db"] = float(lervane.db(amplifier["ad1"] / amplifier["cm_out1"]))
     results.update(
         gm1_us=fit["gm1"] * 1e6,
         gm3_us=fit["gm3"] * 1e6,
@@ -59,6 +68,7 @@ def run():
         amp_noise_nv_rthz=fit["amp_noise"] * 1e9,
         vth1_v=fit["vth1"],
         vth5_v=fit["vth5"],
+        latch_centre_mv=fit["latch_centre"] * 1e3,
     )
     bad = [name for name, value in results.items() if not math.isfinite(value)]
     if bad:
@@ -66,7 +76,7 @@ def run():
 
     # keep the fit for the records
     document = {"corner": corner, "header": str(header), "netlist": str(netlist), "fit": fit,
-                "figures": {**figures, "closed_loop": transistor}, "results": results}
+                "figures": {**figures, "closed_loop": transistor, "loop_gain": loop, "cmrr": rejection}, "results": results}
     (folder / "fit.json").write_text(json.dumps(document, indent=2) + "\n")
 
     for name, value in results.items():

@@ -155,7 +155,7 @@ def loop_gain_plot():
         line, = magnitude.semilogx(frequency, loop_db, label=label)
         phase.semilogx(frequency, loop_phase, color=line.get_color())
         phase.plot([unity_hz], [margin - 180], "o", color=line.get_color(), markersize=4)
-        print(f"plots: loop_gain at {corner}: {loop_db[0]:.1f} dB at 100 Hz, crossover {unity_hz / 1e3:.1f} kHz, phase margin {margin:.1f} deg")
+        print(f"plots: loop_gain at {corner}: {loop_db[0]:.1f} dB at 1 Hz, crossover {unity_hz / 1e3:.1f} kHz, phase margin {margin:.1f} deg")
 
     magnitude.axhline(0, color="0.6", linestyle=":", linewidth=1)
     phase.axhline(-180, color="0.6", linestyle=":", linewidth=1)

@@ -51,8 +51,8 @@ EDGE_SIGMA_UM = 0.003
 INPUT_DEVICE = (300.0, 3.0, 12)
 LOAD_DEVICE = (100.0, 2.0, 4)
 
-# StrongARM latch offset at its input, from the latch bench's 30 samples at tt on the schematic
-LATCH_CENTRE_V = -0.24e-3
+# StrongARM latch offset sigma at its input, from the latch bench's 30 samples at tt on the schematic.
+# Its centre is fitted at each corner.
 LATCH_SIGMA_V = 1.53e-3
 
 
@@ -63,6 +63,68 @@ def parallel(*resistances):
 
 def db(ratio):
     return 20.0 * np.log10(np.abs(ratio))
+
+
+# Fit
+
+
+def fit_parameters(figures, vdd, temp_c):
+    """Model parameters from the figures of the fit decks.
+
+    The small-signal parameters come from the devices' own operating points, never from the gains
+    that the model is compared with.
+    """
+    decks = ("amplifier", "devices", "array", "trim_parts", "latch")
+    missing = [name for name in decks if name not in figures]
+    if missing:
+        raise spice.DeckError(f"no figures of the {', '.join(missing)} deck")
+    amplifier, devices, array, trim_parts, latch = (figures[name] for name in decks)
+    for name in ("gm1", "gm3", "gm6", "gds2", "gds4", "gds5", "gds6", "gds7"):
+        if devices[name] <= 0:
+            raise spice.DeckError(f"{name} of {devices[name]:.4g} S is not positive")
+
+    # find the dominant pole from the gain at 1 kHz
+    drop = (amplifier["a0"] / amplifier["a_1k"]) ** 2 - 1
+    if drop <= 0:
+        raise spice.DeckError("the open-loop gain does not fall between 1 Hz and 1 kHz")
+    pole = 1e3 / math.sqrt(drop)
+
+    return {
+        "vdd": vdd,
+        "temp_c": temp_c,
+        "gm1": devices["gm1"],
+        "gm3": devices["gm3"],
+        "gm6": devices["gm6"],
+        "ro24": 1 / (devices["gds2"] + devices["gds4"]),
+        "ro5": 1 / devices["gds5"],
+        "ro67": 1 / (devices["gds6"] + devices["gds7"]),
+        "gbw": amplifier["a0"] * pole,
+        "offset": amplifier["offset_mv"] * 1e-3,
+        "drain_current": amplifier["tail_ua"] * 1e-6 / 2,
+        "amp_noise": amplifier["input_nv_rthz"] * 1e-9,
+        "vgs1": amplifier["vp_v"] - amplifier["tail_v"],
+        "vsg3": vdd - amplifier["mirror_v"],
+        "vgs5": amplifier["nbias_v"],
+        "vth1": devices["vth1_v"],
+        "vth5": devices["vth5_v"],
+        "r1a": array["r1a"],
+        "r1b": array["r1b"],
+        "r2a": array["r2a"],
+        "r2b": array["r2b"],
+        "ladder_rout": trim_parts["ladder_rout"],
+        "switch_ron": trim_parts["switch_ron"],
+        "code0_v": trim_parts["code0_v"],
+        "code32_v": trim_parts["code32_v"],
+        "code32_half_v": trim_parts["code32_half_v"],
+        "code63_v": trim_parts["code63_v"],
+        "latch_centre": latch["latch_centre_mv"] * 1e-3,
+    }
+
+
+def fit_block(header, netlist, folder, vdd, temp_c, retune=True):
+    """Run the fit decks and return (parameters, figures of each deck)."""
+    figures = spice.fit_decks(header, netlist, folder, temp_c, retune)
+    return fit_parameters(figures, vdd, temp_c), figures
 
 
 # Amplifier
@@ -378,7 +440,7 @@ def monte_carlo(fit, samples=SAMPLES, seed=SEED, imbalance=0.0):
     """Trim residue, code, amplifier offset and front-end CMRR of each mismatch sample."""
     normal = draws(samples, seed)
     offset = sampled_offset(fit, normal)
-    latch = LATCH_CENTRE_V + LATCH_SIGMA_V * normal["latch"]
+    latch = fit["latch_centre"] + LATCH_SIGMA_V * normal["latch"]
     resistors = sampled_resistors(fit, normal)
     residue, code = trim(fit, offset, latch, imbalance, resistors, sampled_ladder_errors(normal))
 
@@ -449,6 +511,19 @@ def evaluate(fit, samples=SAMPLES, seed=SEED):
     }
 
 
+def against_transistors(model, closed_loop, loop, rejection):
+    """The model's gain error, DC loop gain and CMRR beside the transistor runs of the same corner.
+
+    The gain error and loop gain differences are magnitudes. The CMRR difference keeps its sign,
+    model minus transistors, because the model's unsigned amplifier term should only read low.
+    """
+    return {
+        "gain_error_delta_pp": abs(model["model_gain_error_pct"] - closed_loop["gain_error_pct"]),
+        "loop_gain_delta_db": abs(model["loop_gain_db"] - loop["loop_dc_db"]),
+        "cmrr_delta_db": model["model_cmrr_db"] - rejection["cmrr_db"],
+    }
+
+
 # Records outside the sign-off
 
 
@@ -464,7 +539,7 @@ def residue_record(arguments):
     document, fit = load_fit(arguments.fit)
     forced = arguments.offset_mv * 1e-3
     offset = fit["offset"] + forced
-    latch = LATCH_CENTRE_V if arguments.latch_mv is None else arguments.latch_mv * 1e-3
+    latch = fit["latch_centre"] if arguments.latch_mv is None else arguments.latch_mv * 1e-3
     residue, code = trim(fit, offset, latch, arguments.imbalance_mv * 1e-3)
     code = int(code)
     end = {0: "the lowest code", 63: "the highest code"}.get(code, "")
@@ -486,17 +561,17 @@ def drift_record(arguments):
 
     # trim every sample at the fit's temperature
     offset = sampled_offset(fit27, normal)
-    latch = LATCH_CENTRE_V + LATCH_SIGMA_V * normal["latch"]
+    latch = fit27["latch_centre"] + LATCH_SIGMA_V * normal["latch"]
     errors = sampled_ladder_errors(normal)
     _, code = trim(fit27, offset, latch, 0.0, sampled_resistors(fit27, normal), errors)
-    _, code_systematic = trim(fit27, fit27["offset"], LATCH_CENTRE_V)
+    _, code_systematic = trim(fit27, fit27["offset"], fit27["latch_centre"])
     print(f"model: {arguments.samples} samples trimmed at {fit27['temp_c']:g} C, {document['corner']}, on codes "
           f"{int(np.min(code))} to {int(np.max(code))}, the nominal amplifier on code {int(code_systematic)}")
     print(f"{'temp_c':>8} {'own_mv':>9} {'systematic_mv':>14} {'mean_mv':>9} {'sigma_mv':>9} {'worst_mv':>9}")
 
     # hold each code over temperature
     for temp in temperatures:
-        fit, _ = spice.fit_block(document["header"], document["netlist"], out / f"t{temp:+.0f}", fit27["vdd"], temp)
+        fit, _ = fit_block(document["header"], document["netlist"], out / f"t{temp:+.0f}", fit27["vdd"], temp)
         residue = released(fit, sampled_offset(fit, normal), code, 1, 0.0, sampled_resistors(fit, normal), errors)
         systematic = released(fit, fit["offset"], code_systematic)
         print(f"{temp:8.0f} {fit['offset'] * 1e3:9.4f} {float(systematic) * 1e3:14.4f} {np.mean(residue) * 1e3:9.4f} "

@@ -21,13 +21,29 @@ PLACEHOLDER = re.compile(r"<<(\w+)>>")
 
 EXPECTED = {
     "amplifier": (
-        "vp_v", "tail_v", "mirror_v", "nbias_v", "out1_v", "tail_ua", "offset_mv", "ad1", "a0", "a_1k",
-        "rout1", "rout2", "cm_tail", "cm_mirror", "cm_current", "input_nv_rthz",
+        "vp_v", "vn_v", "out_v", "tail_v", "mirror_v", "nbias_v", "out1_v", "tail_ua", "offset_mv", "ad1", "a0",
+        "a_1k", "rout1", "rout2", "cm_tail", "cm_mirror", "cm_current", "cm_out1", "input_nv_rthz",
     ),
-    "thresholds": ("vth1_v", "vth5_v", "id1_ua", "id5_ua", "gm1_device_us"),
+    "devices": (
+        "gm1", "gm3", "gm6", "gds2", "gds4", "gds5", "gds6", "gds7", "vth1_v", "vth5_v", "id1_ua", "id5_ua", "id6_ua",
+    ),
     "array": ("r1a", "r1b", "r2a", "r2b"),
     "trim_parts": ("code32_v", "switch_ron", "ladder_rout", "code32_half_v", "code0_v", "code63_v"),
+    "latch": ("latch_rise_mv", "latch_fall_mv", "latch_centre_mv"),
     "closed_loop": ("gain_100", "gain_error_pct", "gain_10k", "input_nv_rthz"),
+    "loop_gain": ("loop_dc_db", "phase_margin_deg"),
+    "cmrr": ("cmrr_db",),
+}
+
+# each amplifier device that the devices deck copies: (cell, instance)
+DEVICES = {
+    "m1": ("diff_pair", "XM1"),
+    "m2": ("diff_pair", "XM2"),
+    "m3": ("diff_pair", "XM3"),
+    "m4": ("diff_pair", "XM4"),
+    "m5": ("diff_pair", "XM5"),
+    "m6": ("second_stage", "XM6"),
+    "m7": ("second_stage", "XM7"),
 }
 
 
@@ -87,13 +103,32 @@ def userinit(folder):
     os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
 
 
-def run_deck(name, values, folder, expected=None):
-    """Write deck name into folder, run it in ngspice on one thread and return its figures."""
+def device_sizes(cells=ROOT / "cells"):
+    """{name: the instance's parameters} of every device in DEVICES, read from its cell's schematic."""
+    sizes = {}
+    for name, (cell, instance) in DEVICES.items():
+        path = Path(cells) / f"{cell}.sp"
+        try:
+            lines = path.read_text().splitlines()
+        except OSError as error:
+            raise DeckError(f"cannot read {path}: {error}") from None
+        found = [line.split("$")[0].split() for line in lines if line.split()[:1] == [instance]]
+        if len(found) != 1:
+            raise DeckError(f"{path} has {len(found)} lines of {instance}, expected one")
+        parameters = [word for word in found[0] if "=" in word]
+        if not parameters:
+            raise DeckError(f"{path}: {instance} has no sizes")
+        sizes[name] = " ".join(parameters)
+    return sizes
+
+
+def simulate(name, text, folder, expected):
+    """Write text as deck name into folder, run it in ngspice on one thread and return its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     userinit(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(fill((DECKS / f"{name}.sp").read_text(), values))
+    deck.write_text(text)
     log = folder / f"{name}.log"
     print(f"model: running {deck}", file=sys.stderr)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -111,56 +146,24 @@ def run_deck(name, values, folder, expected=None):
         raise DeckError(f"{name}: {error}; see {log}") from None
 
 
-def fit_parameters(amplifier, thresholds, array, trim_parts, vdd, temp_c):
-    """Model parameters from the figures of the four fit decks."""
-    gm1 = amplifier["ad1"] / amplifier["rout1"]
-    a2 = amplifier["a0"] / amplifier["ad1"]
-    gm6 = a2 / amplifier["rout2"]
+def run_deck(name, values, folder, expected=None):
+    """Run the model deck benches/model/NAME.sp with its placeholders filled."""
+    return simulate(name, fill((DECKS / f"{name}.sp").read_text(), values), folder, expected)
 
-    # take the 100 kOhm load back out of the stage's output resistance
-    output = 1 / amplifier["rout2"] - 1 / 100e3
-    if output <= 0:
-        raise DeckError(f"the stage's output resistance {amplifier['rout2']:.4g} Ohm is not below its 100 kOhm load")
 
-    # find the dominant pole from the gain at 1 kHz
-    drop = (amplifier["a0"] / amplifier["a_1k"]) ** 2 - 1
-    if drop <= 0:
-        raise DeckError("the open-loop gain does not fall between 1 Hz and 1 kHz")
-    pole = 1e3 / math.sqrt(drop)
+def bench_text(name, header, netlist):
+    """The sign-off testbench benches/NAME.sp with the header and netlist included, as signoff gives it."""
+    path = ROOT / "benches" / f"{name}.sp"
+    try:
+        title, _, body = path.read_text().partition("\n")
+    except OSError as error:
+        raise DeckError(f"cannot read {path}: {error}") from None
+    return f"{title}\n.include {header}\n.include {netlist}\n{body.replace('$ROOT', str(ROOT))}"
 
-    # The pair's supply carries the whole tail, so half of its change runs through the diode M3.
-    ro5 = amplifier["cm_tail"] / amplifier["cm_current"]
-    gm3 = amplifier["cm_current"] / 2 / amplifier["cm_mirror"]
 
-    return {
-        "vdd": vdd,
-        "temp_c": temp_c,
-        "gm1": gm1,
-        "ro24": amplifier["rout1"],
-        "gm3": gm3,
-        "ro5": ro5,
-        "gm6": gm6,
-        "ro67": 1 / output,
-        "gbw": amplifier["a0"] * pole,
-        "offset": amplifier["offset_mv"] * 1e-3,
-        "drain_current": amplifier["tail_ua"] * 1e-6 / 2,
-        "amp_noise": amplifier["input_nv_rthz"] * 1e-9,
-        "vgs1": amplifier["vp_v"] - amplifier["tail_v"],
-        "vsg3": vdd - amplifier["mirror_v"],
-        "vgs5": amplifier["nbias_v"],
-        "vth1": thresholds["vth1_v"],
-        "vth5": thresholds["vth5_v"],
-        "r1a": array["r1a"],
-        "r1b": array["r1b"],
-        "r2a": array["r2a"],
-        "r2b": array["r2b"],
-        "ladder_rout": trim_parts["ladder_rout"],
-        "switch_ron": trim_parts["switch_ron"],
-        "code0_v": trim_parts["code0_v"],
-        "code32_v": trim_parts["code32_v"],
-        "code32_half_v": trim_parts["code32_half_v"],
-        "code63_v": trim_parts["code63_v"],
-    }
+def run_bench(name, header, netlist, folder, expected=None):
+    """Run the sign-off testbench benches/NAME.sp on the given header and netlist."""
+    return simulate(name, bench_text(name, header, netlist), folder, expected)
 
 
 def retemper(header, folder, temp_c):
@@ -175,8 +178,8 @@ def retemper(header, folder, temp_c):
     return path
 
 
-def fit_block(header, netlist, folder, vdd, temp_c, retune=True):
-    """Run the fit decks and return (parameters, figures of each deck).
+def fit_decks(header, netlist, folder, temp_c, retune=True):
+    """Figures of every fit deck, by deck.
 
     With retune, the header is copied with its temperature set to temp_c, for runs outside signoff.
     """
@@ -185,12 +188,14 @@ def fit_block(header, netlist, folder, vdd, temp_c, retune=True):
         header = retemper(header, folder, temp_c)
     paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
     amplifier = run_deck("amplifier", paths, folder)
-    biases = {name: f"{amplifier[name]:.9g}" for name in ("vp_v", "tail_v", "mirror_v", "nbias_v")}
-    thresholds = run_deck("thresholds", {**paths, **biases}, folder)
-    array = run_deck("array", paths, folder)
-    trim_parts = run_deck("trim_parts", paths, folder)
-    figures = {"amplifier": amplifier, "thresholds": thresholds, "array": array, "trim_parts": trim_parts}
-    return fit_parameters(amplifier, thresholds, array, trim_parts, vdd, temp_c), figures
+    nodes = {name: f"{amplifier[name]:.9g}" for name in ("vp_v", "vn_v", "tail_v", "mirror_v", "nbias_v", "out1_v", "out_v")}
+    return {
+        "amplifier": amplifier,
+        "devices": run_deck("devices", {**paths, **nodes, **device_sizes()}, folder),
+        "array": run_deck("array", paths, folder),
+        "trim_parts": run_deck("trim_parts", paths, folder),
+        "latch": run_deck("latch", paths, folder),
+    }
 
 
 def read_columns(path, columns):

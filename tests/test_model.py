@@ -34,13 +34,15 @@ def figure_lines(text):
 def test_real_log_gives_its_figures():
     print("reading the amplifier fit log of a tt run")
     figures = spice.parse_figures((CASES / "model_fit_amplifier_tt.log").read_text(), spice.EXPECTED["amplifier"])
-    assert len(figures) == 17
+    assert len(figures) == 20
     assert figures["ad1"] == 435.065
     assert figures["a0"] == 40944.2
     assert figures["rout1"] == 1.88888e6
     assert figures["offset_mv"] == -0.0373678
     assert figures["cm_current"] == 6.5907e-7
     assert figures["out1_from_out"] == 3.79857
+    assert figures["vn_v"] == 1.64996
+    assert figures["cm_out1"] == 0.000815806
 
 
 BAD_LOGS = {
@@ -87,28 +89,37 @@ def test_fill_refuses_an_unknown_placeholder():
 
 
 def hand_figures(**changes):
-    """Round amplifier figures whose parameters follow by hand."""
+    """Round figures of every fit deck whose parameters follow by hand."""
     amplifier = {
-        "vp_v": 1.65, "tail_v": 0.85, "mirror_v": 2.56, "nbias_v": 0.69, "out1_v": 2.5, "tail_ua": 20.0,
-        "offset_mv": -0.5, "ad1": 400.0, "a0": 40000.0, "a_1k": 40000.0 / math.sqrt(26), "rout1": 2e6,
-        "rout2": 80e3, "cm_tail": 0.8, "cm_mirror": 0.0025, "cm_current": 0.8e-6, "input_nv_rthz": 18.0,
+        "vp_v": 1.65, "vn_v": 1.6495, "out_v": 1.65, "tail_v": 0.85, "mirror_v": 2.56, "nbias_v": 0.69,
+        "out1_v": 2.5, "tail_ua": 20.0, "offset_mv": -0.5, "ad1": 400.0, "a0": 40000.0,
+        "a_1k": 40000.0 / math.sqrt(26), "rout1": 2e6, "rout2": 80e3, "cm_tail": 0.8, "cm_mirror": 0.0025,
+        "cm_current": 0.8e-6, "cm_out1": 0.001, "input_nv_rthz": 18.0,
     }
-    amplifier.update(changes)
-    thresholds = {"vth1_v": 0.8, "vth5_v": 0.57}
-    array = {"r1a": 50e3, "r1b": 50e3, "r2a": 816e3, "r2b": 765e3}
-    trim_parts = {"ladder_rout": 51e3, "switch_ron": 15.0, "code0_v": -0.256, "code32_v": 0.0,
-                  "code32_half_v": 0.004, "code63_v": 0.248}
-    return amplifier, thresholds, array, trim_parts
+    devices = {
+        "gm1": 200e-6, "gm3": 160e-6, "gm6": 1.25e-3, "gds2": 0.3e-6, "gds4": 0.2e-6, "gds5": 1e-6,
+        "gds6": 1.5e-6, "gds7": 1e-6, "vth1_v": 0.8, "vth5_v": 0.57, "id1_ua": 10.0, "id5_ua": 20.0, "id6_ua": 80.0,
+    }
+    for name, value in changes.items():
+        (devices if name in devices else amplifier)[name] = value
+    return {
+        "amplifier": amplifier,
+        "devices": devices,
+        "array": {"r1a": 50e3, "r1b": 50e3, "r2a": 816e3, "r2b": 765e3},
+        "trim_parts": {"ladder_rout": 51e3, "switch_ron": 15.0, "code0_v": -0.256, "code32_v": 0.0,
+                       "code32_half_v": 0.004, "code63_v": 0.248},
+        "latch": {"latch_rise_mv": 0.1, "latch_fall_mv": -0.3, "latch_centre_mv": -0.1},
+    }
 
 
 def test_fit_of_round_figures():
-    print("fitting Ad1 400, A0 40000, a 200 Hz pole, 2 MOhm at OUT1, 80 kOhm at OUT and a 0.8 V/V tail")
-    fit = spice.fit_parameters(*hand_figures(), vdd=3.3, temp_c=27.0)
+    print("fitting gm1 200 uS, 0.3 and 0.2 uS at OUT1, 2.5 uS at OUT, a 200 Hz pole and a -0.1 mV latch")
+    fit = lervane.fit_parameters(hand_figures(), vdd=3.3, temp_c=27.0)
 
     # check each parameter against its hand value
     assert fit["gm1"] == pytest.approx(200e-6, rel=1e-9)
     assert fit["ro24"] == pytest.approx(2e6, rel=1e-9)
-    assert fit["gm6"] == pytest.approx(100 / 80e3, rel=1e-9)
+    assert fit["gm6"] == pytest.approx(1.25e-3, rel=1e-9)
     assert fit["ro67"] == pytest.approx(400e3, rel=1e-9)
     assert fit["gbw"] == pytest.approx(40000 * 200, rel=1e-9)
     assert fit["ro5"] == pytest.approx(1e6, rel=1e-9)
@@ -119,25 +130,42 @@ def test_fit_of_round_figures():
     assert fit["vgs1"] == pytest.approx(0.8, rel=1e-9)
     assert fit["vsg3"] == pytest.approx(0.74, rel=1e-9)
     assert fit["vgs5"] == pytest.approx(0.69, rel=1e-9)
+    assert fit["latch_centre"] == pytest.approx(-0.1e-3, rel=1e-9)
+
+
+def test_fit_takes_no_gain_it_is_compared_with():
+    print("fitting twice with the measured Ad1, A0 and output resistances changed")
+    fit = lervane.fit_parameters(hand_figures(), vdd=3.3, temp_c=27.0)
+    moved = lervane.fit_parameters(hand_figures(ad1=800.0, a0=80000.0, a_1k=80000.0 / math.sqrt(26),
+                                                rout1=1e6, rout2=40e3), vdd=3.3, temp_c=27.0)
+    for name in ("gm1", "gm3", "gm6", "ro24", "ro5", "ro67"):
+        assert moved[name] == fit[name]
+    assert lervane.loop_gain(moved) == lervane.loop_gain(fit)
 
 
 def test_fit_of_a_real_run():
-    print("fitting the four logs of a tt run and comparing with that run's printed parameters")
-    logs = {name: spice.parse_figures((CASES / f"model_fit_{name}_tt.log").read_text(), spice.EXPECTED[name])
-            for name in ("amplifier", "thresholds", "array", "trim_parts")}
-    fit = spice.fit_parameters(logs["amplifier"], logs["thresholds"], logs["array"], logs["trim_parts"], 3.3, 27.0)
-    assert fit["gm1"] * 1e6 == pytest.approx(230.33, rel=1e-5)
-    assert fit["gm3"] * 1e6 == pytest.approx(130.432, rel=1e-5)
-    assert fit["gm6"] * 1e6 == pytest.approx(1197.9, rel=1e-5)
-    assert fit["ro5"] * 1e-6 == pytest.approx(1.22248, rel=1e-5)
-    assert fit["ro67"] * 1e-3 == pytest.approx(366.481, rel=1e-5)
-    assert fit["gbw"] * 1e-6 == pytest.approx(8.77054, rel=1e-5)
+    print("fitting the logs of a tt run and comparing with that run's printed parameters")
+    figures = {name: spice.parse_figures((CASES / f"model_fit_{name}_tt.log").read_text(), spice.EXPECTED[name])
+               for name in ("amplifier", "devices", "array", "trim_parts", "latch")}
+    fit = lervane.fit_parameters(figures, 3.3, 27.0)
+    assert fit["gm1"] * 1e6 == pytest.approx(230.774, rel=1e-5)
+    assert fit["gm3"] * 1e6 == pytest.approx(130.394, rel=1e-5)
+    assert fit["gm6"] * 1e6 == pytest.approx(1197.89, rel=1e-5)
+    assert fit["ro24"] * 1e-6 == pytest.approx(1.885747, rel=1e-5)
+    assert fit["ro5"] * 1e-6 == pytest.approx(1.220031, rel=1e-5)
+    assert fit["ro67"] * 1e-3 == pytest.approx(366.5007, rel=1e-5)
+    assert fit["gbw"] * 1e-6 == pytest.approx(8.770537, rel=1e-5)
     assert fit["ladder_rout"] == 51301.7
+    assert fit["latch_centre"] == 0.0
+
+    # the run's own Ad1 against the one from its devices
+    assert float(lervane.db(lervane.pair_gain(fit["gm1"], fit["ro24"]))) == pytest.approx(52.7734, abs=1e-3)
+    assert float(lervane.db(figures["amplifier"]["ad1"])) == pytest.approx(52.7711, abs=1e-3)
 
 
 IMPOSSIBLE = {
-    "output resistance equal to the load": ({"rout2": 100e3}, "not below its 100 kOhm load"),
-    "output resistance above the load": ({"rout2": 120e3}, "not below its 100 kOhm load"),
+    "no output conductance at M4": ({"gds4": 0.0}, "gds4 of 0 S is not positive"),
+    "negative transconductance of M1": ({"gm1": -200e-6}, "gm1 of -0.0002 S is not positive"),
     "flat gain": ({"a_1k": 40000.0}, "does not fall"),
     "rising gain": ({"a_1k": 41000.0}, "does not fall"),
 }
@@ -148,7 +176,120 @@ def test_impossible_figures_fail(case):
     print(case)
     changes, message = IMPOSSIBLE[case]
     with pytest.raises(spice.DeckError, match=message):
-        spice.fit_parameters(*hand_figures(**changes), vdd=3.3, temp_c=27.0)
+        lervane.fit_parameters(hand_figures(**changes), vdd=3.3, temp_c=27.0)
+
+
+def test_fit_without_the_latch_deck_fails():
+    print("fitting with the latch deck's figures missing")
+    figures = hand_figures()
+    del figures["latch"]
+    with pytest.raises(spice.DeckError, match="latch deck"):
+        lervane.fit_parameters(figures, vdd=3.3, temp_c=27.0)
+
+
+# Device sizes and testbench decks
+
+
+def test_device_sizes_come_from_the_cells():
+    print("reading M1 and M6 sizes from cells/diff_pair.sp and cells/second_stage.sp")
+    sizes = spice.device_sizes()
+    assert sorted(sizes) == ["m1", "m2", "m3", "m4", "m5", "m6", "m7"]
+    for name, (cell, instance) in spice.DEVICES.items():
+        line = next(line for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines()
+                    if line.startswith(instance + " "))
+        assert sizes[name] in line
+        assert sizes[name].startswith("w=")
+    assert "$" not in sizes["m6"]
+
+
+@pytest.mark.parametrize("case", ["missing device", "device twice", "no sizes"])
+def test_device_sizes_of_a_bad_cell_fail(case, tmp_path):
+    print(case)
+    for cell in ("diff_pair", "second_stage"):
+        (tmp_path / f"{cell}.sp").write_text((ROOT / "cells" / f"{cell}.sp").read_text())
+    path = tmp_path / "diff_pair.sp"
+    lines = path.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("XM3 "))
+    if case == "missing device":
+        del lines[index]
+    elif case == "device twice":
+        lines.insert(index, lines[index])
+    else:
+        lines[index] = "XM3 MIRROR MIRROR VDD VDD sg13_hv_pmos"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(spice.DeckError, match="XM3"):
+        spice.device_sizes(tmp_path)
+
+
+def test_bench_text_includes_the_views_and_the_root():
+    print("writing the loop_gain testbench with a header and a netlist")
+    text = spice.bench_text("loop_gain", "/tmp/h.spice", "/tmp/n.spice")
+    lines = text.splitlines()
+    assert lines[0] == (ROOT / "benches" / "loop_gain.sp").read_text().splitlines()[0]
+    assert lines[1:3] == [".include /tmp/h.spice", ".include /tmp/n.spice"]
+    assert "$ROOT" not in text
+    assert f".include {ROOT}/benches/static_fixture.sp" in text
+
+
+def test_bench_text_of_a_missing_testbench_fails():
+    print("writing a testbench that does not exist")
+    with pytest.raises(spice.DeckError, match="cannot read"):
+        spice.bench_text("nobench", "h.spice", "n.spice")
+
+
+def test_device_sizes_of_a_missing_cell_fail(tmp_path):
+    print("reading device sizes from a folder without cells")
+    with pytest.raises(spice.DeckError, match="cannot read"):
+        spice.device_sizes(tmp_path)
+
+
+# Equations against the transistors
+
+
+def test_loop_gain_of_round_figures():
+    print("loop gain of Ad1 400 and A2 = 1.25 mS (400k || 100k || 867k), beta 51k/867k")
+    fit = lervane.fit_parameters(hand_figures(), vdd=3.3, temp_c=27.0)
+    load = 1 / (1 / 400e3 + 1 / 100e3 + 1 / 867e3)
+    expected = 400 * 1.25e-3 * load * 51e3 / 867e3
+    assert abs(lervane.loop_gain(fit)) == pytest.approx(expected, rel=1e-9)
+    doubled = dict(fit, gm1=2 * fit["gm1"])
+    assert float(lervane.db(lervane.loop_gain(doubled) / lervane.loop_gain(fit))) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_amplifier_cmrr_of_round_figures():
+    print("CMRR of gm1 200 uS, gm3 160 uS, ro5 1 MOhm and ro24 2 MOhm")
+    assert lervane.amplifier_cmrr(200e-6, 160e-6, 1e6, 2e6) == pytest.approx(2 * 200e-6 * 160e-6 * 1e6 * 2e6, rel=1e-12)
+    assert lervane.amplifier_cmrr(400e-6, 160e-6, 1e6, 2e6) == pytest.approx(256000, rel=1e-12)
+
+
+def test_front_end_cmrr_of_an_array_error():
+    print("front-end CMRR of a 0.1 % reference string with a perfect amplifier")
+    gain = lervane.closed_loop_gain(51e3, 51e3, 816e3, 816.816e3)
+    common = (816.816 / 51 - 16) / (1 + 816.816 / 51)
+    assert lervane.front_end_cmrr(51e3, 51e3, 816e3, 816.816e3, math.inf) == pytest.approx(abs(gain) / common, rel=1e-9)
+
+
+def comparison(model_error, transistor_error, model_loop, transistor_loop, model_cmrr, transistor_cmrr):
+    return lervane.against_transistors(
+        {"model_gain_error_pct": model_error, "loop_gain_db": model_loop, "model_cmrr_db": model_cmrr},
+        {"gain_error_pct": transistor_error}, {"loop_dc_db": transistor_loop}, {"cmrr_db": transistor_cmrr})
+
+
+def test_comparison_in_both_orders():
+    print("model against transistors: 66.0 and 66.5 dB, 90 and 93 dB, -0.05 and 0.05 %, each way round")
+    low = comparison(-0.05, 0.05, 66.0, 66.5, 90.0, 93.0)
+    high = comparison(0.05, -0.05, 66.5, 66.0, 93.0, 90.0)
+    assert low["gain_error_delta_pp"] == pytest.approx(0.1) == high["gain_error_delta_pp"]
+    assert low["loop_gain_delta_db"] == pytest.approx(0.5) == high["loop_gain_delta_db"]
+    assert low["cmrr_delta_db"] == pytest.approx(-3.0)
+    assert high["cmrr_delta_db"] == pytest.approx(3.0)
+
+
+def test_comparison_of_a_missing_figure_fails():
+    print("model against transistors without the loop gain testbench's figure")
+    with pytest.raises(KeyError):
+        lervane.against_transistors({"model_gain_error_pct": 0.0, "loop_gain_db": 66.0, "model_cmrr_db": 90.0},
+                                    {"gain_error_pct": 0.0}, {}, {"cmrr_db": 93.0})
 
 
 # wrdata columns
@@ -315,7 +456,8 @@ def test_falling_out_is_not_recovered():
 @pytest.mark.parametrize("offset_mv, below_32", [(5.0, True), (-5.0, False)])
 def test_trim_moves_against_the_offset(offset_mv, below_32):
     print(f"trimming {offset_mv:+g} mV with the rounded fit")
-    residue, code = lervane.trim(rounded_fit(), offset_mv * 1e-3, lervane.LATCH_CENTRE_V)
+    fit = rounded_fit()
+    residue, code = lervane.trim(fit, offset_mv * 1e-3, fit["latch_centre"])
     assert (int(code) < 32) == below_32
     assert abs(float(residue)) < 0.5e-3
 

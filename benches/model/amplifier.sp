@@ -39,6 +39,8 @@ RL OUT 0 100k
 * read the operating point
 op
 let vp_v = v(vp)
+let vn_v = v(vn)
+let out_v = v(out)
 let tail_v = v(xpair.tail)
 let mirror_v = v(xpair.mirror)
 let nbias_v = v(nbias)
@@ -46,6 +48,8 @@ let out1_v = v(out1)
 let tail_ua = -i(vddp)*1e6
 let offset_mv = (v(vn) - v(vp))*1000
 echo "vp_v = $&vp_v"
+echo "vn_v = $&vn_v"
+echo "out_v = $&out_v"
 echo "tail_v = $&tail_v"
 echo "mirror_v = $&mirror_v"
 echo "nbias_v = $&nbias_v"
@@ -88,9 +92,11 @@ ac lin 1 1 1
 let cm_tail = abs(v(xpair.tail))
 let cm_mirror = abs(v(xpair.mirror))
 let cm_current = abs(i(vddp))
+let cm_out1 = abs(v(out1))
 echo "cm_tail = $&cm_tail"
 echo "cm_mirror = $&cm_mirror"
 echo "cm_current = $&cm_current"
+echo "cm_out1 = $&cm_out1"
 
 * refer the noise at 10 kHz to VP
 alter vcmac ac = 0
