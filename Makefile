@@ -91,19 +91,25 @@ plots: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS)
 flow:
 	flow/run.sh
 
-# Fit the model at tt and ss_hot, then record its drift after a trim at 27 C and its noise spectra
+# Fit the model at tt, ss_hot and ss_cold, then record its drift after a trim at 27 C, its noise
+# spectra, and the pair's gain at the edges of the common-mode window at ss_cold
 MODEL_RECORDS := $(BUILD)/model-records
 MODEL_RECORD := $(VENV)/bin/python -m model.lervane
+WINDOW_LEVELS := 1.02,1.5,1.89
 
 model-records: $(VENV)/bin/pytest $(LAYOUTS)
 	signoff sim signoff/lervane.toml model --corner tt --out $(MODEL_RECORDS)/fit-tt
 	signoff sim signoff/lervane.toml model --corner ss_hot --out $(MODEL_RECORDS)/fit-ss_hot
+	signoff sim signoff/lervane.toml model --corner ss_cold --out $(MODEL_RECORDS)/fit-ss_cold
 	$(MODEL_RECORD) drift --fit $(MODEL_RECORDS)/fit-tt/spec/model/tt/fit.json --out $(MODEL_RECORDS)/drift-tt > $(MODEL_RECORDS)/drift-tt.txt
 	cat $(MODEL_RECORDS)/drift-tt.txt
 	$(MODEL_RECORD) spectrum --fit $(MODEL_RECORDS)/fit-tt/spec/model/tt/fit.json --out $(MODEL_RECORDS)/spectrum-tt > $(MODEL_RECORDS)/spectrum-tt.txt
 	cat $(MODEL_RECORDS)/spectrum-tt.txt
 	$(MODEL_RECORD) spectrum --fit $(MODEL_RECORDS)/fit-ss_hot/spec/model/ss_hot/fit.json --out $(MODEL_RECORDS)/spectrum-ss_hot > $(MODEL_RECORDS)/spectrum-ss_hot.txt
 	cat $(MODEL_RECORDS)/spectrum-ss_hot.txt
+	$(MODEL_RECORD) common-mode --fit $(MODEL_RECORDS)/fit-ss_cold/spec/model/ss_cold/fit.json --levels $(WINDOW_LEVELS) \
+		--out $(MODEL_RECORDS)/common-mode-ss_cold > $(MODEL_RECORDS)/common-mode-ss_cold.txt
+	cat $(MODEL_RECORDS)/common-mode-ss_cold.txt
 
 # Trim with an offset forced near both ends of the ladder at every corner, beside the model
 FORCED_MV := 15 14 -14 -15

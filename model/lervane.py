@@ -591,6 +591,21 @@ def spectrum_record(arguments):
               f"{transistor[point] * 1e9:14.2f}")
 
 
+def common_mode_record(arguments):
+    document, fit = load_fit(arguments.fit)
+    out = Path(arguments.out)
+    levels = [float(value) for value in arguments.levels.split(",")]
+    paths = {"header": document["header"], "netlist": document["netlist"]}
+    print(f"model: pair gain against the input common mode at {document['corner']}, amplifier deck, OUT held at VDD/2")
+    print(f"{'common_mode_v':>14} {'ad1':>8} {'ad1_db':>7} {'rout1_mohm':>11} {'tail_v':>7} {'a0_db':>6}")
+
+    # rerun the amplifier deck at each common mode
+    for level in levels:
+        figures = spice.run_deck("amplifier", {**paths, "common_mode": f"{level:g}"}, out / f"cm{level:g}")
+        print(f"{level:14.3f} {figures['ad1']:8.1f} {float(db(figures['ad1'])):7.2f} {figures['rout1'] * 1e-6:11.3f} "
+              f"{figures['tail_v']:7.3f} {float(db(figures['a0'])):6.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.lervane", description="Lervane model records")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -613,6 +628,12 @@ def main(argv=None):
     spectrum.add_argument("--fit", required=True)
     spectrum.add_argument("--out", required=True, help="folder for the decks and logs")
     spectrum.set_defaults(handler=spectrum_record)
+
+    common_mode = commands.add_parser("common-mode", help="pair gain against the input common mode")
+    common_mode.add_argument("--fit", required=True)
+    common_mode.add_argument("--out", required=True, help="folder for the decks and logs")
+    common_mode.add_argument("--levels", required=True, help="common-mode voltages, comma separated")
+    common_mode.set_defaults(handler=common_mode_record)
 
     arguments = parser.parse_args(argv)
     try:

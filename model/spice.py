@@ -187,7 +187,7 @@ def fit_decks(header, netlist, folder, temp_c, retune=True):
     if retune:
         header = retemper(header, folder, temp_c)
     paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
-    amplifier = run_deck("amplifier", paths, folder)
+    amplifier = run_deck("amplifier", {**paths, "common_mode": "{vdd/2}"}, folder)
     nodes = {name: f"{amplifier[name]:.9g}" for name in ("vp_v", "vn_v", "tail_v", "mirror_v", "nbias_v", "out1_v", "out_v")}
     return {
         "amplifier": amplifier,

@@ -74,8 +74,10 @@ def test_log_of_a_missing_header_fails():
 
 def test_fill_replaces_every_placeholder():
     print("filling the amplifier deck with its header and netlist")
-    deck = spice.fill((ROOT / "benches" / "model" / "amplifier.sp").read_text(), {"header": "h.spice", "netlist": "n.spice"})
+    deck = spice.fill((ROOT / "benches" / "model" / "amplifier.sp").read_text(),
+                      {"header": "h.spice", "netlist": "n.spice", "common_mode": "1.02"})
     assert ".include h.spice" in deck and ".include n.spice" in deck
+    assert "VCM CM 0 1.02" in deck
     assert "<<" not in deck
 
 
@@ -604,3 +606,27 @@ def test_residue_record_without_a_fit_fails(case, tmp_path):
     assert done.returncode != 0
     assert "cannot read the fit" in done.stderr
     assert not figure_lines(done.stdout)
+
+
+# Common-mode record
+
+
+def test_common_mode_record_without_a_fit_fails(tmp_path):
+    print("common-mode record with a missing fit")
+    done = subprocess.run([sys.executable, "-m", "model.lervane", "common-mode", "--fit", str(tmp_path / "fit.json"),
+                           "--out", str(tmp_path), "--levels", "1.02,1.5"], cwd=ROOT, capture_output=True, text=True,
+                          timeout=60)
+    print(done.stdout + done.stderr)
+    assert done.returncode != 0
+    assert "cannot read the fit" in done.stderr
+    assert not figure_lines(done.stdout)
+
+
+def test_common_mode_record_with_a_garbled_level_fails(tmp_path):
+    print("common-mode record with a level that is not a number")
+    done = subprocess.run([sys.executable, "-m", "model.lervane", "common-mode", "--fit",
+                           str(CASES / "model_fit_rounded.json"), "--out", str(tmp_path), "--levels", "1.02,1.5V"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    assert done.returncode != 0
+    assert not list(tmp_path.iterdir())

@@ -10,7 +10,7 @@ VDDP VDDP 0 {vdd}
 IREF VDD IREF 5u
 
 * drive the common mode and VP
-VCM CM 0 {vdd/2}
+VCM CM 0 <<common_mode>>
 VCMAC CMIN CM dc 0 ac 0
 VIN VP CMIN dc 0 ac 1
 
