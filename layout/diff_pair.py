@@ -66,18 +66,16 @@ def gate_bar(top, spans, edge, side):
     return centre
 
 
-def dummy(top, name, x, y, height, side, reach, pitch, length):
-    """One dummy finger with gate, source and drain tied to the rail that Metal1 reaches at x = reach."""
-    kit.device(top, name, x, y, w=f"{height:g}u", l=f"{length:g}u", ng=1)
-    edge = y if side < 0 else y + height
-    left, right = strips(x, 1, pitch)
-    span = (x + 0.34, x + 0.34 + length)
+def tie_dummy(top, x, index, edge, side, pitch, length):
+    """Tie the gate of end finger index to both of its strips, beyond the Activ edge on side."""
+    left, right = strips(x, index + 1, pitch)[index:index + 2]
+    span = (x + 0.34 + index * pitch, x + 0.34 + index * pitch + length)
     centre = edge + side * 0.6
     kit.box(top, "GatPoly", span[0], edge + side * 0.1, span[1], edge + side * 1.0)
     kit.box(top, "Cont", sum(span) / 2 - 0.08, centre - 0.08, sum(span) / 2 + 0.08, centre + 0.08)
     for strip in (left, right):
         kit.box(top, "Metal1", strip - 0.08, edge, strip + 0.08, edge + side * 0.4)
-    kit.box(top, "Metal1", min(left - 0.08, reach), edge + side * 0.35, max(right + 0.08, reach), edge + side * 0.8)
+    kit.box(top, "Metal1", left - 0.08, edge + side * 0.35, right + 0.08, edge + side * 0.8)
 
 
 def label(top, metal, net, x, y):
@@ -88,40 +86,38 @@ def label(top, metal, net, x, y):
 
 layout, top = kit.new("diff_pair")
 
-# place the pair row, dummies at both ends
+# place the pair row, a dummy finger at each end
+# Both end fingers are dummies in the one diffusion, so every active finger has a gate on each
+# side and shares both of its strips with a neighbour.
 pair_x, pair_y, pair_h = 0.0, 0.0, 25.0
-pair_w = width(24, N_PITCH)
+pair_fingers = len(PAIR_FINGERS) * 2 + 2
+pair_w = width(pair_fingers, N_PITCH)
 centre = pair_x + pair_w / 2
-kit.device(top, "nmosHV", pair_x, pair_y, w="600u", l="3u", ng=24)
-pair_strips = strips(pair_x, 24, N_PITCH)
-pair_gates = gates(pair_x, 24, N_PITCH, N_LENGTH)
-dummy_w = width(1, N_PITCH)
-left_dummy = pair_x - 0.21 - dummy_w
-right_dummy = pair_x + pair_w + 0.21
+kit.device(top, "nmosHV", pair_x, pair_y, w=f"{pair_fingers * pair_h:g}u", l="3u", ng=pair_fingers)
+pair_strips = strips(pair_x, pair_fingers, N_PITCH)
+pair_gates = gates(pair_x, pair_fingers, N_PITCH, N_LENGTH)
 
 # place the load row above it
-load_y = 31.0
-load_w = width(8, P_PITCH)
+load_y, load_h = 31.0, 25.0
+load_fingers = len(LOAD_FINGERS) * 2 + 2
+load_w = width(load_fingers, P_PITCH)
 load_x = centre - load_w / 2
-kit.device(top, "pmosHV", load_x, load_y, w="200u", l="2u", ng=8)
-load_strips = strips(load_x, 8, P_PITCH)
-load_gates = gates(load_x, 8, P_PITCH, P_LENGTH)
-load_dummy_w = width(1, P_PITCH)
-load_left_dummy = load_x - 0.21 - load_dummy_w
-load_right_dummy = load_x + load_w + 0.21
+kit.device(top, "pmosHV", load_x, load_y, w=f"{load_fingers * load_h:g}u", l="2u", ng=load_fingers)
+load_strips = strips(load_x, load_fingers, P_PITCH)
+load_gates = gates(load_x, load_fingers, P_PITCH, P_LENGTH)
 
 # place the tail as two halves beside the load
 # Two bias units sit on each side of the centre line, so the tail current reaches the pair's
-# sources from both ends alike.
+# sources from both ends alike. Each half has a dummy finger at each end.
 tail_y, tail_h = load_y, 20.0
-tail_w = width(2, N_PITCH)
+tail_w = width(4, N_PITCH)
 tail_xs = (centre - 19.0 - tail_w, centre + 19.0)
 for x in tail_xs:
-    kit.device(top, "nmosHV", x, tail_y, w="40u", l="3u", ng=2)
+    kit.device(top, "nmosHV", x, tail_y, w=f"{4 * tail_h:g}u", l="3u", ng=4)
 
 # ring the pair with substrate ties
-ring_left = left_dummy - 1.11 - 1.0
-ring_right = right_dummy + dummy_w + 1.11
+ring_left = pair_x - 1.11 - 1.0
+ring_right = pair_x + pair_w + 1.11
 ring_bottom, ring_top = pair_y - 3.0, pair_y + pair_h + 3.0
 ring_h = ring_top - ring_bottom
 kit.device(top, "ptap1", ring_left, ring_bottom, w="1u", l=f"{ring_h:.2f}u")
@@ -133,59 +129,63 @@ for y in (ring_bottom, ring_top - 1.0):
     kit.box(top, "Metal1", ring_right - 2.5, y + 0.1, ring_right + 0.5, y + 0.9)
 
 # wire the pair row
-# The pair sits common-centroid as ABBA ABBA ABBA, each letter two fingers around one drain strip,
-# and every source strip is TAIL.
+# The pair sits common-centroid as ABBA ABBA ABBA, each letter two fingers around one drain strip.
+# Every odd strip is a source on TAIL.
 tail_bus, out_bus, mirror_bus = pair_y + 12.5, pair_y + 6.5, pair_y + 18.5
-first, last = pair_strips[1], pair_strips[-2]
+first, last = pair_strips[2], pair_strips[-3]
 bus(top, "Metal2", pair_strips[0] - 0.4, pair_strips[-1] + 0.4, tail_bus)
 bus(top, "Metal2", first - 0.4, last + 0.4, out_bus)
 bus(top, "Metal2", first - 0.4, last + 0.4, mirror_bus)
-for x in pair_strips[0::2]:
+for x in pair_strips[1::2]:
     tap(top, x, tail_bus)
 for index, side in enumerate(PAIR_FINGERS):
-    drain = pair_strips[2 * index + 1]
+    drain = pair_strips[2 * index + 2]
     tap(top, drain, mirror_bus if side == "A" else out_bus)
 
 # join the pair's gates, VN above and VP below
-vn_spans = [pair_gates[2 * index:2 * index + 2] for index, side in enumerate(PAIR_FINGERS) if side == "A"]
-vp_spans = [pair_gates[2 * index:2 * index + 2] for index, side in enumerate(PAIR_FINGERS) if side == "B"]
+vn_spans = [pair_gates[2 * index + 1:2 * index + 3] for index, side in enumerate(PAIR_FINGERS) if side == "A"]
+vp_spans = [pair_gates[2 * index + 1:2 * index + 3] for index, side in enumerate(PAIR_FINGERS) if side == "B"]
 for spans in vn_spans:
     vn_bus = gate_bar(top, spans, pair_y + pair_h, +1)
 for spans in vp_spans:
     vp_bus = gate_bar(top, spans, pair_y, -1)
 port_x = ring_left - 2.5
-bus(top, "Metal2", port_x, pair_gates[-1][1], vn_bus, 0.25)
-bus(top, "Metal2", port_x, pair_gates[-1][1], vp_bus, 0.25)
+bus(top, "Metal2", port_x, pair_gates[-2][1], vn_bus, 0.25)
+bus(top, "Metal2", port_x, pair_gates[-2][1], vp_bus, 0.25)
 
-# tie the pair's dummies to the ring
-dummy(top, "nmosHV", left_dummy, pair_y, pair_h, -1, ring_left + 0.5, N_PITCH, N_LENGTH)
-dummy(top, "nmosHV", right_dummy, pair_y, pair_h, -1, ring_right + 0.5, N_PITCH, N_LENGTH)
+# tie off the pair's dummy fingers below the row
+# Each dummy shares a source strip with the pair, so its gate and outer strip go to TAIL too. A gate
+# on VSS would leave a device from TAIL to VSS that the schematic does not have. Both ends of the
+# row face an A letter, whose gate bar is above, which leaves the space below free.
+for index in (0, pair_fingers - 1):
+    tie_dummy(top, pair_x, index, pair_y, -1, N_PITCH, N_LENGTH)
 
 # wire the load row
 vdd_bus, load_out_bus, load_mirror_bus = load_y + 12.5, load_y + 6.5, load_y + 18.5
-tap_left = load_left_dummy - 2.0
-tap_right = load_right_dummy + load_dummy_w + 1.0
+tap_left = load_x - 2.0
+tap_right = load_x + load_w + 1.0
 bus(top, "Metal2", tap_left + 0.1, tap_right + 0.9, vdd_bus)
-bus(top, "Metal2", load_strips[1] - 0.4, load_strips[-2] + 0.4, load_out_bus)
-bus(top, "Metal2", load_strips[1] - 0.4, load_strips[-2] + 0.4, load_mirror_bus)
-for x in load_strips[0::2]:
+bus(top, "Metal2", load_strips[2] - 0.4, load_strips[-3] + 0.4, load_out_bus)
+bus(top, "Metal2", load_strips[2] - 0.4, load_strips[-3] + 0.4, load_mirror_bus)
+for x in load_strips[1::2]:
     tap(top, x, vdd_bus)
 for index, side in enumerate(LOAD_FINGERS):
-    drain = load_strips[2 * index + 1]
+    drain = load_strips[2 * index + 2]
     tap(top, drain, load_mirror_bus if side == "A" else load_out_bus)
 
-# join every load gate below the row onto MIRROR
-load_gate_bus = gate_bar(top, load_gates, load_y, -1)
-bus(top, "Metal2", load_gates[0][0], load_gates[-1][1], load_gate_bus, 0.25)
+# join the active load gates below the row onto MIRROR
+active_gates = load_gates[1:-1]
+load_gate_bus = gate_bar(top, active_gates, load_y, -1)
+bus(top, "Metal2", active_gates[0][0], active_gates[-1][1], load_gate_bus, 0.25)
 
-# tie the load's dummies and the well to VDD
+# tie off the load's dummy fingers above the row, and tie the well to VDD
 # Each well tie is 1 um wide (NBL.a) and the two sit at the row's ends, under 14 um from any P+ area.
+for index in (0, load_fingers - 1):
+    tie_dummy(top, load_x, index, load_y + load_h, +1, P_PITCH, P_LENGTH)
 tap_bottom, tap_top = load_y - 1.0, load_y + 26.0
 kit.device(top, "ntap1", tap_left, tap_bottom, w="1u", l=f"{tap_top - tap_bottom:.2f}u")
 kit.device(top, "ntap1", tap_right, tap_bottom, w="1u", l=f"{tap_top - tap_bottom:.2f}u")
 kit.box(top, "NWell", tap_left - 0.5, tap_bottom - 0.5, tap_right + 1.5, tap_top + 0.5)
-dummy(top, "pmosHV", load_left_dummy, load_y, 25.0, +1, tap_left + 0.5, P_PITCH, P_LENGTH)
-dummy(top, "pmosHV", load_right_dummy, load_y, 25.0, +1, tap_right + 0.5, P_PITCH, P_LENGTH)
 for x in (tap_left + 0.5, tap_right + 0.5):
     kit.via(top, x, vdd_bus, "Metal1", "Metal2", 2, 2)
 
@@ -197,21 +197,22 @@ riser(top, centre + 2.0, out_bus, load_out_bus)
 kit.via(top, centre - 2.0, load_gate_bus, "Metal2", "Metal3", 2, 1)
 
 # wire each tail half
-# The outer strip of each half faces its own substrate tie, and the sources join below the row.
+# The outer strip of each half faces its own substrate tie, and the sources and both dummy
+# fingers join that tie below the row.
 nbias_y = tap_top + 0.2
 for number, x in enumerate(tail_xs):
-    source_left, drain, source_right = strips(x, 2, N_PITCH)
+    tail_strips = strips(x, 4, N_PITCH)
     outside = x - 2.11 if number == 0 else x + tail_w + 1.11
     kit.device(top, "ptap1", outside, ring_top + 0.5, w="1u", l=f"{tail_y + tail_h - ring_top - 0.5:.2f}u")
     kit.box(top, "Metal1", outside + 0.1, ring_top - 0.9, outside + 0.9, ring_top + 1.0)
-    for strip in (source_left, source_right):
-        kit.box(top, "Metal1", strip - 0.08, tail_y - 0.4, strip + 0.08, tail_y)
-    kit.box(top, "Metal1", min(source_left - 0.08, outside + 0.1), tail_y - 0.8,
-            max(source_right + 0.08, outside + 0.9), tail_y - 0.35)
-    tap(top, drain, tail_y + 2.0)
-    riser(top, drain, tail_y + 2.0, tail_bus)
-    bar = gate_bar(top, gates(x, 2, N_PITCH, N_LENGTH), tail_y + tail_h, +1)
-    bus(top, "Metal2", x + 0.34, x + tail_w - 0.34, bar, 0.25)
+    for index in (0, 3):
+        tie_dummy(top, x, index, tail_y, -1, N_PITCH, N_LENGTH)
+    kit.box(top, "Metal1", min(tail_strips[0] - 0.08, outside + 0.1), tail_y - 0.8,
+            max(tail_strips[-1] + 0.08, outside + 0.9), tail_y - 0.35)
+    tap(top, tail_strips[2], tail_y + 2.0)
+    riser(top, tail_strips[2], tail_y + 2.0, tail_bus)
+    bar = gate_bar(top, gates(x, 4, N_PITCH, N_LENGTH)[1:3], tail_y + tail_h, +1)
+    bus(top, "Metal2", x + N_PITCH + 0.34, x + tail_w - N_PITCH - 0.34, bar, 0.25)
     kit.box(top, "Metal2", x + tail_w / 2 - 0.25, bar, x + tail_w / 2 + 0.25, nbias_y + 0.25)
 
 # join both halves over the load onto NBIAS
@@ -222,7 +223,7 @@ kit.pin(top, "Metal2", "NBIAS", port_x, nbias_y - 0.25, port_x + 1.5, nbias_y + 
 kit.pin(top, "Metal2", "VP", port_x, vp_bus - 0.25, port_x + 1.5, vp_bus + 0.25)
 kit.pin(top, "Metal2", "VN", port_x, vn_bus - 0.25, port_x + 1.5, vn_bus + 0.25)
 out_end = tap_right + 3.0
-bus(top, "Metal2", load_strips[-2], out_end, load_out_bus)
+bus(top, "Metal2", load_strips[-3], out_end, load_out_bus)
 kit.pin(top, "Metal2", "OUT1", out_end - 1.5, load_out_bus - 0.4, out_end, load_out_bus + 0.4)
 kit.pin(top, "Metal2", "VDD", tap_left - 2.0, vdd_bus - 0.4, tap_left + 0.1, vdd_bus + 0.4)
 middle = pair_y + pair_h / 2
