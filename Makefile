@@ -5,7 +5,7 @@ RTL := rtl/trim_sar.sv rtl/trim_cosim.sv
 COSIM := $(BUILD)/trim_cosim.so
 VENV := $(BUILD)/venv
 CORNERS := tt ss_hot ss_cold ff_cold
-BLOCKS := diff_pair second_stage feedback_array
+BLOCKS := bias_mirrors diff_pair second_stage feedback_array trim_ladder strongarm_latch input_short level_up level_down
 LAYOUTS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -26,7 +26,7 @@ $(COSIM): $(RTL)
 	cd $(BUILD) && ngspice -b vlnggen -- --top-module trim_cosim $(CURDIR)/rtl/trim_sar.sv trim_cosim.v
 	test -f $@
 
-# Draw the core from the kit's PCells
+# Draw every block from the kit's PCells
 layout: $(LAYOUTS)
 
 # The kit's PCell library writes preprocessed modules into the temporary folder under fixed
@@ -37,7 +37,7 @@ $(BUILD)/layout/%.gds: layout/%.py layout/kit.py
 	TMPDIR=$(BUILD)/layout/$*.tmp LAYOUT_DIR=$(BUILD)/layout $(KLAYOUT) -r layout/$*.py
 	test -f $@
 
-# Draw the three blocks side by side into the picture of the core
+# Draw the nine blocks into one picture
 picture: doc/layout.png
 
 doc/layout.png: layout/picture.py $(LAYOUTS)

@@ -4,18 +4,21 @@
 
 * Keep the tail weak and every pair long. A low overdrive on the input pair gives
 * more gain before regeneration, and the kit's 3 nm length mismatch is then small.
-XM0 TAIL CLK VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The tail is drawn as two 1 um fingers, one each side of the input pair.
+XM0 TAIL CLK VSS VSS sg13_hv_nmos w=2u l=2u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
 * Input pair of 32 um2 each. Twice the area lowered the offset sigma only from
 * 1.5 to 1.2 mV but doubled the kickback to 26 mV on 10 pF at ff_cold.
-XM1 XP INP TAIL VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XM2 XN INN TAIL VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* Four fingers each, so that the drawn pair is common-centroid with every drain strip inside.
+XM1 XP INP TAIL VSS sg13_hv_nmos w=16u l=2u ng=4 as=3.64p ad=3.04p ps=21.82u pd=17.52u
+XM2 XN INN TAIL VSS sg13_hv_nmos w=16u l=2u ng=4 as=3.64p ad=3.04p ps=21.82u pd=17.52u
 
-* cross-coupled pairs
-XM3 OP ON XP VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XM4 ON OP XN VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-XM5 OP ON VDD VDD sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XM6 ON OP VDD VDD sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* Cross-coupled pairs. M5 and M6 have four 1 um fingers each, so that they interleave
+* in the layout with every drain strip inside.
+XM3 OP ON XP VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
+XM4 ON OP XN VSS sg13_hv_nmos w=6u l=2u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
+XM5 OP ON VDD VDD sg13_hv_pmos w=4u l=2u ng=4 as=0.91p ad=0.76p ps=6.82u pd=5.52u
+XM6 ON OP VDD VDD sg13_hv_pmos w=4u l=2u ng=4 as=0.91p ad=0.76p ps=6.82u pd=5.52u
 
 * precharge outputs and pair drains
 XM7 OP CLK VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -43,16 +46,5 @@ XMB1 QB RESETB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMB2 QB Q VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB3 QB RESETB SB VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB4 SB Q VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wiring
-XCW1 XP VSS cparasitic c=3f
-XCW2 XN VSS cparasitic c=3f
-XCW3 OP VSS cparasitic c=3f
-XCW4 ON VSS cparasitic c=3f
-XCW5 TAIL VSS cparasitic c=2f
-XCW6 SETB VSS cparasitic c=2f
-XCW7 RESETB VSS cparasitic c=2f
-XCW8 Q VSS cparasitic c=3f
-XCW9 QB VSS cparasitic c=3f
 
 .ends strongarm_latch

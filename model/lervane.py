@@ -51,9 +51,9 @@ EDGE_SIGMA_UM = 0.003
 INPUT_DEVICE = (300.0, 3.0, 12)
 LOAD_DEVICE = (100.0, 2.0, 4)
 
-# StrongARM latch offset sigma at its input, from the latch bench's 30 samples at tt on the schematic.
-# Its centre is fitted at each corner.
-LATCH_SIGMA_V = 1.53e-3
+# StrongARM latch offset sigma at its input, from the latch testbench's 30 samples at tt on the
+# extracted latch. It is the tt figure at every corner. Its centre is fitted at each corner.
+LATCH_SIGMA_V = 1.73e-3
 
 
 def parallel(*resistances):

@@ -1,6 +1,7 @@
 # Cell netlist rules
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -83,6 +84,25 @@ def test_cell_keeps_the_rules(name):
     assert path.is_file(), f"{path} is missing"
     print(f"checking {path.name}")
     assert faults(path.read_text(), name, allowed_devices(name)) == []
+
+
+def drawn_cells():
+    """Cells that signoff/lervane.toml simulates from their layouts."""
+    config = tomllib.loads((ROOT / "signoff" / "lervane.toml").read_text())
+    return sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+
+
+def test_every_cell_is_drawn():
+    print("every cell of the front end has its layout key")
+    assert drawn_cells() == sorted(PORTS)
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_drawn_cell_has_no_wire_estimate(name):
+    print(f"{name}: drawn, so its wiring comes from the extraction and not from cparasitic")
+    assert name in drawn_cells()
+    _, instances = subcircuits((ROOT / "cells" / f"{name}.sp").read_text())[name]
+    assert not [words[0] for words in instances if "cparasitic" in words]
 
 
 def test_front_end_joins_every_cell():
