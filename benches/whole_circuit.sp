@@ -1,5 +1,10 @@
 * Lervane whole-circuit fixture
 
+* Solve with KLU. With every block extracted the front end has several hundred devices and
+* wiring capacitors, and KLU took the function testbench at tt from 63 to 46 s with the same
+* figures. No noise analysis runs on this fixture.
+.option klu
+
 * supplies ramped from zero
 VDD VDD 0 pwl(0 0 5u {vdd})
 VDDL VDDL 0 pwl(0 0 5u {vdd_core})
