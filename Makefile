@@ -29,6 +29,9 @@ $(COSIM): $(RTL)
 # Draw every block from the kit's PCells
 layout: $(LAYOUTS)
 
+# the latch and the level shifters share the two-row drawing of layout/channel.py
+$(BUILD)/layout/strongarm_latch.gds $(BUILD)/layout/level_up.gds $(BUILD)/layout/level_down.gds: layout/channel.py
+
 # The kit's PCell library writes preprocessed modules into the temporary folder under fixed
 # names, so two KLayout runs that share it can delete each other's files. Give each block its own.
 $(BUILD)/layout/%.gds: layout/%.py layout/kit.py

@@ -611,22 +611,17 @@ def test_residue_record_without_a_fit_fails(case, tmp_path):
 # Common-mode record
 
 
-def test_common_mode_record_without_a_fit_fails(tmp_path):
-    print("common-mode record with a missing fit")
-    done = subprocess.run([sys.executable, "-m", "model.lervane", "common-mode", "--fit", str(tmp_path / "fit.json"),
-                           "--out", str(tmp_path), "--levels", "1.02,1.5"], cwd=ROOT, capture_output=True, text=True,
-                          timeout=60)
+@pytest.mark.parametrize("case", ["missing fit", "level that is not a number"])
+def test_common_mode_record_with_bad_input_fails(case, tmp_path):
+    print(f"common-mode record with a {case}")
+    fit = tmp_path / "fit.json" if case == "missing fit" else CASES / "model_fit_rounded.json"
+    levels = "1.02,1.5" if case == "missing fit" else "1.02,1.5V"
+    out = tmp_path / "out"
+    done = subprocess.run([sys.executable, "-m", "model.lervane", "common-mode", "--fit", str(fit), "--out", str(out),
+                           "--levels", levels], cwd=ROOT, capture_output=True, text=True, timeout=60)
     print(done.stdout + done.stderr)
     assert done.returncode != 0
-    assert "cannot read the fit" in done.stderr
     assert not figure_lines(done.stdout)
-
-
-def test_common_mode_record_with_a_garbled_level_fails(tmp_path):
-    print("common-mode record with a level that is not a number")
-    done = subprocess.run([sys.executable, "-m", "model.lervane", "common-mode", "--fit",
-                           str(CASES / "model_fit_rounded.json"), "--out", str(tmp_path), "--levels", "1.02,1.5V"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
-    print(done.stdout + done.stderr)
-    assert done.returncode != 0
-    assert not list(tmp_path.iterdir())
+    assert not out.exists()
+    if case == "missing fit":
+        assert "cannot read the fit" in done.stderr
