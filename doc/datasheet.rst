@@ -3,7 +3,7 @@ Lervane bridge-sensor front end
 
 Lervane amplifies the differential output of a resistive sensor bridge by 16 and nulls its own input offset with an on-chip successive-approximation trim. A Miller two-stage amplifier on sg13_hv devices sits in a four-resistor difference amplifier of rppd units, so the gain is set by a ratio of matched resistors and holds within 1 % over process, a 3.0 to 3.6 V supply and -40 to 85 C. The output drives 10 pF in parallel with 100 kOhm. At power-up a 6-bit R-2R ladder on the reference side of the difference amplifier is searched by a StrongARM latch and a small SystemVerilog state machine until the output sits at mid-supply with the bridge pins shorted, which leaves at most 1.5 mV of input-referred offset.
 
-The figures in this datasheet come from simulation on the IHP SG13G2 PDK. The amplifier core (diff_pair, second_stage and feedback_array) is simulated from its extracted layout with wiring capacitance, and the other six cells from their schematics with junction areas and estimated wire loads. Each figure names the run that made it.
+The figures in this datasheet come from simulation on the IHP SG13G2 PDK. Every one of the nine cells is simulated from its extracted layout with wiring capacitance. The wires between the cells are still estimated loads, because the cells are drawn one by one and not yet assembled. Each figure names the run that made it.
 
 Block diagram
 -------------
@@ -96,7 +96,7 @@ The simulated corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed below with its limit, the worst figure over the corners (and mismatch samples, where a row has them) and the corner where it occurred. Unless stated otherwise, a figure comes from the whole sign-off run, ``signoff run signoff/lervane.toml``, of the last CI run recorded in the README, and the Source column says what was simulated: the extracted core with the other cells from their schematics, the schematic alone, the Python model (model/lervane.py), the RTL, or the drawn layout.
+Every row of the specification is listed below with its limit, the worst figure over the corners (and mismatch samples, where a row has them) and the corner where it occurred. Unless stated otherwise, a figure comes from the whole sign-off run, ``signoff run signoff/lervane.toml``, of the last CI run recorded in the README, and the Source column says what was simulated: the nine cells from their extracted layouts, the Python model (model/lervane.py), the RTL, or the drawn layouts.
 
 .. list-table::
    :header-rows: 1
@@ -112,85 +112,97 @@ Every row of the specification is listed below with its limit, the worst figure 
      - at most 1 %
      - 0.280 %
      - ff_cold
-     - extracted core
+     - extracted
      - closed_loop
    * - -3 dB bandwidth, 10 pF || 100 kOhm
      - at least 200 kHz
      - 500 kHz
      - ss_hot
-     - extracted core
+     - extracted
      - closed_loop
    * - Phase margin of the loop, array and load in place
      - at least 55 deg
      - 69.7 deg
      - ff_cold
-     - extracted core
+     - extracted
      - loop_gain
    * - Incremental gain, OUT from 0.3 to 2.7 V
      - within 1 %
      - 0.119 %
      - ss_cold
-     - extracted core
+     - extracted
      - linearity
    * - Input common-mode window, low edge (1 dB flatness)
      - at most 1.40 V
      - 1.02 V
      - ss_cold
-     - extracted core
+     - extracted
      - cm_window
    * - Input common-mode window, high edge (1 dB flatness)
      - at least 1.60 V
      - 1.89 V
      - ss_cold
-     - extracted core
+     - extracted
      - cm_window
    * - Supply current from VDD, trim idle, bridge excluded
      - at most 300 uA
      - 124 uA
      - tt
-     - extracted core
+     - extracted
      - supply
    * - Input-referred offset after trim, 12 samples a corner
      - at most 1.5 mV
-     - 0.427 mV
-     - ss_hot
-     - extracted core, logic in d_cosim
+     - 0.424 mV
+     - ss_cold
+     - extracted, logic in d_cosim
      - trim
    * - Amplifier offset before trim, 12 samples a corner (stretch)
      - at most 16 mV
-     - 0.852 mV
+     - 0.911 mV
      - ff_cold
-     - extracted core
+     - extracted
      - trim
    * - Latch input offset sigma, 30 samples
      - at most 4 mV
-     - 1.53 mV
+     - 1.73 mV
      - tt
-     - schematic
+     - extracted
      - latch
    * - Front-end DC CMRR against Vd, worst of 12 samples
      - at least 60 dB
-     - 66.6 dB
-     - ff_cold
-     - extracted core
+     - 72.6 dB
+     - ss_hot
+     - extracted
      - cmrr
    * - Whole circuit after trim, error at +-40 mV, typical
      - at most 1.9 mV
      - 0.195 mV
      - tt
-     - extracted core, logic in d_cosim
+     - extracted, logic in d_cosim
      - function
    * - Whole circuit after trim, error at +-40 mV
      - at most 1.9 mV
      - 0.290 mV
      - ff_cold
-     - extracted core, logic in d_cosim
+     - extracted, logic in d_cosim
      - function
    * - Model gain error against the transistors
      - at most 0.2 pp
      - 0.0003 pp
      - tt
-     - model fitted to the extracted core
+     - model fitted to the extracted blocks
+     - model
+   * - Model DC loop gain against the loop_gain testbench (own row)
+     - within 0.5 dB
+     - 0.004 dB
+     - ff_cold
+     - model, devices' operating points
+     - model
+   * - Model front-end CMRR against the cmrr testbench, no mismatch (own row)
+     - -3 to +0.5 dB
+     - -2.57 dB
+     - ff_cold
+     - model, devices' operating points
      - model
    * - Model trim yield, 1,000 samples within 1.5 mV (stretch)
      - at least 99 %
@@ -202,7 +214,7 @@ Every row of the specification is listed below with its limit, the worst figure 
      - at most 55 nV/rtHz
      - 53.6 nV/rtHz
      - ss_hot
-     - .noise on the extracted core
+     - .noise on the extracted netlist
      - noise
    * - Trim logic testbench failures
      - 0
@@ -244,21 +256,21 @@ Every row of the specification is listed below with its limit, the worst figure 
      - 0
      - 0
      - none
-     - drawn core
+     - all nine layouts
      - kit_rules
    * - Spacing faults beside wide metal
      - 0
      - 0
      - none
-     - drawn core
+     - all nine layouts
      - kit_rules
 
-The model agreement row holds at every corner when the model's gain error is within 0.2 percentage points of the transistors' at the same corner. Stretch rows are printed and do not gate the sign-off.
+The model agreement row holds at every corner when the model's gain error is within 0.2 percentage points of the transistors' at the same corner. The two rows marked own row are the project's, not the specification's. The model takes gm and gds of each amplifier device from its operating point, so Ad1 = gm1 (ro2 || ro4), the loop gain and CMRR = 2 gm1 gm3 ro5 (ro2 || ro4) are computed and never fitted to the figure that they are compared with. The model's CMRR reads low because the formula puts the amplifier's own common-mode gain about three times above what the amplifier deck measures (102.8 dB against 114.5 dB at tt). Stretch rows are printed and do not gate the sign-off.
 
 Typical curves
 --------------
 
-The curves are made by ``make plots`` (doc/plots.py), which runs the named testbench with ``signoff sim`` at the named corner, with no mismatch, the amplifier core from its extracted layout and the other cells from their schematics.
+The curves are made by ``make plots`` (doc/plots.py), which runs the named testbench with ``signoff sim`` at the named corner, with no mismatch and every cell from its extracted layout.
 
 .. figure:: closed_loop_gain.png
    :alt: Closed-loop gain against frequency at the four corners
@@ -268,7 +280,7 @@ The curves are made by ``make plots`` (doc/plots.py), which runs the named testb
 .. figure:: loop_gain.png
    :alt: Loop gain and phase at tt and ff_cold
 
-   Loop gain and phase, broken at OUT with the array and the load in place. At tt the loop gain is 66.1 dB at 100 Hz and crosses 0 dB at 508 kHz with 75.5 deg of margin. At ff_cold it crosses at 670 kHz with 69.7 deg. Testbench loop_gain at tt and ff_cold.
+   Loop gain and phase, broken at OUT with the array and the load in place. At tt the loop gain is 66.9 dB at 1 Hz, below the open loop's dominant pole, and crosses 0 dB at 508 kHz with 75.5 deg of margin. At ff_cold it crosses at 670 kHz with 69.7 deg. Testbench loop_gain at tt and ff_cold.
 
 .. figure:: linearity.png
    :alt: Incremental gain over the output range at ss_cold
@@ -308,14 +320,14 @@ Bridge imbalance and signal during trim
    A bridge that is not balanced during trim leaks Ron/(Ron + 2 kOhm) of its imbalance into the trim, 1.3 % at ss_hot, where the model bench fits Ron at 26 Ohm. ``make imbalance`` ran the trim with a 10 mV bridge zero offset at every corner. The search ended one code lower than with a balanced bridge (code 11 against 12), and the residual moved from +0.22 to +0.24 mV to -0.26 to -0.28 mV, which is within half a code of the ideal either way. A bridge signal above about 38 mV during trim takes up the 0.5 mV that the trimmed-offset budget leaves for it at ss_hot, so keep the bridge at rest while DONE is low.
 
 What the residue is made of
-   The search ends on the highest code with OUT at or below VMID, and the half-step leg (4 mV at REF) that turns on with DONE centres the residue at +-0.5 of a code (+-0.23 mV input-referred). The latch offset at OUT is divided by the gain of about 17, and the trim release adds 1.8 % of the nulled offset. The trim testbench, which starts every run about 10 mV off, ended within 0.427 mV (at ss_hot) over 12 mismatch samples at each corner. The model trims 1,000 mismatch samples at each corner to a sigma of 0.174 mV and a worst of 0.552 mV (ss_hot), and all of them within 1.5 mV.
+   The search ends on the highest code with OUT at or below VMID, and the half-step leg (4 mV at REF) that turns on with DONE centres the residue at +-0.5 of a code (+-0.23 mV input-referred). The latch offset at OUT is divided by the gain of about 17, and the trim release adds 1.8 % of the nulled offset. The trim testbench, which starts every run about 10 mV off, ended within 0.424 mV (at ss_cold) over 12 mismatch samples at each corner. The model trims 1,000 mismatch samples at each corner to a sigma of 0.180 to 0.181 mV and a worst of 0.581 mV (ff_cold), and all of them within 1.5 mV. The model fits the latch's centre at each corner (0 to -0.1 mV) and takes its sigma, 1.73 mV, from the 30 samples at tt.
 
 Input common-mode range
 -----------------------
 
 The specification's rows judge the input common-mode window as gain flatness. The cm_window testbench holds OUT at VDD/2 with a DC servo, moves the common mode from VDD/2 in 10 mV steps, and stops where the open-loop gain has moved by 1 dB. At ss_cold the window is 1.02 to 1.89 V, against the specification's 1.40 and 1.60 V.
 
-The headroom of the input pair is wider. By hand it runs from Vgs(M1) + Vov(M5), where the tail transistor leaves saturation, up to VDD - Vsg(M3) + Vth(M1), where the input transistors leave saturation. With the model's figures at ss_cold (Vgs(M1) 0.851 V, Vth(M1) 0.835 V, Vgs(M5) 0.782 V, Vth(M5) 0.662 V and Vsg(M3) 0.855 V) the headroom runs from 0.97 to 2.98 V. The low edges nearly agree. The high edge of flatness is much lower because the output resistance of the sg13_hv input devices falls as their drain-source voltage shrinks. The model's amplifier deck, run at ss_cold with the common mode at 1.02, 1.5 and 1.89 V, gave Ad1 of 471, 419 and 373 V/V, with the pair's output resistance at 1.87, 1.60 and 1.40 MOhm. With 66 dB of loop gain a 1 dB change of the open-loop gain moves the closed-loop gain by less than 0.01 %. In the application the input common mode is VDD/2 from the bridge, which is inside both windows at ss_cold and inside the headroom that the model bench prints at every corner (0.88 to 3.05 V at ss_hot, the narrowest).
+The headroom of the input pair is wider. By hand it runs from Vgs(M1) + Vov(M5), where the tail transistor leaves saturation, up to VDD - Vsg(M3) + Vth(M1), where the input transistors leave saturation. With the model's figures at ss_cold (Vgs(M1) 0.851 V, Vth(M1) 0.835 V, Vgs(M5) 0.782 V, Vth(M5) 0.662 V and Vsg(M3) 0.855 V) the headroom runs from 0.97 to 2.98 V. The low edges nearly agree. The high edge of flatness is much lower because the output resistance of the sg13_hv input devices falls as their drain-source voltage shrinks. The model's amplifier deck, run at ss_cold with the common mode at 1.02, 1.5 and 1.89 V by ``make model-records``, gave Ad1 of 471, 419 and 373 V/V, with the pair's output resistance at 1.87, 1.60 and 1.40 MOhm (doc/records.rst, "Pair gain across the common-mode window"). With 66 dB of loop gain a 1 dB change of the open-loop gain moves the closed-loop gain by less than 0.01 %. In the application the input common mode is VDD/2 from the bridge, which is inside both windows at ss_cold and inside the headroom that the model bench prints at every corner (0.97 to 2.98 V at ss_cold, the narrowest, and 0.88 to 3.05 V at ss_hot).
 
 Noise
 -----
@@ -351,11 +363,11 @@ Layout
 ------
 
 .. image:: layout.png
-   :alt: Layout of diff_pair, second_stage and feedback_array
+   :alt: Layout of the nine blocks
 
-The picture shows the drawn core, from left to right diff_pair, second_stage and feedback_array, made by ``make layout`` and ``make picture`` from one klayout.db script a block. Each block has no DRC error in the kit's KLayout deck, its extraction matches its schematic, and the two kit rules that the deck leaves out (LU.b and the spacing beside wide metal) are measured by tools/kit_rules.py with no fault. The other six cells are not drawn yet.
+The picture shows the nine drawn blocks, made by ``make layout`` and ``make picture`` from one klayout.db script a block. The upper row is the amplifier core (diff_pair, second_stage and feedback_array) and the lower row the bias and the trim path (bias_mirrors, trim_ladder, strongarm_latch, input_short, level_up and level_down). Each block has no DRC error in the kit's KLayout deck, its extraction matches its schematic, and the two kit rules that the deck leaves out (LU.b and the spacing beside wide metal) are measured by tools/kit_rules.py with no fault. The blocks are not yet assembled, so the wires between them are the estimated loads of cells/front_end.sp.
 
 Later work
 ----------
 
-A chopped first stage is the next step. It would move the pair's flicker noise, the larger part of the amplifier's noise below about 1 kHz, out of the signal band, and the drift of the pair's offset with it, which the model's record over temperature does not cover. The six cells that are still simulated from their schematics are to be drawn.
+A chopped first stage is the next step. It would move the pair's flicker noise, the larger part of the amplifier's noise below about 1 kHz, out of the signal band, and the drift of the pair's offset with it, which the model's record over temperature does not cover. The nine drawn blocks are to be assembled into one macro with its wires drawn, which replaces the estimated wire loads between them.

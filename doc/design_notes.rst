@@ -50,6 +50,7 @@ Timestep too small at a strobe edge
 
 Latch budget
    The latch testbench ramps up and back down. Over 30 samples at tt the rising and falling flips are one ramp step (0.2 mV) apart in every sample, so any hysteresis is below the testbench's resolution. The centre of the two flips has a signed mean of -0.24 mV over the samples. The trim budget carries the mean plus half the hysteresis, 0.34 mV at OUT, as 0.02 mV input-referred, because the latch offset is divided by the gain of 16.
+   On the extracted latch the same 30 samples give a sigma of 1.73 mV, a hysteresis of 0.2 to 0.4 mV (mean 0.29 mV) and a signed mean centre of -0.13 mV, so the budget's term is 0.28 mV at OUT, 0.02 mV input-referred. The model now fits the latch's centre at each corner from a nominal ramp (benches/model/latch.sp) and keeps the 1.73 mV sigma, the tt figure, at every corner.
 
 Layout
 ------
@@ -87,11 +88,50 @@ cm_window lost its device probes
 One-point AC sweep left a measure empty
    ``meas ac ... find ... at=10`` on ``ac lin 1 10 10`` found nothing, because a single point has no interval. The pair testbench sweeps ``ac dec 5 1 100`` and reads 10 Hz from it.
 
+Pair and load rows ended on one device
+   In diff_pair the pair row (ABBA three times) and the load row (ABBA) put both end fingers on M1 and M3, and the dummies were separate one-finger PCells on their own Activ, so only M1 and M3 saw the diffusion edge. Each row is now one diffusion with a dummy finger at each end, and each tail half has its own dummies. ``signoff extract signoff/diff_pair.toml diff_pair`` gives as = ad = 4.75 pm2 on every one of the 24 pair fingers and 8 load fingers, and LVS matches. The pair's dummies have their gates and outer strips on TAIL, because a gate on VSS would leave a device from TAIL to VSS that the schematic does not have.
+
+Leftover junction area on a dummy
+   Magic puts the area of a node that it cannot give to a finger on one device of that node. In the extracted pair one TAIL dummy carries 70.3 pm2 and one VDD dummy 75.7 pm2, which are not drawn. That is about 80 fF of junction on TAIL at zero bias. closed_loop, loop_gain and cm_window at tt gave the same figures as with the earlier drawing, so it is left.
+
+Ladder ties landed in the transistor row
+   The ladder script offset every device by the 6 um height of the transistor row. At the mirrored bottom end this moved the 1 um tie strip into the NMOS row, which gave contact-over-gate DRC errors and an LVS short of VREFH, VREFL and VSS to the substrate. Each device is now placed by its own height.
+
+ThickGateOx gap at the ladder's termination gate (TGO.e)
+   The two-finger termination PMOS left its ThickGateOx 0.47 um from the leg PMOS beside it, against 0.86 um. One ThickGateOx shape now covers each whole PMOS row.
+
+Metal islands under minimum area (M1.d, M2.d)
+   In the ladder an exact float comparison missed a strip that already sat under its vertical line, so a 0.09 um2 piece of Metal2 was drawn where a stacked via belonged. The comparison now has a 1 nm tolerance. In the latch, nets with a single pin (SA, SB) got a 0.4 um Metal2 track, and every track is now at least 0.6 um long. In level_up the pad on the 1.2 V gate was 0.089 um2, and gate pads now start 0.2 um below the contact centre.
+
+No room for a contact on the 0.13 um gates
+   level_up's sg13_lv input inverter has gates too short for a contact between its strips. The gate poly is taken 0.7 um to the side before its contact.
+
+Latch offset from its own wiring
+   The first drawn latch read -1.6 mV of offset with no mismatch, so its 1 mV decision testbench never saw Q rise. The channel gave OP 4.5 fF to CLK against 0.7 fF on ON, and the L = 2 um poly stubs made INN heavier. Lengthening the tracks made it -3.8 mV, because 1.1 fF on XN alone moves the offset by 2.2 mV. The gates are now contacted at the row edge with Metal1 to the track, the cross-coupled pairs are interdigitated as mirror images, and the tracks of each net pair are nested in reversed order in the two channels. The extracted pairs carry 27.9 and 27.3 fF (OP, ON), 15.4 and 15.7 fF (XP, XN) and 9.1 and 9.3 fF (SETB, RESETB), and the offset with no mismatch is within the 0.2 mV ramp step, as on the schematic.
+
+The switch testbench found no figure
+   ``meas ... find v(brp,brn)`` in the input_short testbench failed at every corner with 'no such vector', because meas takes a vector and not a differential expression. The difference is now made into a vector with ``let`` first.
+
 Simulation time
 ---------------
 
 Whole-circuit run over its 45 s budget
    With the core extracted, the function testbench at tt took 44 to 54 s of CPU time on one thread (three runs of the same deck with ngspice alone), against 25 s for the same deck with the core from its schematic. Magic extracts every finger as its own device, so the pair, the load, the tail and the second stage grow from 7 devices to 90, and the time goes into evaluating them. The drawn matching needs the separate fingers, so the budget is exceeded rather than the layout changed. The CI time, which the budget served, is stated in the README.
+
+Whole-circuit run over its 45 s budget with every block drawn
+   With all nine cells extracted the function testbench at tt took 62.3 s of analysis time on one thread in ``signoff sim``, and 63.2 s as a copy of the same deck in ngspice alone. Runs with one cell put back to its schematic, four at a time on this machine, took 39.5 s without the extracted ladder, 42.2 s without input_short, 44.6 s without level_up and 45.8 s without the latch, all with the same figures. The ladder costs the most. Its rppd bodies become 24 floating nets with their own capacitance, worth about 8 s in a run with the sparse solver, and its gates grow from 42 instances to 81 fingers. The remedy tried was KLU in place of the sparse solver, in the whole-circuit fixture alone, because KLU breaks .noise. The copy of the deck then took 46.2 s and ``signoff sim`` 45.7 s, with the same error and code, which is still 0.7 s over the budget. The trim, function, supply and forced-offset testbenches keep KLU.
+
+Model
+-----
+
+Ad1 taken from the figure it was compared with
+   The model fitted gm1 as the measured Ad1 over the pair's output resistance, so Ad1 = gm1 (ro2 || ro4) gave back the measured Ad1 and was never tested, and a model with Ad1 halved still agreed on gain error. The devices deck now copies each amplifier device at its node voltages from the amplifier deck and reads gm and gds from it. The model's DC loop gain agrees with the loop_gain testbench within 0.004 dB at every corner (model bench, the four corners, core extracted).
+
+CMRR formula pessimistic
+   CMRR = 2 gm1 gm3 ro5 (ro2 || ro4) gives 101 to 103 dB for the amplifier, and the amplifier deck's own common-mode step gives 113 to 118 dB at the four corners (transistor_amp_cmrr_db in the model bench). The formula assumes that OUT1 follows MIRROR, and OUT1 moves about a third as much. With no mismatch the front end's common-mode gain is mostly the array's ratio error, so the model's front-end CMRR reads 1.9 to 2.6 dB below the cmrr testbench. The model_cmrr row holds the model within 3 dB below and 0.5 dB above the transistors.
+
+The loop-gain testbench read its DC gain above the pole
+   loop_gain printed loop_dc_db at its first point, 100 Hz, but the open loop's dominant pole sits near 200 Hz at tt, so the figure was 0.8 dB below DC. The sweep now starts at 1 Hz.
 
 Planted faults
 --------------

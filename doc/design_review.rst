@@ -99,3 +99,40 @@ The first circuit was then reviewed by reading its netlists, testbenches and wav
      - Minor (product statement)
      - The datasheet states the trim range and the leak.
      - The datasheet states the range and the leak. ``make forced-offset`` ends on code 0 at +15 mV and on code 63 at -15 mV, and ``make imbalance`` records the leak of a 10 mV imbalance, both in doc/records.rst.
+
+The drawn core, the model, the flow, the records and the datasheet were then reviewed from a clean CI run, the extracted netlists, the layout scripts and the model code recomputed on the CI fits, with a few runs outside CI. The circuit held. The faults below are in what the model row could see, in one layout's edges and in a few claims, and each fix is in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The model took gm1 as the measured Ad1 over the pair's output resistance, so Ad1 = gm1 (ro2 || ro4) returned the measured Ad1 and was never tested. The compared gain error is almost all resistor ratio, so a model with Ad1 halved still agreed within 0.045 pp at tt. The CMRR equation was never compared with a transistor run.
+     - Blocks the meaning of model_agreement
+     - The devices deck (benches/model/devices.sp) copies M1 to M7 at the amplifier's node voltages and gives gm1, gm3, gm6 and the gds of M2, M4, M5, M6 and M7. The model computes Ad1, the second stage's gain, the loop gain with the array's feedback factor and load, and CMRR from them. The model bench runs the loop_gain and cmrr testbenches beside it.
+     - model_loop_gain and model_cmrr rows of signoff/lervane.toml at every corner, and the planted model fault tests/faults/model_gm1_doubled.patch, which must fail model_loop_gain in the faults check.
+   * - 17
+     - In diff_pair the pair and load rows each put both end fingers on one device, and the dummies were separate PCells, so only M1 and M3 saw the diffusion edge. On silicon that is a systematic offset with a drift that a trim at power-up nulls at one temperature only.
+     - Costs margin on silicon
+     - Each row is one diffusion with a tied-off dummy finger at each end, and the tail halves have dummies too.
+     - ``signoff extract signoff/diff_pair.toml diff_pair``: every active finger of M1 to M4 has as = ad = 4.75 pm2. LVS matches and pair_gain holds in ``signoff run signoff/diff_pair.toml``.
+   * - 18
+     - The model's latch centre and sigma were typed in from a 30-sample tt run on the schematic and used at every corner.
+     - Costs the meaning of model_trim_yield
+     - The model bench fits the latch's centre at each corner from a nominal ramp of the latch (benches/model/latch.sp, 0.1 mV steps). The sigma stays the tt figure, now 1.73 mV from the extracted latch's 30 samples, and the model says so.
+     - model bench at every corner (latch_centre_mv).
+   * - 19
+     - The datasheet named ss_hot as the narrowest input headroom, though ss_cold is narrower. It gave Ad1 at three common-mode levels from no recorded run. The records gave Ron as 28.7 Ohm where the model fits 26.2 Ohm, and a drift below 0.01 mV where the table moves 0.015 mV. The README's CI times were from an earlier run.
+     - Minor (claims)
+     - Each claim is corrected from a named run. ``make model-records`` now records the pair's gain at the edges of the common-mode window at ss_cold (``python -m model.lervane common-mode``).
+     - doc/datasheet.rst and doc/records.rst, read against the model bench of the CI run and the records of ``make model-records``.
+   * - 20
+     - ``make signoff`` and ``make all`` did not build the Python environment that the model bench and kit_rules run in, so on a clean clone ``make signoff`` before ``make test`` ended the model bench with exit 127.
+     - Costs a newcomer's first run
+     - Both targets depend on the install step.
+     - ``make signoff`` on a clean clone with an empty HOME, before ``make test`` (recorded in the README).

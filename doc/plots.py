@@ -136,7 +136,7 @@ def closed_loop_plot():
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
     axes.set_title("Closed-loop gain, 10 pF || 100 kOhm load", fontsize=10)
-    save(figure, "closed_loop_gain.png", "Bench closed_loop at tt, ss_hot, ss_cold and ff_cold, extracted core")
+    save(figure, "closed_loop_gain.png", "Bench closed_loop at tt, ss_hot, ss_cold and ff_cold, every block extracted")
     return figures
 
 
@@ -166,7 +166,7 @@ def loop_gain_plot():
         axes.grid(True, which="both", linewidth=0.3)
     magnitude.legend(fontsize=8, loc="lower left")
     magnitude.set_title("Loop gain, broken at OUT", fontsize=10)
-    save(figure, "loop_gain.png", "Bench loop_gain at tt and ff_cold, extracted core")
+    save(figure, "loop_gain.png", "Bench loop_gain at tt and ff_cold, every block extracted")
     return figures
 
 
@@ -190,7 +190,7 @@ def linearity_plot():
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="lower center")
     axes.set_title("Incremental gain over the output range, 3.0 V, -40 C", fontsize=10)
-    save(figure, "linearity.png", "Bench linearity at ss_cold, extracted core")
+    save(figure, "linearity.png", "Bench linearity at ss_cold, every block extracted")
     return lowest, highest
 
 
@@ -223,7 +223,7 @@ def trim_plot():
         axes.grid(True, linewidth=0.3)
     steps.annotate(f"DONE, code {code[-1]}", (done_us, code[-1]), xytext=(-70, 12), textcoords="offset points", fontsize=8)
     voltage.set_title("Offset trim search, balanced bridge", fontsize=10)
-    save(figure, "trim_search.png", "Bench trim at tt, extracted core")
+    save(figure, "trim_search.png", "Bench trim at tt, every block extracted")
     return done_us, int(code[-1])
 
 
@@ -248,7 +248,7 @@ def noise_plot():
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="upper right")
     axes.set_title("Input-referred noise against Vd", fontsize=10)
-    save(figure, "noise.png", "Bench noise at tt and ss_hot, extracted core, output noise over the closed-loop gain at each frequency")
+    save(figure, "noise.png", "Bench noise at tt and ss_hot, every block extracted, output noise over the closed-loop gain at each frequency")
     return figures
 
 

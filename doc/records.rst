@@ -63,12 +63,12 @@ Trim with an unbalanced bridge
      - -0.26, 11
      - -0.28, 11
 
-The imbalance moves the search by one code (0.5 mV) at every corner. input_short leaks Ron/(Ron + 2 kOhm) of the imbalance into the search, about 0.14 mV at its 28.7 Ohm at ss_hot. With no mismatch the amplifier sits near a code boundary, so that leak is enough to move the search by one code. The residual stays within half a code of the ideal either way.
+The imbalance moves the search by one code (0.5 mV) at every corner. input_short leaks Ron/(Ron + 2 kOhm) of the imbalance into the search, about 0.13 mV at the 26.2 Ohm that the model bench fits at ss_hot (switch_ron_ohm, and the same figure from input_short's own testbench in ``signoff run signoff/input_short.toml``). With no mismatch the amplifier sits near a code boundary, so that leak is enough to move the search by one code. The residual stays within half a code of the ideal either way.
 
 Crossing corners
 ----------------
 
-``make crossings`` runs each block's shortest testbenches once at the crossings of the specification's ranges that the four sign-off corners leave out. The corners are in records/crossings.toml, which includes the sign-off configuration, so diff_pair, second_stage and feedback_array are simulated from their extracted layouts and the other blocks from their schematics, with no mismatch. Slow and cold at 3.0 V is the sign-off corner ss_cold, so slow and cold is run here at 3.6 V.
+``make crossings`` runs each block's shortest testbenches once at the crossings of the specification's ranges that the four sign-off corners leave out. The corners are in records/crossings.toml, which includes the sign-off configuration, so at the time of the run diff_pair, second_stage and feedback_array were simulated from their extracted layouts and the other blocks from their schematics, with no mismatch. The table has not been run again since the other six blocks were drawn. Slow and cold at 3.0 V is the sign-off corner ss_cold, so slow and cold is run here at 3.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,7 @@ The latch flips are one ramp step (0.2 mV) either side of zero with no mismatch,
 Trim with a forced offset
 -------------------------
 
-``make forced-offset`` trims the whole circuit with an offset source in series with the gate of the pair's VP input (benches/forced_offset.sp, vos) at each corner, with no mismatch and with the ladder references centred on VMID. The amplifier core is simulated from its extracted layout, the other cells from their schematics and the logic through d_cosim. The same target then runs the model bench at that corner and the model's residue record (``python -m model.lervane residue``) for the same forced offsets, with the latch offset at its measured centre (-0.24 mV). Each cell gives the residual in mV after TRIM is released, input-referred, and the final code, transistors first and model second.
+``make forced-offset`` trims the whole circuit with an offset source in series with the gate of the pair's VP input (benches/forced_offset.sp, vos) at each corner, with no mismatch and with the ladder references centred on VMID. Every cell is simulated from its extracted layout and the logic runs through d_cosim. The same target then runs the model bench at that corner and the model's residue record (``python -m model.lervane residue``) for the same forced offsets, with the latch offset at the centre that the model bench fits at that corner (0 or -0.1 mV). The table was first made with only the amplifier core drawn and the latch centre fixed at -0.24 mV. The run with every cell extracted and the fitted centre gave the same figures to the digits shown. Each cell gives the residual in mV after TRIM is released, input-referred, and the final code, transistors first and model second.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +294,7 @@ The fault moves the model's gain error by 1.92 percentage points, past the 1 % l
 Trimmed offset over temperature
 -------------------------------
 
-``make model-records`` fits the model at tt, trims 1,000 mismatch samples of the model at 27 C (seed 1), holds each sample's code and refits the blocks at each temperature through the model decks (``python -m model.lervane drift``). The samples ended on codes 28 to 35, and the nominal amplifier on code 32. The figures are from the model, with the core from its extracted layout in the fit decks. The mismatch of each device is held fixed in volts over temperature, so only the fitted gains, the array and the ladder move.
+``make model-records`` fits the model at tt, trims 1,000 mismatch samples of the model at 27 C (seed 1), holds each sample's code and refits the blocks at each temperature through the model decks (``python -m model.lervane drift``). The samples ended on codes 28 to 35, and the nominal amplifier on code 32. The figures are from the model, with every block from its extracted layout in the fit decks and the latch's centre fitted at 27 C (0 mV). The mismatch of each device is held fixed in volts over temperature, so only the fitted gains, the array and the ladder move.
 
 .. list-table::
    :header-rows: 1
@@ -308,29 +308,64 @@ Trimmed offset over temperature
    * - -40
      - -0.033
      - +0.204
-     - -0.022
-     - 0.175
-     - 0.535
+     - -0.010
+     - 0.181
+     - 0.578
    * - 0
      - -0.036
      - +0.201
-     - -0.024
-     - 0.175
-     - 0.542
+     - -0.013
+     - 0.181
+     - 0.578
    * - 27
      - -0.037
      - +0.200
-     - -0.026
-     - 0.174
-     - 0.545
+     - -0.015
+     - 0.181
+     - 0.579
    * - 85
      - -0.042
      - +0.195
-     - -0.031
-     - 0.174
-     - 0.550
+     - -0.019
+     - 0.181
+     - 0.581
 
-The trimmed offset moves by less than 0.01 mV from -40 to 85 C after a trim at 27 C. The nominal amplifier sits 0.03 mV above the boundary between codes 31 and 32, so its residual is near the top of its half-code window. Note that the model has no temperature term of the mismatch itself, so a drift of the pair's threshold mismatch is not in these figures.
+After a trim at 27 C the nominal residual and the mean move by 0.009 mV from -40 to 85 C, and the worst sample by 0.002 mV. The nominal amplifier sits 0.03 mV above the boundary between codes 31 and 32, so its residual is near the top of its half-code window. Note that the model has no temperature term of the mismatch itself, so a drift of the pair's threshold mismatch is not in these figures.
+
+Pair gain across the common-mode window
+---------------------------------------
+
+``make model-records`` also fits the model at ss_cold and reruns its amplifier deck with the input common mode at the two edges of the cm_window row at ss_cold (1.02 and 1.89 V, from the sign-off) and at 1.5 V (``python -m model.lervane common-mode``). OUT is held at VDD/2 by the deck's servo, and every block is from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode (V)
+     - Ad1 (V/V)
+     - Ad1 (dB)
+     - Output resistance at OUT1 (MOhm)
+     - V(TAIL) (V)
+     - Open-loop gain (dB)
+   * - 1.02
+     - 470.8
+     - 53.46
+     - 1.870
+     - 0.270
+     - 93.8
+   * - 1.50
+     - 419.5
+     - 52.45
+     - 1.603
+     - 0.649
+     - 92.8
+   * - 1.89
+     - 373.4
+     - 51.44
+     - 1.398
+     - 0.962
+     - 91.7
+
+The pair's gain falls by 2 dB across the window, and the output resistance at OUT1 falls with it, because the drain-source voltage of the input devices shrinks as the common mode rises. The 1 dB edges of the cm_window row are where the open-loop gain has moved 1 dB from its value at VDD/2.
 
 Noise spectrum
 --------------

@@ -24,60 +24,68 @@ The gain is taken against the bridge's open-circuit differential voltage Vd, so 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs. The amplifier core (diff_pair, second_stage and feedback_array) is simulated from its extracted layout, with wiring capacitance, and the other six cells from their schematics, with junction areas and estimated wire loads. The Python model (model/lervane.py) is fitted at each corner to runs of those same blocks. The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
+Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs. All nine cells are simulated from their extracted layouts, with wiring capacitance. The wires between the blocks are still the estimated loads of cells/front_end.sp, because the blocks are drawn one by one and not yet assembled. The Python model (model/lervane.py) is fitted at each corner to runs of those same blocks. The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Closed-loop gain error against Vd | at most 1 % | 0.280 % | ff_cold | extracted core |
-| -3 dB bandwidth | at least 200 kHz | 500 kHz | ss_hot | extracted core |
-| Loop phase margin (Tian) | at least 55 deg | 69.7 deg | ff_cold | extracted core |
-| Incremental gain, OUT from 0.3 to 2.7 V | within 1 % | 0.119 % | ss_cold | extracted core |
-| Input common-mode window, low edge | at most 1.40 V | 1.02 V | ss_cold | extracted core |
-| Input common-mode window, high edge | at least 1.60 V | 1.89 V | ss_cold | extracted core |
-| Supply current, trim idle, bridge excluded | at most 300 uA | 124 uA | tt | extracted core |
-| Input-referred offset after trim, 12 samples | at most 1.5 mV | 0.427 mV | ss_hot | extracted core with the trim logic |
-| Amplifier offset before trim, 12 samples (stretch) | at most 16 mV | 0.852 mV | ff_cold | extracted core |
-| Latch input offset sigma, 30 samples | at most 4 mV | 1.53 mV | tt | schematic |
-| Front-end DC CMRR, worst of 12 samples | at least 60 dB | 66.6 dB | ff_cold | extracted core |
-| Whole circuit after trim, error at +-40 mV, tt | at most 1.9 mV | 0.195 mV | tt | extracted core with the trim logic |
-| Whole circuit after trim, error at +-40 mV | at most 1.9 mV | 0.290 mV | ff_cold | extracted core with the trim logic |
-| Input-referred noise at 10 kHz (stretch) | at most 55 nV/rtHz | 53.6 nV/rtHz | ss_hot | .noise on the extracted core |
-| Model gain error against the transistors | at most 0.2 pp | 0.0003 pp | tt | model, fitted to the extracted core |
-| Model trim yield, 1,000 samples (stretch) | at least 99 % | 100 % | every corner | model, fitted to the extracted core |
+| Closed-loop gain error against Vd | at most 1 % | 0.280 % | ff_cold | extracted |
+| -3 dB bandwidth | at least 200 kHz | 500 kHz | ss_hot | extracted |
+| Loop phase margin (Tian) | at least 55 deg | 69.7 deg | ff_cold | extracted |
+| Incremental gain, OUT from 0.3 to 2.7 V | within 1 % | 0.119 % | ss_cold | extracted |
+| Input common-mode window, low edge | at most 1.40 V | 1.02 V | ss_cold | extracted |
+| Input common-mode window, high edge | at least 1.60 V | 1.89 V | ss_cold | extracted |
+| Supply current, trim idle, bridge excluded | at most 300 uA | 124 uA | tt | extracted |
+| Input-referred offset after trim, 12 samples | at most 1.5 mV | 0.424 mV | ss_cold | extracted, with the trim logic |
+| Amplifier offset before trim, 12 samples (stretch) | at most 16 mV | 0.911 mV | ff_cold | extracted |
+| Latch input offset sigma, 30 samples | at most 4 mV | 1.73 mV | tt | extracted |
+| Front-end DC CMRR, worst of 12 samples | at least 60 dB | 72.6 dB | ss_hot | extracted |
+| Whole circuit after trim, error at +-40 mV, tt | at most 1.9 mV | 0.195 mV | tt | extracted, with the trim logic |
+| Whole circuit after trim, error at +-40 mV | at most 1.9 mV | 0.290 mV | ff_cold | extracted, with the trim logic |
+| Input-referred noise at 10 kHz (stretch) | at most 55 nV/rtHz | 53.6 nV/rtHz | ss_hot | .noise on the extracted netlist |
+| Model gain error against the transistors | at most 0.2 pp | 0.0003 pp | tt | model, fitted to the extracted blocks |
+| Model trim yield, 1,000 samples (stretch) | at least 99 % | 100 % | every corner | model, fitted to the extracted blocks |
+| Model DC loop gain against the loop_gain testbench (own row) | within 0.5 dB | 0.004 dB | ff_cold | model, devices' operating points |
+| Model front-end CMRR against the cmrr testbench, no mismatch (own row) | -3 to +0.5 dB | -2.57 dB | ff_cold | model, devices' operating points |
 | Trim logic route and DRC violations | 0 | 0 | | OpenROAD flow, flow/run.sh |
 | Trim logic setup slack, 1 MHz, 5 % derate | at least 0 ns | 498.632 ns | slow | OpenROAD flow, routed |
 | Trim logic hold slack, 1 MHz, 5 % derate | at least 0 ns | 0.124 ns | fast | OpenROAD flow, routed |
-| N+ areas beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | drawn core, tools/kit_rules.py |
-| Spacing faults beside wide metal | 0 | 0 | | drawn core, tools/kit_rules.py |
+| N+ areas beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | all nine layouts, tools/kit_rules.py |
+| Spacing faults beside wide metal | 0 | 0 | | all nine layouts, tools/kit_rules.py |
 | Trim logic testbench failures | 0 | 0 | | RTL in Icarus |
 | Trim logic cases | at least 64 | 132 | | RTL in Icarus |
 | Unknown output bits after reset | 0 | 0 | | RTL in Icarus |
 
-Every trim and function run starts about 10 mV off, because the testbenches centre the ladder references 160 mV above VMID (trim) or below it (function). The search then has to move about 20 codes. The trim runs ended on codes 9 to 13 and every function run on code 52, against 32 at the start. The offset before trim is the amplifier's own, with that known shift taken out.
+Every trim and function run starts about 10 mV off, because the testbenches centre the ladder references 160 mV above VMID (trim) or below it (function). The search then has to move about 20 codes. The function run at tt ended on code 52, against 32 at the start. The offset before trim is the amplifier's own, with that known shift taken out.
 
-The model bench fits the model to operating-point and small-signal runs of the pair with its mirror, the second stage, the array and the ladder at each corner, and runs the transistor closed loop in the same command. Its gain error agrees with the transistors' within 0.0003 percentage points at every corner. The kit-rule rows come from tools/kit_rules.py on the drawn core, and the flow rows from the kit's stock OpenROAD flow, with each corner timed on its own after routing.
+The model bench copies each device of the amplifier at its operating point and reads gm and gds from it. From these it computes Ad1 = gm1 (ro2 || ro4), the second stage's gain, the loop gain and CMRR = 2 gm1 gm3 ro5 (ro2 || ro4), and runs the loop_gain and cmrr testbenches beside them. The two rows marked "own row" are the project's own, and their tolerances are argued in signoff/lervane.toml. The model's CMRR reads 1.9 to 2.6 dB low, because the formula puts the amplifier's common-mode gain about three times higher than the amplifier deck measures. The latch's centre is fitted at each corner from a nominal ramp, and the latch sigma is the tt figure above. Five planted faults are caught: a swapped decision polarity in the logic, a missing tie strip in the pair's layout, a long input leg, a sixteenth unit in the reference string, and a model that doubles gm1.
 
 The datasheet, doc/datasheet.rst, gives every row with the run that made it, the pins, how to trim, and the main curves.
 
-### Drawn core
+### Drawn blocks
 
-![Layout of diff_pair, second_stage and feedback_array](doc/layout.png)
+![Layout of the nine blocks](doc/layout.png)
 
-`make layout` draws the three blocks from the kit's PCells with one short klayout.db script a block (layout/), and `make picture` renders the picture above. Each block has its own configuration of kind analog, in which `signoff run` reads the kit's KLayout DRC deck, matches the extracted netlist against the schematic and holds one row of the block at every corner, extracted.
+`make layout` draws every block from the kit's PCells with one short klayout.db script a block (layout/), and `make picture` renders the picture above, with the amplifier core in the upper row. Each block has its own configuration of kind analog, in which `signoff run` reads the kit's KLayout DRC deck, matches the extracted netlist against the schematic and holds one or two rows of the block alone at every corner, extracted.
 
 | Block | Area | DRC | LVS | Own row | Worst |
 |---|---|---|---|---|---|
-| diff_pair | 5,808 um2 | 0 errors | match | pair gain Ad1, at least 40 dB | 52.5 dB at ss_cold |
+| bias_mirrors | 2,909 um2 | 0 errors | match | IREF pin voltage at 5 uA, at most 1.8 V | 1.061 V at ss_cold |
+| diff_pair | 5,746 um2 | 0 errors | match | pair gain Ad1, at least 40 dB | 52.5 dB at ss_cold |
 | second_stage | 11,180 um2 | 0 errors | match | stage gain into its load, at least 35 dB | 37.4 dB at ss_hot |
 | feedback_array | 7,483 um2 | 0 errors | match | capacitance of an R2 string, at most 0.25 pF | 0.226 pF |
+| trim_ladder | 8,920 um2 | 0 errors | match | largest step error over 64 codes, at most 0.5 LSB | 0.044 LSB at ff_cold |
+| strongarm_latch | 2,095 um2 | 0 errors | match | decision time with 1 mV at the input, at most 20 ns | 8.93 ns at ss_hot |
+| input_short | 567 um2 | 0 errors | match | on-resistance, at most 40 Ohm | 26.2 Ohm at ss_hot |
+| level_up | 344 um2 | 0 errors | match | delay at VDDL = 1.08 V, at most 20 ns; output levels within 10 mV | 3.17 ns at ss_hot; 5e-6 mV |
+| level_down | 62 um2 | 0 errors | match | delay at VDDL = 1.08 V, at most 20 ns; output levels within 10 mV | 1.15 ns at ss_cold; 3e-5 mV |
 
-The input pair is common-centroid (ABBA three times) between dummy fingers, the mirror load is interdigitated in its own well, and the tail and the second stage's sink are unit fingers of the bias mirror. The resistor array interleaves the R2a and R2b units about the centre, with R1a and R1b in the middle, a dummy at each end and a substrate ring.
+The input pair is common-centroid (ABBA three times) and the mirror load is interdigitated, each row one diffusion with a tied-off dummy finger at each end, so every active finger of M1 to M4 extracts with the same source and drain areas. The tail and the second stage's sink are unit fingers of the bias mirror, whose diode sits between dummies of the same finger. The resistor array interleaves the R2a and R2b units about the centre, with R1a and R1b in the middle, and the ladder places the two units of each 2R leg symmetrically about its centre with the heaviest bit in the middle, both with a dummy at each end. The latch's input pair is ABBA and its cross-coupled pairs are interdigitated as mirror images, with the partner nets' wiring mirrored so that their extracted loads agree within 0.6 fF. input_short joins BRP and BRN with 4.4 um Metal2 buses, which add 0.74 Ohm at 27 C to the switch.
 
 ### Run time
 
-The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 14.0 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took 13 minutes of it (742 s of testbenches, among them the model bench at four corners and the OpenROAD flow of the trim logic, and 35 s for the four planted faults), each drawn block's sign-off (DRC, LVS, extraction and its own row) about 10 s, and the build and tests under a minute.
+The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 21.5 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took about 20 minutes of it (964 s of testbenches, among them the model bench at four corners and the OpenROAD flow of the trim logic, and 225 s for the five planted faults), each drawn block's sign-off about 10 s, and the build and tests under a minute.
 
-A whole-circuit run (the function testbench, about 83 us of transient with the logic in d_cosim) takes 44 to 54 s of CPU time on one thread at tt, over three runs of the same deck on this machine. With the core taken from its schematic the same deck takes 25 s. Magic extracts every drawn finger as its own device, so the core grows from 7 devices to 90, and the run is over its 45 s budget. doc/design_notes.rst has the details.
+A whole-circuit run (the function testbench, about 83 us of transient with the logic in d_cosim) took 45.7 s of analysis time on one thread at tt with every block extracted, against its 45 s budget. With the sparse solver it took 62.3 s. The extracted trim ladder costs the most, and the whole-circuit testbenches now solve with KLU. doc/design_notes.rst has the details.
 
 ## Getting started
 
@@ -89,7 +97,7 @@ Run the whole circuit at the typical corner (power-up, trim through the logic, t
 make function
 ```
 
-It builds the trim logic into `build/trim_cosim.so`, draws the core into `build/layout/`, and prints the final code and the input-referred output error, for example `row function_typical, met on the schematic: 0.195056 mV (at most 1.9) at tt`. signoff says "on the schematic" while any cell of the run is still simulated from its schematic, and names those cells in its last line.
+It builds the trim logic into `build/trim_cosim.so`, draws every block into `build/layout/`, and prints the final code and the input-referred output error, for example `row function_typical, met: 0.195057 mV (at most 1.9) at tt`. signoff would say "on the schematic" if any cell of the run were simulated from its schematic, and name those cells in its last line.
 
 Run the project's tests (the install step adds any missing Debian packages and a Python environment in `build/venv`):
 
@@ -97,7 +105,7 @@ Run the project's tests (the install step adds any missing Debian packages and a
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does, and `.ci/run` builds everything, runs the tests and then the sign-off of every configuration in signoff/ (lervane.toml and the three drawn blocks). Items that are not met or not built yet are listed in `signoff/pending` with their reasons. `make ladder`, `make imbalance`, `make crossings`, `make forced-offset` and `make model-records` make the records of doc/records.rst. `make plots` draws the datasheet's curves from `signoff sim` runs (doc/plots.py), and `make flow` puts the trim logic through the stock OpenROAD flow on its own.
+`make signoff` runs the whole sign-off, as CI does, and `.ci/run` builds everything, runs the tests and then the sign-off of every configuration in signoff/ (lervane.toml and the nine drawn blocks). `make signoff` and `make all` set up the Python environment first, because the model bench and the kit-rule measurement run in it. Items that are not met or not built yet are listed in `signoff/pending` with their reasons. `make ladder`, `make imbalance`, `make crossings`, `make forced-offset` and `make model-records` make the records of doc/records.rst. `make plots` draws the datasheet's curves from `signoff sim` runs (doc/plots.py), and `make flow` puts the trim logic through the stock OpenROAD flow on its own.
 
 ## Repository
 
@@ -108,9 +116,9 @@ make test
 | rtl/ | The trim search and its d_cosim wrapper in SystemVerilog |
 | model/ | The Python model of gain error, CMRR, offset, trim residue and noise, and the runs that fit it |
 | flow/ | The script, configuration and constraints that put the trim logic through the stock OpenROAD flow |
-| layout/ | The klayout.db script of each drawn block and a small module of the kit's layers, and the script that renders doc/layout.png |
+| layout/ | The klayout.db script of each drawn block, a small module of the kit's layers and placement calls (kit.py), the two-row drawing shared by the latch and the level shifters (channel.py), and the script that renders doc/layout.png |
 | signoff/ | The sign-off configurations, the locked limits and corners, and the pending list |
 | records/ | The configurations of `make crossings` and `make forced-offset`, outside the sign-off |
 | tools/ | The install step and the project's own measurement of two kit rules on the drawn GDS |
 | tests/ | The project's own tests, with their inputs in tests/cases/ |
-| doc/ | The datasheet with its plots and the script that draws them, the design review, the design notes, the records of runs outside CI and the picture of the drawn core (made by `make picture`) |
+| doc/ | The datasheet with its plots and the script that draws them, the design review, the design notes, the records of runs outside CI and the picture of the drawn blocks (made by `make picture`) |
