@@ -6,7 +6,7 @@ Runs that are too long or too many for CI are make targets. Their results are ke
 Trim ladder transfer
 --------------------
 
-``make ladder`` steps the trim ladder through all 128 settings (six bits and the half-step leg) at each corner, with every bit driven through its level_up cell and REF loaded by the 15-unit reference string. The figures are from the schematic. An LSB is 4 mV at REF. code32_mv is REF at code 32 with the half-step leg off, against VMID.
+``make ladder`` steps the trim ladder through all 128 settings (six bits and the half-step leg) at each corner, with every bit driven through its level_up cell and REF loaded by the 15-unit reference string. The table was first made from the schematic, and the run with every block from its extracted layout gave the same figures to the digits shown. An LSB is 4 mV at REF. code32_mv is REF at code 32 with the half-step leg off, against VMID.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ Every step is positive at every corner, so the search sees a monotonic ladder.
 Trim with an unbalanced bridge
 ------------------------------
 
-``make imbalance`` runs the trim testbench at each corner with a balanced bridge and with a 10 mV bridge zero offset through the whole run (vd_zero), with no mismatch. The amplifier core is simulated from its extracted layout and the other cells from their schematics. As in every trim run, the ladder references sit 160 mV above VMID, so the search starts 10 mV off. The residual (residual_mv) is the input-referred error left after TRIM is released, signed, with the bridge's own zero offset taken out.
+``make imbalance`` runs the trim testbench at each corner with a balanced bridge and with a 10 mV bridge zero offset through the whole run (vd_zero), with no mismatch. The table was first made with only the amplifier core drawn, and the run with every block from its extracted layout gave the same figures to the digits shown. As in every trim run, the ladder references sit 160 mV above VMID, so the search starts 10 mV off. The residual (residual_mv) is the input-referred error left after TRIM is released, signed, with the bridge's own zero offset taken out.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ The imbalance moves the search by one code (0.5 mV) at every corner. input_short
 Crossing corners
 ----------------
 
-``make crossings`` runs each block's shortest testbenches once at the crossings of the specification's ranges that the four sign-off corners leave out. The corners are in records/crossings.toml, which includes the sign-off configuration, so at the time of the run diff_pair, second_stage and feedback_array were simulated from their extracted layouts and the other blocks from their schematics, with no mismatch. The table has not been run again since the other six blocks were drawn. Slow and cold at 3.0 V is the sign-off corner ss_cold, so slow and cold is run here at 3.6 V.
+``make crossings`` runs each block's shortest testbenches once at the crossings of the specification's ranges that the four sign-off corners leave out. The corners are in records/crossings.toml, which includes the sign-off configuration, so every block is simulated from its extracted layout, with no mismatch. The table below is from the run with all nine blocks drawn. Slow and cold at 3.0 V is the sign-off corner ss_cold, so slow and cold is run here at 3.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ Crossing corners
      - -40
      - bcs
 
-Every testbench ran and every row that it carries was met at every crossing. The figures below were typed from the logs that ``make crossings`` leaves in build/crossings/.
+Every testbench ran and every row that it carries was met at every crossing. The figures below were copied by a short script from the logs that ``make crossings`` leaves in build/crossings/.
 
 .. list-table::
    :header-rows: 1
@@ -180,9 +180,9 @@ Every testbench ran and every row that it carries was met at every crossing. The
    * - Latch rising flip (mV)
      - 0.2
      - 0.2
+     - 0.0
      - 0.2
-     - 0.2
-     - 0.2
+     - 0.0
      - 0.2
    * - Latch falling flip (mV)
      - -0.2
@@ -227,7 +227,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 53.5
      - 38.6
 
-The latch flips are one ramp step (0.2 mV) either side of zero with no mismatch, which is the testbench's resolution. The noise figure at sf_hot_lv (53.5 nV/rtHz) is close to ss_hot's 53.6 nV/rtHz, so the stretch row's margin is set by the hot corners, whichever MOS is slow.
+With no mismatch the latch flips within one ramp step (0.2 mV) of zero, which is the testbench's resolution. The noise figure at sf_hot_lv (53.5 nV/rtHz) is close to ss_hot's 53.6 nV/rtHz, so the stretch row's margin is set by the hot corners, whichever MOS is slow.
 
 Trim with a forced offset
 -------------------------

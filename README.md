@@ -85,6 +85,8 @@ The input pair is common-centroid (ABBA three times) and the mirror load is inte
 
 The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 21.5 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took about 20 minutes of it (964 s of testbenches, among them the model bench at four corners and the OpenROAD flow of the trim logic, and 225 s for the five planted faults), each drawn block's sign-off about 10 s, and the build and tests under a minute.
 
+`make signoff` alone, on another clean clone with an empty HOME and before any `make test`, set up the Python environment, drew the blocks and ended in `SIGNOFF PASS` for signoff/lervane.toml.
+
 A whole-circuit run (the function testbench, about 83 us of transient with the logic in d_cosim) took 45.7 s of analysis time on one thread at tt with every block extracted, against its 45 s budget. With the sparse solver it took 62.3 s. The extracted trim ladder costs the most, and the whole-circuit testbenches now solve with KLU. doc/design_notes.rst has the details.
 
 ## Getting started
