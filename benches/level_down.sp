@@ -47,7 +47,8 @@ let y_high = -1
 let y_low = -1
 meas tran y_high find v(y) at=2.9u
 meas tran y_low find v(y) at=4.9u
-if y_high < 0 or y_low < 0
+* A level that settled a few nV below ground is still a level, so only the -1 left by a failed measure counts as missing.
+if y_high < -0.5 or y_low < -0.5
   echo "level_down: an output level is missing"
   quit 1
 end

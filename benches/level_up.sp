@@ -52,7 +52,8 @@ meas tran y_high find v(y) at=2.9u
 meas tran yb_low find v(yb) at=2.9u
 meas tran y_low find v(y) at=4.9u
 meas tran yb_high find v(yb) at=4.9u
-if y_high < 0 or yb_low < 0 or y_low < 0 or yb_high < 0
+* A level that settled a few nV below ground is still a level, so only the -1 left by a failed measure counts as missing.
+if y_high < -0.5 or yb_low < -0.5 or y_low < -0.5 or yb_high < -0.5
   echo "level_up: an output level is missing"
   quit 1
 end

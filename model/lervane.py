@@ -592,7 +592,7 @@ def spectrum_record(arguments):
 
 
 def common_mode_record(arguments):
-    document, fit = load_fit(arguments.fit)
+    document, _ = load_fit(arguments.fit)
     out = Path(arguments.out)
     levels = [float(value) for value in arguments.levels.split(",")]
     paths = {"header": document["header"], "netlist": document["netlist"]}
