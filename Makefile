@@ -9,10 +9,10 @@ BLOCKS := bias_mirrors diff_pair second_stage feedback_array trim_ladder stronga
 LAYOUTS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-CROSSINGS := ss_cold_hv ff_hot_lv ss_fast_passives ff_slow_passives sf_hot_lv fs_cold_hv
-CROSSING_BENCHES := closed_loop loop_gain cm_window linearity supply cmrr latch ladder_transfer function noise
+CROSSINGS := ss_cold_hv ff_hot_lv ss_fast_passives ff_slow_passives sf_hot_lv fs_cold_hv ff_hot_hv
+CROSSING_BENCHES := closed_loop loop_gain cm_window linearity supply cmrr latch ladder_transfer function noise powerdown
 
-.PHONY: all clean test function trim ladder imbalance signoff layout picture crossings plots flow model-records forced-offset
+.PHONY: all clean test function trim ladder imbalance signoff layout picture crossings plots flow model-records forced-offset sleep-with-iref
 
 all: $(COSIM) layout $(VENV)/bin/pytest
 
@@ -85,6 +85,18 @@ $(BUILD)/crossings/%.done: $(COSIM) $(LAYOUTS)
 			> $(BUILD)/crossings/$*/$$bench.log 2>&1 || echo "crossings: $$bench at $* failed"; \
 	done
 	touch $@
+
+# Sleep at every corner with IREF's source left on, as the whole system draws it
+# IREF's 5 uA is counted here, so the sleep row is missed on purpose and signoff sim exits
+# non-zero. The run passes when that miss is its only one and every corner printed.
+sleep-with-iref: $(COSIM) $(LAYOUTS)
+	mkdir -p $(BUILD)
+	signoff sim signoff/lervane.toml powerdown --corner $(subst $(space),$(comma),$(CORNERS)) --at iref_asleep=5u \
+		--out $(BUILD)/sleep_with_iref > $(BUILD)/sleep_with_iref.log 2>&1 || true
+	cat $(BUILD)/sleep_with_iref.log
+	test $$(grep -c '^powerdown ' $(BUILD)/sleep_with_iref.log) -eq $(words $(CORNERS))
+	test $$(grep -c '^row .*, missed' $(BUILD)/sleep_with_iref.log) -eq 1
+	grep -q '^row sleep_current, missed' $(BUILD)/sleep_with_iref.log
 
 # Draw the datasheet's curves from signoff sim runs
 plots: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS)

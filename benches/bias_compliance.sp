@@ -9,7 +9,7 @@ IREF VDD IREF pwl(0 0 1u 0 2u 5u)
 RSOURCE VDD IREF 200meg
 CSOURCE IREF 0 1p
 
-XDUT IREF NBIAS VDD 0 bias_mirrors
+XDUT IREF NBIAS 0 VDD 0 bias_mirrors
 
 * load NBIAS with the tail and the sink
 VTAIL TAIL 0 0.7

@@ -6,11 +6,11 @@
 * VOS sits in series with the pair's VP gate, so the trim sees it through the noise gain of 17.3
 * and the output after release through 17.0, as it would an offset of the pair itself. Every other
 * line is that of cells/front_end.sp.
-.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION VDD VDDL VSS
+.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
 VOS VPF VP dc {vos}
-xbias IREF NBIAS VDD VSS bias_mirrors
+xbias IREF NBIAS PDH VDD VSS bias_mirrors
 xpair VPF VN OUT1 NBIAS VDD VSS diff_pair
-xstage OUT1 OUT NBIAS VDD VSS second_stage
+xstage OUT1 OUT NBIAS PDL VDD VSS second_stage
 xarray BRP BRN VP VN OUT REF VSS feedback_array
 xladder DH5 DH4 DH3 DH2 DH1 DH0 DL5 DL4 DL3 DL2 DL1 DL0 HH HL VREFH VREFL REF VDD VSS trim_ladder
 xshort BRP BRN TRIMH TRIML VDD VSS input_short
@@ -25,6 +25,7 @@ xup0 D0 DH0 DL0 VDDL VDD VSS level_up
 xuph HALF HH HL VDDL VDD VSS level_up
 xupt TRIM TRIMH TRIML VDDL VDD VSS level_up
 xups STROBE STROBEH STROBEL VDDL VDD VSS level_up
+xupp PD PDH PDL VDDL VDD VSS level_up
 xwout OUT VSS cparasitic c=40f
 xwvn VN VSS cparasitic c=10f
 xwvp VP VSS cparasitic c=10f
@@ -35,7 +36,7 @@ xwbrn BRN VSS cparasitic c=20f
 .ends front_end
 
 * balanced bridge, ladder centred on VMID, start at 11 us
-.param t_start=11u t_signal=1 vd_signal=0 t_hold=1 vd_zero=0 ref_shift=0 vos=15m
+.param t_start=11u t_signal=1 vd_signal=0 t_hold=1 vd_zero=0 t_sleep=1 t_wake=2 iref_asleep=0 ref_shift=0 vos=15m
 .include $ROOT/benches/whole_circuit.sp
 
 .tran 20n 81u

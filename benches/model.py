@@ -34,11 +34,15 @@ def run():
 
     # fit the blocks at this corner
     fit, figures = lervane.fit_block(header, netlist, folder, vdd, temp, retune=False)
+    parts = spice.wake_parts()
 
     # run the transistor closed loop, its loop gain and its common-mode rejection
     transistor = spice.run_deck("closed_loop", {"header": header, "netlist": netlist, "root": ROOT}, folder)
     loop = spice.run_bench("loop_gain", header, netlist, folder)
     rejection = spice.run_bench("cmrr", header, netlist, folder)
+
+    # wake the transistor front end from power-down
+    wake = spice.run_deck("wake", {"header": header, "netlist": netlist, "root": ROOT}, folder)
 
     # evaluate the model beside it
     print(f"model: {lervane.SAMPLES} mismatch samples at {corner}, seed {lervane.SEED}", file=sys.stderr)
@@ -70,13 +74,24 @@ def run():
         vth5_v=fit["vth5"],
         latch_centre_mv=fit["latch_centre"] * 1e3,
     )
+
+    # print the wake-up terms beside the transistor wake-up
+    terms = lervane.wake_terms(fit, parts)
+    results.update(
+        model_wake_us=terms["wake"] * 1e6,
+        transistor_wake_us=wake["wake_us"],
+        bias_us=terms["bias"] * 1e6,
+        slew_us=terms["slew"] * 1e6,
+        settle_us=terms["settle"] * 1e6,
+    )
     bad = [name for name, value in results.items() if not math.isfinite(value)]
     if bad:
         raise spice.DeckError(f"not a number: {', '.join(bad)}")
 
     # keep the fit for the records
     document = {"corner": corner, "header": str(header), "netlist": str(netlist), "fit": fit,
-                "figures": {**figures, "closed_loop": transistor, "loop_gain": loop, "cmrr": rejection}, "results": results}
+                "figures": {**figures, "closed_loop": transistor, "loop_gain": loop, "cmrr": rejection, "wake": wake},
+                "wake_parts": parts, "results": results}
     (folder / "fit.json").write_text(json.dumps(document, indent=2) + "\n")
 
     for name, value in results.items():

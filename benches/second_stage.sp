@@ -18,7 +18,7 @@ VBASE BASE 0 {vdd-1}
 ESERVO DRIVE BASE HOLD 0 1000
 VIN OUT1 DRIVE dc 0 ac 1
 
-XSTAGE OUT1 OUT NBIAS VDD 0 second_stage
+XSTAGE OUT1 OUT NBIAS VDD VDD 0 second_stage
 
 * load the output as the front end does
 * RFB is the feedback array seen from OUT, R2a and R1a to the virtual ground at VDD/2.

@@ -25,4 +25,5 @@ RD0 0 D0 1k
 RHALF 0 HALF 1k
 RTRIM 0 TRIM 1k
 RSTROBE 0 STROBE 1k
+RPD 0 PD 1k
 CDEC DECISION 0 5f

@@ -1,16 +1,16 @@
 * Trim logic through d_cosim
 
-.subckt trim_logic CLK RSTN START DECISION D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DONE VDDL
+.subckt trim_logic CLK RSTN START DECISION PD D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DONE VDDL
 
 * sense inputs at half of vdd_core
-asense [DECISION START RSTN CLK] [decision_d start_d rstn_d clk_d] trim_sense
+asense [PD DECISION START RSTN CLK] [pd_d decision_d start_d rstn_d clk_d] trim_sense
 .model trim_sense adc_bridge in_low={vdd_core/2} in_high={vdd_core/2} rise_delay=1n fall_delay=1n
 
 * run the search that make builds into build/
 * d_cosim only warns when it cannot load the library, and then holds every
 * output low. Measure the rise of DONE in a deck so that a missing build fails.
 * The first node of each vector is its highest bit.
-asearch [decision_d start_d rstn_d clk_d] [done_d half_d strobe_d trim_d d5_d d4_d d3_d d2_d d1_d d0_d] trim_search
+asearch [pd_d decision_d start_d rstn_d clk_d] [done_d half_d strobe_d trim_d d5_d d4_d d3_d d2_d d1_d d0_d] trim_search
 .model trim_search d_cosim simulation="$ROOT/build/trim_cosim.so" delay=1n
 
 * drive outputs to vdd_core

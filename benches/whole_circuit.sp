@@ -8,7 +8,8 @@
 * supplies ramped from zero
 VDD VDD 0 pwl(0 0 5u {vdd})
 VDDL VDDL 0 pwl(0 0 5u {vdd_core})
-IREF VDD IREF pwl(0 0 5u 5u)
+* IREF's source gives iref_asleep while PD is high, zero where a system switches it off
+IREF VDD IREF pwl(0 0 5u 5u {t_sleep} 5u {t_sleep+10n} {iref_asleep} {t_wake} {iref_asleep} {t_wake+10n} 5u)
 
 * bridge, 2 kOhm arms on its own supply
 VBR BRIDGE 0 pwl(0 0 5u {vdd})
@@ -38,9 +39,13 @@ RRSTN RSTNS RSTN 1k
 VSTART STARTS 0 pwl(0 0 {t_start} 0 {t_start+2n} {vdd_core} {t_start+2u} {vdd_core} {t_start+2.002u} 0)
 RSTART STARTS START 1k
 
+* power-down from t_sleep to t_wake
+VPD PDS 0 pwl(0 0 {t_sleep} 0 {t_sleep+10n} {vdd_core} {t_wake} {vdd_core} {t_wake+10n} 0)
+RPD PDS PD 1k
+
 * trim logic and front end
-XLOGIC CLK RSTN START DECISION D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DONE VDDL trim_logic
-XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION VDD VDDL 0 front_end
+XLOGIC CLK RSTN START DECISION PD D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DONE VDDL trim_logic
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 front_end
 
 * load
 CL OUT 0 10p

@@ -1,11 +1,11 @@
 * Lervane front end
 
-.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION VDD VDDL VSS
+.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
 
 * bias and amplifier
-xbias IREF NBIAS VDD VSS bias_mirrors
+xbias IREF NBIAS PDH VDD VSS bias_mirrors
 xpair VP VN OUT1 NBIAS VDD VSS diff_pair
-xstage OUT1 OUT NBIAS VDD VSS second_stage
+xstage OUT1 OUT NBIAS PDL VDD VSS second_stage
 
 * feedback network and trim ladder
 xarray BRP BRN VP VN OUT REF VSS feedback_array
@@ -28,6 +28,7 @@ xup0 D0 DH0 DL0 VDDL VDD VSS level_up
 xuph HALF HH HL VDDL VDD VSS level_up
 xupt TRIM TRIMH TRIML VDDL VDD VSS level_up
 xups STROBE STROBEH STROBEL VDDL VDD VSS level_up
+xupp PD PDH PDL VDDL VDD VSS level_up
 
 * wiring between blocks
 xwout OUT VSS cparasitic c=40f

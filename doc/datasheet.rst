@@ -1,7 +1,7 @@
 Lervane bridge-sensor front end
 ===============================
 
-Lervane amplifies the differential output of a resistive sensor bridge by 16 and nulls its own input offset with an on-chip successive-approximation trim. A Miller two-stage amplifier on sg13_hv devices sits in a four-resistor difference amplifier of rppd units, so the gain is set by a ratio of matched resistors and holds within 1 % over process, a 3.0 to 3.6 V supply and -40 to 85 C. The output drives 10 pF in parallel with 100 kOhm. At power-up a 6-bit R-2R ladder on the reference side of the difference amplifier is searched by a StrongARM latch and a small SystemVerilog state machine until the output sits at mid-supply with the bridge pins shorted, which leaves at most 1.5 mV of input-referred offset.
+Lervane amplifies the differential output of a resistive sensor bridge by 16 and nulls its own input offset with an on-chip successive-approximation trim. A Miller two-stage amplifier on sg13_hv devices sits in a four-resistor difference amplifier of rppd units, so the gain is set by a ratio of matched resistors and holds within 1 % over process, a 3.0 to 3.6 V supply and -40 to 85 C. The output drives 10 pF in parallel with 100 kOhm. At power-up a 6-bit R-2R ladder on the reference side of the difference amplifier is searched by a StrongARM latch and a small SystemVerilog state machine until the output sits at mid-supply with the bridge pins shorted, which leaves at most 1.5 mV of input-referred offset. Between reads the analog side can be put to sleep on the PD pin, where it draws nanoamperes from VDD and keeps its trim code.
 
 The figures in this datasheet come from simulation on the IHP SG13G2 PDK. Every one of the nine cells is simulated from its extracted layout with wiring capacitance. The wires between the cells are still estimated loads, because the cells are drawn one by one and not yet assembled. Each figure names the run that made it.
 
@@ -57,6 +57,9 @@ Lervane is the front end (cells/front_end.sp) together with the trim logic (rtl/
    * - START
      - input
      - Starts a trim on its rising edge, on VDDL.
+   * - PD
+     - input
+     - Power-down, active high, on VDDL. It switches off the bias and the second stage, and the trim code and DONE are kept.
    * - DONE
      - output
      - Asserted when the trim has ended and the code is held, on VDDL.
@@ -152,14 +155,14 @@ Every row of the specification is listed below with its limit, the worst figure 
      - supply
    * - Input-referred offset after trim, 12 samples a corner
      - at most 1.5 mV
-     - 0.424 mV
-     - ss_cold
+     - 0.513 mV
+     - tt
      - extracted, logic in d_cosim
      - trim
    * - Amplifier offset before trim, 12 samples a corner (stretch)
      - at most 16 mV
-     - 0.911 mV
-     - ff_cold
+     - 0.877 mV
+     - ss_hot
      - extracted
      - trim
    * - Latch input offset sigma, 30 samples
@@ -170,7 +173,7 @@ Every row of the specification is listed below with its limit, the worst figure 
      - latch
    * - Front-end DC CMRR against Vd, worst of 12 samples
      - at least 60 dB
-     - 72.6 dB
+     - 67.7 dB
      - ss_hot
      - extracted
      - cmrr
@@ -224,7 +227,7 @@ Every row of the specification is listed below with its limit, the worst figure 
      - logic
    * - Trim logic offsets tried
      - at least 64
-     - 132
+     - 166
      - none
      - RTL in Icarus
      - logic
@@ -242,13 +245,13 @@ Every row of the specification is listed below with its limit, the worst figure 
      - flow
    * - Worst setup slack, 1 MHz, 5 % derate
      - at least 0 ns
-     - 498.632 ns
+     - 498.478 ns
      - slow
      - OpenROAD flow, routed
      - flow
    * - Worst hold slack, 1 MHz, 5 % derate
      - at least 0 ns
-     - 0.124 ns
+     - 0.116 ns
      - fast
      - OpenROAD flow, routed
      - flow
@@ -265,7 +268,7 @@ Every row of the specification is listed below with its limit, the worst figure 
      - all nine layouts
      - kit_rules
 
-The model agreement row holds at every corner when the model's gain error is within 0.2 percentage points of the transistors' at the same corner. The two rows marked own row are the project's, not the specification's. The model takes gm and gds of each amplifier device from its operating point, so Ad1 = gm1 (ro2 || ro4), the loop gain and CMRR = 2 gm1 gm3 ro5 (ro2 || ro4) are computed and never fitted to the figure that they are compared with. The model's CMRR reads low because the formula puts the amplifier's own common-mode gain about three times above what the amplifier deck measures (102.8 dB against 114.5 dB at tt). Stretch rows are printed and do not gate the sign-off.
+The model agreement row holds at every corner when the model's gain error is within 0.2 percentage points of the transistors' at the same corner. The two rows marked own row are the project's, not the specification's, as are the power-down rows (see Power-down). The model takes gm and gds of each amplifier device from its operating point, so Ad1 = gm1 (ro2 || ro4), the loop gain and CMRR = 2 gm1 gm3 ro5 (ro2 || ro4) are computed and never fitted to the figure that they are compared with. The model's CMRR reads low because the formula puts the amplifier's own common-mode gain about three times above what the amplifier deck measures (102.8 dB against 114.5 dB at tt). Stretch rows are printed and do not gate the sign-off.
 
 Typical curves
 --------------
@@ -308,7 +311,7 @@ You trim Lervane once after power-up, with the bridge at rest:
 #. Pulse START high for at least two clock periods.
 #. Wait for DONE. The logic asserts TRIM, which closes input_short across BRP and BRN, then decides one bit a step from bit 5 down to bit 0, eight clocks a bit. It then releases TRIM, switches on the half-step leg and holds the code. DONE rises 58 us after START at 1 MHz (69.5 us after power-up in the testbenches).
 
-The code stays until the next reset. Note that each decision is made with the bridge pins shorted through input_short, so what the bridge does during the search reaches the trim only through that switch.
+The code stays until the next reset, through power-down too. Note that each decision is made with the bridge pins shorted through input_short, so what the bridge does during the search reaches the trim only through that switch.
 
 Trim range
    The ladder moves REF by 8 mV a code, from -256 mV (code 0) to +248 mV (code 63) about VMID, and REF reaches OUT with a gain of 1. During the search the offset sees a noise gain of 17.3, because input_short puts its own resistance (Ron, at most 40 Ohm) between the inputs in place of the bridge's 2 kOhm. The codes therefore null amplifier offsets of about +-14.8 mV (256 mV / 17.3), not +-16 mV. An offset beyond that ends the search on code 0 or 63. ``make forced-offset`` forces offsets of +-14 mV and +-15 mV at every corner (doc/records.rst, "Trim with a forced offset"). With +15 mV the search ended on code 0 and with -15 mV on code 63 at every corner, and the residual was at most 0.29 mV. The model found the same codes, with residuals within 0.034 mV of the transistors'.
@@ -320,7 +323,7 @@ Bridge imbalance and signal during trim
    A bridge that is not balanced during trim leaks Ron/(Ron + 2 kOhm) of its imbalance into the trim, 1.3 % at ss_hot, where the model bench fits Ron at 26 Ohm. ``make imbalance`` ran the trim with a 10 mV bridge zero offset at every corner. The search ended one code lower than with a balanced bridge (code 11 against 12), and the residual moved from +0.22 to +0.24 mV to -0.26 to -0.28 mV, which is within half a code of the ideal either way. A bridge signal above about 38 mV during trim takes up the 0.5 mV that the trimmed-offset budget leaves for it at ss_hot, so keep the bridge at rest while DONE is low.
 
 What the residue is made of
-   The search ends on the highest code with OUT at or below VMID, and the half-step leg (4 mV at REF) that turns on with DONE centres the residue at +-0.5 of a code (+-0.23 mV input-referred). The latch offset at OUT is divided by the gain of about 17, and the trim release adds 1.8 % of the nulled offset. The trim testbench, which starts every run about 10 mV off, ended within 0.424 mV (at ss_cold) over 12 mismatch samples at each corner. The model trims 1,000 mismatch samples at each corner to a sigma of 0.180 to 0.181 mV and a worst of 0.581 mV (ff_cold), and all of them within 1.5 mV. The model fits the latch's centre at each corner (0 to -0.1 mV) and takes its sigma, 1.73 mV, from the 30 samples at tt.
+   The search ends on the highest code with OUT at or below VMID, and the half-step leg (4 mV at REF) that turns on with DONE centres the residue at +-0.5 of a code (+-0.23 mV input-referred). The latch offset at OUT is divided by the gain of about 17, and the trim release adds 1.8 % of the nulled offset. The trim testbench, which starts every run about 10 mV off, ended within 0.513 mV (at tt) over 12 mismatch samples at each corner. The model trims 1,000 mismatch samples at each corner to a sigma of 0.180 to 0.181 mV and a worst of 0.581 mV (ff_cold), and all of them within 1.5 mV. The model fits the latch's centre at each corner (0 to -0.1 mV) and takes its sigma, 1.73 mV, from the 30 samples at tt.
 
 Input common-mode range
 -----------------------
@@ -334,6 +337,95 @@ Noise
 
 The noise row is an estimate from ngspice's .noise analysis on the operating point at code 32, with the trim idle and the latch and logic not clocking. ngspice has no periodic noise analysis and its devices are silent in transient, so what the clocked trim circuit adds is not in the figure. In normal operation the latch and the logic are idle after DONE. The input-referred density at 10 kHz is 46.4 nV/rtHz at tt and 53.6 nV/rtHz at ss_hot, against the stretch limit of 55 nV/rtHz. The passives (the bridge's 1 kOhm a side and R1 and R2 referred to the input) are 83 % of the noise power at ss_hot (48.8 nV/rtHz), and the amplifier is the rest. The amplifier's flicker noise is the larger part below about 1 kHz. doc/records.rst has the spectrum from 10 Hz to 1 MHz, from the model and from .noise on the transistors.
 
+Power-down
+----------
+
+A bridge read a few times a second leaves the front end idle for nearly all of the time, so you can put the analog side to sleep between reads with PD. PD is on VDDL and reaches the analog side through one more level_up, which gives PDH and its complement PDL on VDD. While PD is high, a 2u/0.45u NMOS in bias_mirrors holds NBIAS at VSS, so the tail and the second stage's sink are off, and a 2u/0.45u PMOS in second_stage holds the gate of M6 (OUT1) at VDD, so M6 is off. The latch and the level shifters are static CMOS and draw only leakage. OUT is not driven. It is held by the 100 kOhm load against the feedback array, which still joins it to the bridge and to REF, and sits near 0.17 V at tt. The trim logic stays on VDDL and keeps its code, so the ladder holds REF where the trim left it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 18 10 8 26 18
+
+   * - Mode
+     - PD
+     - START
+     - IREF
+     - DONE
+     - OUT
+     - VDD current (tt)
+   * - Trim
+     - low
+     - rising edge starts it
+     - 5 uA
+     - low
+     - follows the search, with TRIM shorting BRP and BRN
+     - 124 uA and the latch's switching
+   * - Normal
+     - low
+     - no effect
+     - 5 uA
+     - high
+     - REF + 16 (Vd + Vos)
+     - 124 uA
+   * - Power-down
+     - high
+     - ignored
+     - source off
+     - kept
+     - not driven, near 0.17 V in the rated load
+     - 1.66 nA
+
+RSTN is high in every mode. A low RSTN resets the logic to code 32 whatever PD is.
+
+To sleep and wake:
+
+#. Raise PD and turn IREF's source off at the same time. The bias and the second stage go off through the level shifter alone, without the clock.
+#. To wake, lower PD and turn IREF's source on at the same time. OUT is back within 0.1 % of its settled value 2.04 us later at tt, without a new trim.
+
+The logic samples PD through two flip-flops on CLK. A PD after DONE leaves the code and DONE as they are. A PD during a search ends it within two clock periods, and the logic returns to code 32 with the half-step leg off and TRIM, STROBE and DONE low. The next rising edge of START after PD has fallen then runs a whole search. A START that rises while PD is high is ignored, even if it is still high when PD falls, so a new rising edge is needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 12 10 18
+
+   * - Parameter (own rows)
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - Supply current from VDD asleep, IREF's source off, bridge excluded
+     - at most 100 nA
+     - 2.60 nA
+     - ss_hot
+     - extracted
+   * - Wake-up time, PD falling to OUT within 0.1 %
+     - at most 10 us
+     - 2.98 us
+     - ss_hot
+     - extracted
+   * - Error after waking at Vd = -40 mV, input-referred
+     - at most 1.9 mV
+     - 0.290 mV
+     - ff_cold
+     - extracted, logic in d_cosim
+
+The figures come from the powerdown testbench at the four corners in the whole sign-off run. It powers up, trims, applies Vd = -40 mV, sleeps from 80 to 100 us and wakes. The sleep current is averaged from 10 us into the sleep, once OUT has decayed into its load. The error after waking equals the error before the sleep to the six digits printed at every corner, because the code is kept. The level shifters draw 0.67 nA from VDDL asleep at tt, which the sleep row leaves out because VDDL is the logic's supply. At the seven crossings of the ranges in doc/records.rst ("Crossing corners") the sleep current is at most 8.2 nA (ff_hot_hv) and the wake-up time at most 2.86 us (sf_hot_lv).
+
+If IREF's source stays on through the sleep, its 5 uA flows into IREF and through the NBIAS pull-down to VSS. VDD then gives 5.001 to 5.003 uA asleep over the four corners, which is IREF's current and the leakage above (``make sleep-with-iref``, every block extracted), so switching the source off saves a factor of about 2,000. The ladder also keeps drawing 6.8 to 8.5 uA from VREFH asleep over the four corners (ladder_reference_ua in the powerdown testbench), because it holds the code. That current is the references' own, and a system that takes the references from VDD through a divider must count it in its sleep current.
+
+The model bench puts an estimate of the wake-up time from the model's equations beside the transistors' figure, which it takes from a short deck (benches/model/wake.sp) that sleeps for 10 us at code 32 with no trim. The estimate adds three terms:
+
+* NBIAS charged by IREF across the gate capacitance on it, t_bias = C_nbias V_nbias / I_ref (0.81 us at tt),
+* the compensation capacitor slewed by the tail current over the output's step from asleep to settled, t_slew = Cc dV_out / I_tail (0.17 us),
+* the loop's settling to 0.1 % as one pole at beta GBW, t_settle = ln(1000) / (2 pi beta GBW) (2.13 us).
+
+Their sum, 3.10 us at tt, is above the transistors' 2.04 us, and over the four corners the model reads 0.74 to 1.06 us high (model bench in the sign-off run, every block extracted). The gate capacitance is taken as the whole Cox W L, but the channels are not inverted while NBIAS is below threshold, so NBIAS settles sooner. With 75 deg of phase margin the loop settles as a pair of poles about 1.65 times faster than one pole at beta GBW. The slew term misses the start of the wake, where the second stage's sink turns on while OUT1 is still at VDD, so OUT first falls to VSS for about half a microsecond (see the figure) and OUT1 slews about 0.75 V before M6 conducts. These three effects were read off the node voltages of one run of the wake deck at tt. The estimate is printed beside the transistors' figure and is not held as a row.
+
+.. figure:: wake_up.png
+   :alt: OUT and PD during a wake-up at tt
+
+   A wake-up at tt. PD falls at 100 us, OUT first dips towards VSS as the sink turns on ahead of M6, and it is within 0.1 % of its settled 1.01 V 2.04 us later. Testbench powerdown at tt.
+
 From the discrete matched-pair amplifier
 ----------------------------------------
 
@@ -346,7 +438,7 @@ Miller compensation and a small load
    The lab's bandwidth is set by the output resistance against 1 nF at the single high-impedance node. Lervane drives 10 pF || 100 kOhm at about 124 uA in all, an eighth of the lab's bias current, and has two high-impedance nodes, so it needs compensation to be stable in the feedback loop. A 4 pF cap_cmim with a 21 kOhm rppd nulling resistor splits the poles. The loop keeps at least 69.7 deg of phase margin at every corner, and the closed-loop bandwidth is at least 500 kHz.
 
 Matching on chip
-   The lab relies on two matched transistors in one package and notes that the measured common-mode gain is much worse than the calculated one because of mismatch (TA notes, Lab). On chip the input pair is drawn as a common centroid (ABBA three times) between dummies, with 900 um2 a device for offset and flicker noise, and the resistor array interleaves the two R2 strings about their common centre. CMRR then rests mostly on the array's ratio matching (at least 66.6 dB over 12 mismatch samples), not on the amplifier's 2 gm1 gm3 ro5 (ro2 || ro4).
+   The lab relies on two matched transistors in one package and notes that the measured common-mode gain is much worse than the calculated one because of mismatch (TA notes, Lab). On chip the input pair is drawn as a common centroid (ABBA three times) between dummies, with 900 um2 a device for offset and flicker noise, and the resistor array interleaves the two R2 strings about their common centre. CMRR then rests mostly on the array's ratio matching (at least 67.7 dB over 12 mismatch samples), not on the amplifier's 2 gm1 gm3 ro5 (ro2 || ro4).
 
 Common-mode choice
    The lab chooses its input common mode as Vov5 + Vgs4 for the widest output swing (Preparation 3). Lervane's common mode is fixed at VDD/2 by the bridge, and the same expression sets the low edge of its headroom (see Input common-mode range).
@@ -357,7 +449,7 @@ Successive-approximation trim instead of a potentiometer
 Trim logic
 ----------
 
-The search (rtl/trim_sar.sv) is synthesisable SystemVerilog. In the simulations of the whole circuit it runs in ngspice through d_cosim, built with Verilator, behind a wrapper with one input and one output vector. It is checked by a self-checking Icarus testbench against its model, with one offset in every code, and by a reset test that fails on any unknown output. The kit's stock OpenROAD flow takes it from RTL to a routed block on the ihp-sg13g2 platform at 1 MHz with a 5 % derate. The detailed router and the platform's minimal KLayout DRC deck (sg13g2_minimal, density rules off for a bare block) leave no violation, and with each corner timed on its own after routing the worst setup slack is 498.632 ns (slow) and the worst hold slack 0.124 ns (fast). ``make flow`` runs the flow (flow/run.sh) in about a minute.
+The search (rtl/trim_sar.sv) is synthesisable SystemVerilog. In the simulations of the whole circuit it runs in ngspice through d_cosim, built with Verilator, behind a wrapper with one input and one output vector. It is checked by a self-checking Icarus testbench against its model, with one offset in every code and with PD raised after DONE, during a search and before a START, and by a reset test that fails on any unknown output, PD high or low. The kit's stock OpenROAD flow takes it from RTL to a routed block on the ihp-sg13g2 platform at 1 MHz with a 5 % derate. The detailed router and the platform's minimal KLayout DRC deck (sg13g2_minimal, density rules off for a bare block) leave no violation, and with each corner timed on its own after routing the worst setup slack is 498.478 ns (slow) and the worst hold slack 0.116 ns (fast). ``make flow`` runs the flow (flow/run.sh) in about a minute.
 
 Layout
 ------
@@ -365,7 +457,7 @@ Layout
 .. image:: layout.png
    :alt: Layout of the nine blocks
 
-The picture shows the nine drawn blocks, made by ``make layout`` and ``make picture`` from one klayout.db script a block. The upper row is the amplifier core (diff_pair, second_stage and feedback_array) and the lower row the bias and the trim path (bias_mirrors, trim_ladder, strongarm_latch, input_short, level_up and level_down). Each block has no DRC error in the kit's KLayout deck, its extraction matches its schematic, and the two kit rules that the deck leaves out (LU.b and the spacing beside wide metal) are measured by tools/kit_rules.py with no fault. The blocks are not yet assembled, so the wires between them are the estimated loads of cells/front_end.sp.
+The picture shows the nine drawn blocks, made by ``make layout`` and ``make picture`` from one klayout.db script a block. The upper row is the amplifier core (diff_pair, second_stage and feedback_array) and the lower row the bias and the trim path (bias_mirrors, trim_ladder, strongarm_latch, input_short, level_up and level_down). The power-down pull-down is drawn beside the bias resistor in bias_mirrors, and the pull-up above the nulling resistor in second_stage, in its own well. Each block has no DRC error in the kit's KLayout deck, its extraction matches its schematic, and the two kit rules that the deck leaves out (LU.b and the spacing beside wide metal) are measured by tools/kit_rules.py with no fault. The blocks are not yet assembled, so the wires between them are the estimated loads of cells/front_end.sp.
 
 Later work
 ----------

@@ -112,6 +112,9 @@ Latch offset from its own wiring
 The switch testbench found no figure
    ``meas ... find v(brp,brn)`` in the input_short testbench failed at every corner with 'no such vector', because meas takes a vector and not a differential expression. The difference is now made into a vector with ``let`` first.
 
+Power-down pull-up spaced too close to its tap
+   In the first drawing of the second stage's PMOS pull-up, the source bar stopped 0.12 um from the Metal1 of the well tap beside it, under the 0.18 um of M1.b, so DRC failed and the source was left off VDD. The bar now runs onto the tap's Metal1, and the block's own sign-off passes.
+
 Simulation time
 ---------------
 
@@ -144,6 +147,9 @@ The reference-string fault no longer applied once the array's wire loads left th
 
 Two fault builds redrew the core at once and one lost its PCells
    In a clean-clone CI run the reference-string fault was not caught. Its ``make layout`` ran beside the tie-strip fault's, and the kit's PCell library writes its preprocessed modules into the temporary folder under fixed names, so one KLayout run deleted the other's file and stopped. The stale array GDS that the copy already held was then simulated, and the cmrr row passed. Each block is now drawn with its own TMPDIR, and the old GDS is removed before the script runs, so a failed drawing fails the build.
+
+A pull-down on the wrong side of NBIAS slipped past the sleep row
+   The first power-down fault tried put the drain of bias_mirrors' NBIAS pull-down on VSS, so that NBIAS floats in power-down. With IREF's source off nothing charges NBIAS, so the diode discharges it by itself, and the powerdown testbench read 17 nA asleep at tt, inside the 100 nA limit. The fault is now the second stage's pull-up with its drain on OUT in place of OUT1, which holds OUT at VDD against the load and the array and took the sleep current to 33.9 uA at tt.
 
 Records and plots
 -----------------

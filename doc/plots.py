@@ -32,10 +32,15 @@ RUNS = [
     ("linearity", "ss_cold"),
     ("noise", "tt"),
     ("noise", "ss_hot"),
+    ("powerdown", "tt"),
 ]
 
 # Columns that each bench's wrdata line writes
-COLUMNS = {"closed_loop": 2, "loop_gain": 4, "linearity": 6, "noise": 2, "trim": 10}
+COLUMNS = {"closed_loop": 2, "loop_gain": 4, "linearity": 6, "noise": 2, "trim": 10, "powerdown": 4}
+
+# OUT settles within 0.1 % of its value 18 us to 22 us after PD falls, as the powerdown bench measures it
+SETTLE_BAND = 1e-3
+SETTLED_WINDOW = (18e-6, 22e-6)
 
 
 class PlotError(Exception):
@@ -101,6 +106,40 @@ def falling_crossing(x, y, level, log_x=True):
 
 def value_at(x, y, at):
     return float(np.interp(np.log10(at), np.log10(x), y))
+
+
+def falling_edge(time, signal):
+    """Time at which signal last falls through half its highest value, interpolated."""
+    half = signal.max() / 2
+    falls = np.nonzero((signal[:-1] >= half) & (signal[1:] < half))[0]
+    if half <= 0 or falls.size == 0:
+        return None
+    i = falls[-1]
+    return time[i] + (half - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+
+
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean of signal from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise PlotError(f"fewer than two samples from {start * 1e6:g} us to {stop * 1e6:g} us")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def wake_time(time, out, pd):
+    """PD's last falling edge, OUT's settled value after it, and the time from that edge to the last
+    sample of OUT outside SETTLE_BAND of the settled value."""
+    edge = falling_edge(time, pd)
+    if edge is None:
+        raise PlotError("PD never falls")
+    settled = window_mean(time, out, edge + SETTLED_WINDOW[0], edge + SETTLED_WINDOW[1])
+    outside = (np.abs(out - settled) > SETTLE_BAND * abs(settled)) & (time > edge)
+    if not outside.any():
+        raise PlotError("OUT never leaves its settled value after PD falls")
+    last = time[np.nonzero(outside)[0][-1]]
+    if last >= edge + SETTLED_WINDOW[0]:
+        raise PlotError(f"OUT is still outside {SETTLE_BAND:.1%} of its settled value {(last - edge) * 1e6:.1f} us after PD falls")
+    return edge, settled, last - edge
 
 
 def save(figure, name, text):
@@ -252,6 +291,35 @@ def noise_plot():
     return figures
 
 
+def wake_up_plot():
+    data = read_data("powerdown", "tt")
+    time, out, pd = data[:, 0], data[:, 1], data[:, 3]
+    edge, settled, wake = wake_time(time, out, pd)
+    print(f"plots: powerdown at tt: PD falls at {edge * 1e6:.3f} us, OUT settles at {settled:.4f} V, wake-up {wake * 1e6:.3f} us")
+
+    # Show the wake, from 5 us before PD falls to 10 us after
+    shown = (time >= edge - 5e-6) & (time <= edge + 10e-6)
+    time_us = time * 1e6
+    figure, (voltage, control) = plt.subplots(2, 1, figsize=(6.4, 4), sharex=True, height_ratios=(3, 1))
+    voltage.plot(time_us[shown], out[shown], linewidth=0.9, label="OUT")
+    voltage.axhline(settled, color="0.6", linestyle=":", linewidth=1)
+    voltage.set_ylabel("OUT (V)")
+    control.plot(time_us[shown], pd[shown], color="tab:purple", linewidth=0.9)
+    control.set_ylabel("PD (V)")
+    control.set_xlabel("Time (us)")
+    for axes in (voltage, control):
+        axes.axvline(edge * 1e6, color="0.6", linestyle=":", linewidth=1)
+        axes.axvline((edge + wake) * 1e6, color="0.6", linestyle=":", linewidth=1)
+        axes.grid(True, linewidth=0.3)
+    level = 0.5 * settled
+    voltage.annotate("", xy=((edge + wake) * 1e6, level), xytext=(edge * 1e6, level),
+                     arrowprops={"arrowstyle": "<->", "color": "tab:red", "linewidth": 0.9})
+    voltage.text((edge + wake) * 1e6 + 0.2, level, f"{wake * 1e6:.2f} us from PD falling", color="tab:red", fontsize=8, va="center")
+    voltage.set_title(f"Wake-up from power-down, Vd = -40 mV, {wake * 1e6:.2f} us to within 0.1 %", fontsize=10)
+    save(figure, "wake_up.png", "Bench powerdown at tt, every block extracted, IREF's source off while PD is high")
+    return wake
+
+
 def main():
     start = time.monotonic()
     if shutil.which("signoff") is None:
@@ -279,10 +347,11 @@ def main():
         linearity_plot()
         trim_plot()
         noise_plot()
+        wake_up_plot()
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    print(f"plots: {len(RUNS)} runs and 5 curves in {time.monotonic() - start:.0f} s")
+    print(f"plots: {len(RUNS)} runs and 6 curves in {time.monotonic() - start:.0f} s")
     return 0
 
 

@@ -68,7 +68,7 @@ The imbalance moves the search by one code (0.5 mV) at every corner. input_short
 Crossing corners
 ----------------
 
-``make crossings`` runs each block's shortest testbenches once at the crossings of the specification's ranges that the four sign-off corners leave out. The corners are in records/crossings.toml, which includes the sign-off configuration, so every block is simulated from its extracted layout, with no mismatch. The table below is from the run with all nine blocks drawn. Slow and cold at 3.0 V is the sign-off corner ss_cold, so slow and cold is run here at 3.6 V.
+``make crossings`` runs each block's shortest testbenches once at the crossings of the specification's ranges that the four sign-off corners leave out. The corners are in records/crossings.toml, which includes the sign-off configuration, so every block is simulated from its extracted layout, with no mismatch. The table below is from the run with all nine blocks drawn. Slow and cold at 3.0 V is the sign-off corner ss_cold, so slow and cold is run here at 3.6 V. Fast and hot at 3.6 V (ff_hot_hv) is where leakage is highest, so it was added with the power-down mode.
 
 .. list-table::
    :header-rows: 1
@@ -108,8 +108,13 @@ Crossing corners
      - 3.6
      - -40
      - bcs
+   * - ff_hot_hv
+     - ff
+     - 3.6
+     - 85
+     - bcs
 
-Every testbench ran and every row that it carries was met at every crossing. The figures below were copied by a short script from the logs that ``make crossings`` leaves in build/crossings/.
+Every testbench ran and every row that it carries was met at every crossing. The figures below were copied by a short script from the logs that ``make crossings`` leaves in build/crossings/. The six older columns are from the run with all nine blocks drawn before the power-down devices were added. The ff_hot_hv column and the power-down rows of every column are from runs with the power-down devices drawn in bias_mirrors and second_stage. The cmrr and latch testbenches carry their rows with mismatch samples, which the crossings leave out, so their figures here have no row to meet.
 
 .. list-table::
    :header-rows: 1
@@ -121,6 +126,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - ff_slow_passives
      - sf_hot_lv
      - fs_cold_hv
+     - ff_hot_hv
    * - Gain error (%)
      - 0.119
      - 0.247
@@ -128,6 +134,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 0.120
      - 0.145
      - 0.281
+     - 0.246
    * - -3 dB bandwidth (kHz)
      - 753
      - 702
@@ -135,6 +142,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 804
      - 507
      - 1044
+     - 717
    * - Phase margin (deg)
      - 75.5
      - 74.7
@@ -142,6 +150,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 74.3
      - 79.2
      - 70.0
+     - 74.7
    * - Incremental gain deviation (%)
      - 0.120
      - 0.276
@@ -149,6 +158,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 0.121
      - 0.147
      - 0.307
+     - 0.277
    * - Common-mode window, low (V)
      - 0.664
      - 0.611
@@ -156,6 +166,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 0.488
      - 0.650
      - 0.596
+     - 0.677
    * - Common-mode window, high (V)
      - 2.291
      - 1.992
@@ -163,6 +174,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 2.305
      - 1.998
      - 2.282
+     - 2.414
    * - Supply current (uA)
      - 126.2
      - 122.6
@@ -170,6 +182,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 127.0
      - 122.2
      - 126.8
+     - 126.4
    * - CMRR, no mismatch (dB)
      - 95.4
      - 90.8
@@ -177,6 +190,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 97.3
      - 91.1
      - 94.9
+     - 92.9
    * - Latch rising flip (mV)
      - 0.2
      - 0.2
@@ -184,7 +198,9 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 0.2
      - 0.0
      - 0.2
+     - 0.2
    * - Latch falling flip (mV)
+     - -0.2
      - -0.2
      - -0.2
      - -0.2
@@ -198,6 +214,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 0.074
      - 0.071
      - 0.091
+     - 0.089
    * - Ladder smallest step (LSB)
      - 0.944
      - 0.934
@@ -205,6 +222,7 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 0.946
      - 0.944
      - 0.933
+     - 0.935
    * - Whole circuit error at +-40 mV (mV)
      - 0.228
      - 0.270
@@ -212,7 +230,9 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 0.232
      - 0.233
      - 0.288
+     - 0.266
    * - Whole circuit final code
+     - 52
      - 52
      - 52
      - 52
@@ -226,8 +246,87 @@ Every testbench ran and every row that it carries was met at every crossing. The
      - 41.9
      - 53.5
      - 38.6
+     - 48.9
+   * - Sleep current from VDD (nA)
+     - 1.55
+     - 6.13
+     - 2.37
+     - 1.82
+     - 3.54
+     - 1.23
+     - 8.22
+   * - Logic current from VDDL asleep (nA)
+     - 0.02
+     - 47.8
+     - 0.72
+     - 0.61
+     - 13.2
+     - 0.09
+     - 47.8
+   * - Wake-up time (us)
+     - 1.96
+     - 1.98
+     - 2.24
+     - 1.66
+     - 2.86
+     - 1.70
+     - 1.86
+   * - Error after waking (mV)
+     - 0.133
+     - 0.270
+     - 0.261
+     - 0.136
+     - 0.117
+     - 0.288
+     - 0.266
+   * - Error change over the sleep (mV)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
 With no mismatch the latch flips within one ramp step (0.2 mV) of zero, which is the testbench's resolution. The noise figure at sf_hot_lv (53.5 nV/rtHz) is close to ss_hot's 53.6 nV/rtHz, so the stretch row's margin is set by the hot corners, whichever MOS is slow.
+
+Asleep, VDD draws at most 8.2 nA, at ff_hot_hv, where leakage is highest. The level shifters' low side draws up to 48 nA from VDDL at the fast and hot corners, which the sleep row leaves out because VDDL is the logic's own supply.
+
+Sleep with IREF's source on
+---------------------------
+
+``make sleep-with-iref`` runs the powerdown testbench at the four corners with IREF's source left at 5 uA through the sleep (iref_asleep), every block extracted and no mismatch. The source hangs from VDD in the testbench, so the sleep figure counts it, and the sleep row is missed on purpose. The target passes when that miss is the run's only one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - VDD current asleep, IREF's source on (uA)
+     - 5.0017
+     - 5.0026
+     - 5.0014
+     - 5.0015
+   * - Current from VREFH asleep (uA)
+     - 7.60
+     - 6.82
+     - 6.97
+     - 8.53
+   * - Wake-up time (us)
+     - 2.04
+     - 2.96
+     - 2.08
+     - 1.66
+   * - Error after waking (mV)
+     - 0.195
+     - 0.113
+     - 0.130
+     - 0.290
+
+With the source on, the pull-down still holds NBIAS within a few millivolts of VSS, so the wake-up times are within 20 ns of those with the source off in the sign-off run.
 
 Trim with a forced offset
 -------------------------

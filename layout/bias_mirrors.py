@@ -16,9 +16,14 @@ RES_X = 9.0
 RES_WIDTH = 0.6
 RES_LENGTH = 119.77
 
+# Power-down pull-down, right of the resistor
+PD_X = 11.5
+PD_WIDTH = 2.0
+PD_LENGTH = 0.45
+
 # Substrate ring, inside edges
 RING_LEFT = -FINGER - GAP - 2.11
-RING_RIGHT = RES_X + RES_WIDTH + 1.5
+RING_RIGHT = PD_X + 2.5
 RING_BOTTOM = -3.0
 RING_TOP = RES_LENGTH + 2.7
 RING_WIDTH = 1.0
@@ -66,6 +71,23 @@ kit.box(top, "Metal1", unit_x + 0.34, low, RES_X + RES_WIDTH, high)
 kit.device(top, "rppd", RES_X, 0, w=f"{RES_WIDTH}u", l=f"{RES_LENGTH}u", b=0)
 kit.box(top, "Metal1", RES_X, low, RES_X + RES_WIDTH, -0.13)
 
+# place the power-down pull-down with its drain on NBIAS
+kit.device(top, "nmosHV", PD_X, 1.0, w=f"{PD_WIDTH:g}u", l=f"{PD_LENGTH:g}u", ng=1)
+pd_drain, pd_source = PD_X + 0.15, PD_X + 0.98
+kit.box(top, "Metal1", RES_X + RES_WIDTH, low, pd_drain + 0.08, high)
+kit.box(top, "Metal1", pd_drain - 0.08, low, pd_drain + 0.08, 1.0)
+
+# tie its source to the ring
+kit.box(top, "Metal1", pd_source - 0.08, 1.5, RING_RIGHT, 2.0)
+
+# contact its gate above the Activ
+gate_left, gate_right = PD_X + 0.34, PD_X + 0.34 + PD_LENGTH
+gate_top = 1.0 + PD_WIDTH
+kit.box(top, "GatPoly", gate_left, gate_top + 0.1, gate_right, gate_top + 1.0)
+gate_y = gate_top + 0.6
+kit.box(top, "Cont", PD_X + 0.565 - 0.08, gate_y - 0.08, PD_X + 0.565 + 0.08, gate_y + 0.08)
+kit.box(top, "Metal1", gate_left, gate_top + 0.35, gate_right, gate_top + 0.85)
+
 # ring the block with substrate ties
 span = RING_TOP + RING_WIDTH - (RING_BOTTOM - RING_WIDTH)
 inner = RING_RIGHT - RING_LEFT - 1.0
@@ -91,6 +113,13 @@ kit.box(top, "Metal2", RES_X + 0.05, iref_y, RES_X + 0.55, RING_TOP + RING_WIDTH
 kit.pin(top, "Metal2", "IREF", RES_X + 0.05, RING_TOP + RING_WIDTH + 1.0, RES_X + 0.55,
         RING_TOP + RING_WIDTH + 2.0)
 kit.pin(top, "Metal1", "VSS", RING_LEFT - RING_WIDTH, 40.0, RING_LEFT, 42.0)
+
+# run PDH from the pull-down's gate out under the ring
+pdh_x = PD_X + 0.565
+kit.via(top, pdh_x, gate_y, "Metal1", "Metal2")
+kit.box(top, "Metal2", pdh_x - 0.25, RING_BOTTOM - RING_WIDTH - 2.0, pdh_x + 0.25, gate_y)
+kit.pin(top, "Metal2", "PDH", pdh_x - 0.25, RING_BOTTOM - RING_WIDTH - 2.0, pdh_x + 0.25,
+        RING_BOTTOM - RING_WIDTH - 1.0)
 
 # VDD reaches no device in this block, and only its pin is drawn.
 kit.pin(top, "Metal2", "VDD", RING_LEFT - RING_WIDTH - 3.0, 60.0, RING_LEFT - RING_WIDTH - 2.0, 62.0)

@@ -172,7 +172,41 @@ nbias = m7["bar"]
 kit.via(top, m7["gates"][0], nbias[0], "Metal1", "Metal2", 3, 1)
 kit.box(top, "Metal2", -8.0, nbias[0] - 0.4, m7["gates"][0] + 0.6, nbias[0] + 0.4)
 
+# place the power-down pull-up on OUT1 above the resistor, in its own well
+# Its left strip is the drain, dropped onto the joint of M6's gate bars, which is OUT1.
+PU_X, PU_Y = 48.0, 57.0
+PU_WIDTH, PU_LENGTH = 2.0, 0.45
+kit.device(top, "pmosHV", PU_X, PU_Y, w=f"{PU_WIDTH:g}u", l=f"{PU_LENGTH:g}u", ng=1)
+pu_drain, pu_source = PU_X + 0.15, PU_X + 0.98
+kit.box(top, "Metal1", pu_drain - 0.08, max(bar_b) - 0.45, pu_drain + 0.08, PU_Y)
+kit.via(top, pu_drain, max(bar_b) - 0.2, "Metal1", "Metal2")
+
+# tie its source and well to VDD through a tap beside it
+TAP_X = PU_X + 2.2
+kit.device(top, "ntap1", TAP_X, PU_Y, w="1u", l=f"{PU_WIDTH:g}u")
+kit.box(top, "NWell", PU_X - 0.62, PU_Y - 0.62, TAP_X + 1.24, PU_Y + PU_WIDTH + 0.62)
+kit.box(top, "Metal1", pu_source - 0.08, PU_Y - 0.6, pu_source + 0.08, PU_Y + 0.5)
+kit.box(top, "Metal1", pu_source - 0.08, PU_Y - 0.6, TAP_X + 0.92, PU_Y - 0.2)
+
+# run VDD up to the tie of row B
+vdd_tie = row_b["drain_tie"]
+kit.box(top, "Metal1", TAP_X + 0.08, PU_Y - 0.6, TAP_X + 0.92, vdd_tie + 0.4)
+kit.box(top, "Metal1", m6_right - 1.0, vdd_tie - 0.4, TAP_X + 0.92, vdd_tie + 0.4)
+
+# contact its gate above the Activ and run PDL up past the block's top
+gate_left, gate_right = PU_X + 0.34, PU_X + 0.34 + PU_LENGTH
+gate_top = PU_Y + PU_WIDTH
+kit.box(top, "GatPoly", gate_left, gate_top + 0.1, gate_right, gate_top + 1.0)
+gate_y = gate_top + 0.6
+pdl_x = PU_X + 0.565
+kit.box(top, "Cont", pdl_x - 0.08, gate_y - 0.08, pdl_x + 0.08, gate_y + 0.08)
+kit.box(top, "Metal1", gate_left, gate_top + 0.35, gate_right, gate_top + 0.85)
+kit.via(top, pdl_x, gate_y, "Metal1", "Metal2")
+pdl_top = vdd_tie + 3.0
+kit.box(top, "Metal2", pdl_x - 0.25, gate_y, pdl_x + 0.25, pdl_top)
+
 # label the ports
+kit.pin(top, "Metal2", "PDL", pdl_x - 0.25, pdl_top - 1.0, pdl_x + 0.25, pdl_top)
 kit.pin(top, "Metal2", "OUT1", m6_right + 0.5, rz_pad - 0.8, m6_right + 2.5, rz_pad + 0.8)
 kit.pin(top, "Metal3", "OUT", TRUNK[0], low, TRUNK[1], high)
 kit.pin(top, "Metal2", "NBIAS", -8.0, nbias[0] - 0.4, -6.5, nbias[0] + 0.4)

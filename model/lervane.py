@@ -51,6 +51,19 @@ EDGE_SIGMA_UM = 0.003
 INPUT_DEVICE = (300.0, 3.0, 12)
 LOAD_DEVICE = (100.0, 2.0, 4)
 
+# Wake-up
+# The gate oxide is toxo and epsroxo of the kit's sg13_hv_nmos model card, and the MIM densities are
+# cap_carea and CJSW of its cap_cmim model, both at the typical corner. The kit's corners scale toxo by
+# up to 4 % and cap_carea by 10 %, which the wake-up terms do not follow.
+VACUUM_PERMITTIVITY = 8.8541878128e-12
+OXIDE_PERMITTIVITY = 3.9
+HV_NMOS_OXIDE_M = 7.4256e-9
+MIM_AREA_F_M2 = 1.5e-3
+MIM_EDGE_F_M = 40e-12
+# Vd of the powerdown testbench and the wake deck, and the settling band of both
+WAKE_VD = -40e-3
+WAKE_ACCURACY = 1e-3
+
 # StrongARM latch offset sigma at its input, from the latch testbench's 30 samples at tt on the
 # extracted latch. It is the tt figure at every corner. Its centre is fitted at each corner.
 LATCH_SIGMA_V = 1.73e-3
@@ -472,6 +485,71 @@ def input_noise(amplifier_density, ra, rb, r2a, r2b, temp_c):
 def cm_window(vdd, vgs1, vsg3, vgs5, vth1, vth5):
     """Vgs(M1) + Vov(M5) up to VDD - Vsg(M3) + Vth(M1)."""
     return vgs1 + (vgs5 - vth5), vdd - vsg3 + vth1
+
+
+# Wake-up from power-down
+
+
+def gate_capacitance(area):
+    """Cox W L of an sg13_hv_nmos gate area in m2."""
+    return OXIDE_PERMITTIVITY * VACUUM_PERMITTIVITY / HV_NMOS_OXIDE_M * area
+
+
+def mim_capacitance(width, length):
+    return MIM_AREA_F_M2 * width * length + MIM_EDGE_F_M * 2 * (width + length)
+
+
+def bias_time(c_nbias, v_nbias, i_ref):
+    """t_bias = C_nbias V_nbias / I_ref, NBIAS charged from VSS by the reference alone."""
+    return c_nbias * v_nbias / i_ref
+
+
+def slew_time(cc, step, i_tail):
+    """t_slew = Cc dV_out / I_tail, for a step of either sign."""
+    return cc * abs(step) / i_tail
+
+
+def settle_time(beta, gbw, accuracy=WAKE_ACCURACY):
+    """t_settle = ln(1/accuracy) / (2 pi beta GBW), the loop as one pole at beta GBW."""
+    return math.log(1 / accuracy) / (2 * math.pi * beta * gbw)
+
+
+def asleep_output(fit, vd):
+    """OUT with the amplifier off, BRN seen through R1a and R2a by the 100 kOhm load."""
+    ra, _, r2a, _ = legs(fit)
+    return (fit["vdd"] / 2 - vd / 2) * LOAD_OHM / (LOAD_OHM + ra + r2a)
+
+
+def settled_output(fit, vd):
+    """OUT awake at code 32 with no half step, against VSS."""
+    offset_gain, signal_gain, reference_gain = output_coefficients(*legs(fit, source=0.0))
+    return float(fit["vdd"] / 2 + offset_gain * fit["offset"] + signal_gain * vd + reference_gain * fit["code32_v"])
+
+
+def wake_terms(fit, parts, vd=WAKE_VD):
+    """t_bias, t_slew and t_settle of a wake from power-down, and their sum as wake, in s.
+
+    parts holds the gate area on NBIAS, the width and length of Cc and IREF, as spice.wake_parts reads them.
+    """
+    ra, _, r2a, _ = legs(fit)
+    inputs = {
+        "nbias_gate_area": parts["nbias_gate_area"],
+        "cc_width": parts["cc_width"],
+        "cc_length": parts["cc_length"],
+        "iref": parts["iref"],
+        "vgs5": fit["vgs5"],
+        "drain_current": fit["drain_current"],
+        "gbw": fit["gbw"],
+    }
+    bad = [name for name, value in inputs.items() if not (math.isfinite(value) and value > 0)]
+    if bad:
+        raise spice.DeckError(f"wake-up terms need positive {', '.join(bad)}")
+
+    step = settled_output(fit, vd) - asleep_output(fit, vd)
+    bias = bias_time(gate_capacitance(parts["nbias_gate_area"]), fit["vgs5"], parts["iref"])
+    slew = slew_time(mim_capacitance(parts["cc_width"], parts["cc_length"]), step, 2 * fit["drain_current"])
+    settle = settle_time(feedback_factor(ra, r2a), fit["gbw"])
+    return {"bias": bias, "slew": slew, "settle": settle, "wake": bias + slew + settle}
 
 
 # Whole evaluation

@@ -33,6 +33,7 @@ EXPECTED = {
     "closed_loop": ("gain_100", "gain_error_pct", "gain_10k", "input_nv_rthz"),
     "loop_gain": ("loop_dc_db", "phase_margin_deg"),
     "cmrr": ("cmrr_db",),
+    "wake": ("out_asleep_v", "out_settled_v", "wake_us"),
 }
 
 # each amplifier device that the devices deck copies: (cell, instance)
@@ -45,6 +46,16 @@ DEVICES = {
     "m6": ("second_stage", "XM6"),
     "m7": ("second_stage", "XM7"),
 }
+
+
+# cells that hold the devices on NBIAS, and the compensation capacitor
+BIAS_CELLS = ("bias_mirrors", "diff_pair", "second_stage")
+COMPENSATION = ("second_stage", "XCC")
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+GATE_MODEL = "sg13_hv_nmos"
+
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class DeckError(RuntimeError):
@@ -120,6 +131,104 @@ def device_sizes(cells=ROOT / "cells"):
             raise DeckError(f"{path}: {instance} has no sizes")
         sizes[name] = " ".join(parameters)
     return sizes
+
+
+def spice_number(text):
+    """The value of a SPICE number such as 5u, 1meg or 1.5e-15."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise DeckError(f"'{text}' is not a SPICE number")
+    suffix = match.group(2)
+    return float(match.group(1)) * SCALE[suffix.lower() if suffix else None]
+
+
+def cell_instances(cell, cells):
+    """The words of every instance line of a cell's schematic, comments left out."""
+    path = Path(cells) / f"{cell}.sp"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DeckError(f"cannot read {path}: {error}") from None
+    words = (line.split("$")[0].split() for line in lines)
+    return path, [line for line in words if line and line[0][0] in "Xx"]
+
+
+def instance_parameters(path, words):
+    """{name: value} of the name=value words of one instance line."""
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            name, _, value = word.partition("=")
+            parameters[name.lower()] = value
+    for name in ("w", "l"):
+        if name not in parameters:
+            raise DeckError(f"{path}: {words[0]} has no {name}")
+    try:
+        return {name: spice_number(value) for name, value in parameters.items() if name in ("w", "l", "m")}
+    except DeckError as error:
+        raise DeckError(f"{path}: {words[0]}: {error}") from None
+
+
+def gate_area(net, cells=ROOT / "cells", names=BIAS_CELLS):
+    """Total W L in m2 of the sg13_hv_nmos devices whose gate is net, over the named cells.
+
+    Any other MOS device on net is refused, because its gate oxide differs.
+    """
+    area = 0.0
+    found = 0
+    for cell in names:
+        path, instances = cell_instances(cell, cells)
+        for words in instances:
+            if len(words) < 6 or words[5].lower() not in MOS_MODELS or words[2] != net:
+                continue
+            if words[5].lower() != GATE_MODEL:
+                raise DeckError(f"{path}: {words[0]} on {net} is a {words[5]}, not an {GATE_MODEL}")
+            size = instance_parameters(path, words)
+            area += size["w"] * size["l"] * size.get("m", 1.0)
+            found += 1
+    if not found:
+        raise DeckError(f"no device of {', '.join(names)} has its gate on {net}")
+    return area
+
+
+def capacitor_size(cell, instance, cells=ROOT / "cells"):
+    """Width and length in m of one cap_cmim instance."""
+    path, instances = cell_instances(cell, cells)
+    found = [words for words in instances if words[0] == instance]
+    if len(found) != 1:
+        raise DeckError(f"{path} has {len(found)} lines of {instance}, expected one")
+    if len(found[0]) < 4 or found[0][3] != "cap_cmim":
+        raise DeckError(f"{path}: {instance} is not a cap_cmim")
+    size = instance_parameters(path, found[0])
+    return size["w"], size["l"]
+
+
+def source_value(path, name):
+    """The DC value of source name in a deck, written as NAME N+ N- VALUE or NAME N+ N- dc VALUE."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DeckError(f"cannot read {path}: {error}") from None
+    found = [line.split() for line in lines if line.split()[:1] == [name]]
+    if len(found) != 1:
+        raise DeckError(f"{path} has {len(found)} lines of {name}, expected one")
+    words = found[0]
+    if len(words) == 5 and words[3].lower() == "dc":
+        words = words[:3] + words[4:]
+    if len(words) != 4:
+        raise DeckError(f"{path}: {name} is not a plain DC source")
+    return spice_number(words[3])
+
+
+def wake_parts(cells=ROOT / "cells", deck=DECKS / "amplifier.sp"):
+    """Gate area on NBIAS and the size of Cc from the schematics, and IREF from the amplifier deck."""
+    width, length = capacitor_size(*COMPENSATION, cells)
+    return {
+        "nbias_gate_area": gate_area("NBIAS", cells),
+        "cc_width": width,
+        "cc_length": length,
+        "iref": source_value(deck, "IREF"),
+    }
 
 
 def simulate(name, text, folder, expected):

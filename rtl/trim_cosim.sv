@@ -4,7 +4,7 @@
 // one input vector and one output vector. The first node of each vector on
 // the ngspice instance is its highest bit.
 module trim_cosim (
-    input  logic [3:0] in,
+    input  logic [4:0] in,
     output logic [9:0] out
 );
 
@@ -13,6 +13,7 @@ module trim_cosim (
         .rst_n   (in[1]),
         .start   (in[2]),
         .decision(in[3]),
+        .pd      (in[4]),
         .code    (out[5:0]),
         .trim    (out[6]),
         .strobe  (out[7]),

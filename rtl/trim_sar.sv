@@ -4,6 +4,7 @@ module trim_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       pd,
     input  logic       decision,
     output logic [5:0] code,
     output logic       half,
@@ -27,7 +28,9 @@ module trim_sar (
     } state_t;
 
     state_t     state;
-    logic [1:0] start_sync;
+    logic [2:0] start_sync;
+    logic [1:0] pd_sync;
+    logic       start_edge;
     logic [2:0] cycle;
     logic [5:0] mask;
     logic [5:0] resolved;
@@ -39,14 +42,20 @@ module trim_sar (
         resolved = decision ? (code & ~mask) : code;
     end
 
-    // Synchronise start
+    // Synchronise start and power-down
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_sync <= 2'b00;
+            start_sync <= 3'b000;
+            pd_sync    <= 2'b00;
         end else begin
-            start_sync <= {start_sync[0], start};
+            start_sync <= {start_sync[1:0], start};
+            pd_sync    <= {pd_sync[0], pd};
         end
     end
+
+    // A search starts on the rising edge of start only while awake, so a
+    // start that rises during power-down is dropped even if still held.
+    assign start_edge = start_sync[1] & ~start_sync[2];
 
     // Search sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -59,11 +68,22 @@ module trim_sar (
             trim   <= 1'b0;
             strobe <= 1'b0;
             done   <= 1'b0;
+        end else if (pd_sync[1] && (state == SETTLE || state == SEARCH)) begin
+            // Abandon a search on power-down. The partial code means nothing,
+            // so the logic returns to midscale and waits for the next start.
+            state  <= IDLE;
+            cycle  <= 3'd0;
+            mask   <= MIDSCALE;
+            code   <= MIDSCALE;
+            half   <= 1'b0;
+            trim   <= 1'b0;
+            strobe <= 1'b0;
+            done   <= 1'b0;
         end else begin
             case (state)
                 // Close the test switch on start
                 IDLE: begin
-                    if (start_sync[1]) begin
+                    if (start_edge && !pd_sync[1]) begin
                         trim  <= 1'b1;
                         cycle <= 3'd0;
                         state <= SETTLE;
@@ -102,7 +122,7 @@ module trim_sar (
                     end
                 end
 
-                // Hold the code until reset
+                // Hold the code until reset, through power-down too
                 HOLD: ;
             endcase
         end

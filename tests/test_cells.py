@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 PORTS = {
-    "bias_mirrors": "IREF NBIAS VDD VSS",
+    "bias_mirrors": "IREF NBIAS PDH VDD VSS",
     "diff_pair": "VP VN OUT1 NBIAS VDD VSS",
-    "second_stage": "OUT1 OUT NBIAS VDD VSS",
+    "second_stage": "OUT1 OUT NBIAS PDL VDD VSS",
     "feedback_array": "BRP BRN VP VN OUT REF VSS",
     "trim_ladder": "D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 H HB VREFH VREFL REF VDD VSS",
     "strongarm_latch": "INP INN CLK Q QB VDD VSS",

@@ -62,12 +62,15 @@ def test_reset_leaves_no_unknown_output(tmp_path, say):
     values = icarus(ROOT / "benches" / "trim_reset_tb.sv", tmp_path, say)
     assert values.get("reset_unknown_bits") == 0, values
     assert values.get("reset_wrong_values") == 0, values
+    assert values.get("pd_checks", 0) >= 294, values
+    assert values.get("failures") == 0, values
 
 
 def test_search_finds_every_code(tmp_path, say):
     say("trim search against an ideal loop in Icarus")
     values = icarus(ROOT / "benches" / "trim_sar_tb.sv", tmp_path, say)
     assert values.get("cases", 0) >= 64, values
+    assert values.get("pd_cases", 0) >= 34, values
     assert values.get("failures") == 0, values
 
 

@@ -625,3 +625,285 @@ def test_common_mode_record_with_bad_input_fails(case, tmp_path):
     assert not out.exists()
     if case == "missing fit":
         assert "cannot read the fit" in done.stderr
+
+
+# Wake-up terms
+
+
+def test_bias_time_of_round_figures():
+    print("NBIAS of 5 pF charged to 0.7 V by 5 uA, and by 10 uA")
+    assert lervane.bias_time(5e-12, 0.7, 5e-6) == pytest.approx(0.7e-6, rel=1e-12)
+    assert lervane.bias_time(5e-12, 0.7, 10e-6) == pytest.approx(0.35e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("step", [0.84, -0.84])
+def test_slew_time_of_either_step(step):
+    print(f"4 pF slewed {step:+g} V by 20 uA")
+    assert lervane.slew_time(4e-12, step, 20e-6) == pytest.approx(0.168e-6, rel=1e-12)
+    assert lervane.slew_time(8e-12, step, 20e-6) == pytest.approx(0.336e-6, rel=1e-12)
+
+
+def test_settle_time_of_round_figures():
+    print("0.1 % and 1 % settling of beta 1/17 with 8.5 MHz of GBW, a 500 kHz loop")
+    tau = 1 / (2 * math.pi * 500e3)
+    assert lervane.settle_time(1 / 17, 8.5e6) == pytest.approx(math.log(1000) * tau, rel=1e-12)
+    assert lervane.settle_time(1 / 17, 8.5e6, accuracy=1e-2) == pytest.approx(math.log(100) * tau, rel=1e-12)
+    assert lervane.settle_time(1 / 17, 17e6) == pytest.approx(math.log(1000) * tau / 2, rel=1e-12)
+
+
+def test_capacitances_of_the_drawn_sizes():
+    print("Cox of 1260 um2 of sg13_hv_nmos gate, and a 51.6 um square cap_cmim")
+    cox = 3.9 * 8.8541878128e-12 / 7.4256e-9
+    assert lervane.gate_capacitance(1260e-12) == pytest.approx(cox * 1260e-12, rel=1e-12)
+    assert lervane.gate_capacitance(1260e-12) == pytest.approx(5.859e-12, rel=1e-3)
+    assert lervane.mim_capacitance(51.6e-6, 51.6e-6) == pytest.approx(1.5e-15 * 51.6**2 + 40e-18 * 4 * 51.6, rel=1e-12)
+
+
+def test_outputs_asleep_and_settled():
+    print("OUT of the rounded fit at Vd = -40 mV, asleep into 100 kOhm and settled at code 32")
+    fit = rounded_fit()
+    assert lervane.asleep_output(fit, -0.04) == pytest.approx(1.67 * 100 / 967, rel=1e-12)
+    assert lervane.asleep_output(fit, 0.04) == pytest.approx(1.63 * 100 / 967, rel=1e-12)
+    assert lervane.settled_output(fit, -0.04) == pytest.approx(1.01, rel=1e-9)
+    assert lervane.settled_output(fit, 0.04) == pytest.approx(2.29, rel=1e-9)
+
+
+def round_parts():
+    return {"nbias_gate_area": 1260e-12, "cc_width": 51.6e-6, "cc_length": 51.6e-6, "iref": 5e-6}
+
+
+def test_wake_terms_of_the_rounded_fit():
+    print("wake-up terms of the rounded fit: 20 uA of tail, 0.69 V on NBIAS, beta 51k/867k, 8.8 MHz")
+    fit = rounded_fit()
+    terms = lervane.wake_terms(fit, round_parts())
+    step = 1.01 - 1.67 * 100 / 967
+    assert terms["bias"] == pytest.approx(lervane.gate_capacitance(1260e-12) * 0.69 / 5e-6, rel=1e-12)
+    assert terms["slew"] == pytest.approx(lervane.mim_capacitance(51.6e-6, 51.6e-6) * step / 20e-6, rel=1e-9)
+    assert terms["settle"] == pytest.approx(math.log(1000) / (2 * math.pi * 51 / 867 * 8.8e6), rel=1e-12)
+    assert terms["wake"] == pytest.approx(terms["bias"] + terms["slew"] + terms["settle"], rel=1e-12)
+    assert terms["wake"] * 1e6 == pytest.approx(3.10, abs=0.01)
+
+
+def test_wake_terms_follow_their_inputs():
+    print("wake-up terms with twice the reference, half the GBW and twice the tail")
+    fit = rounded_fit()
+    terms = lervane.wake_terms(fit, round_parts())
+    moved = lervane.wake_terms(dict(fit, gbw=fit["gbw"] / 2, drain_current=2 * fit["drain_current"]),
+                               dict(round_parts(), iref=10e-6))
+    assert moved["bias"] == pytest.approx(terms["bias"] / 2, rel=1e-12)
+    assert moved["slew"] == pytest.approx(terms["slew"] / 2, rel=1e-12)
+    assert moved["settle"] == pytest.approx(terms["settle"] * 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, value", [("iref", 0.0), ("cc_width", -51.6e-6), ("nbias_gate_area", math.nan)])
+def test_wake_terms_of_an_impossible_part_fail(name, value):
+    print(f"wake-up terms with {name} of {value}")
+    with pytest.raises(spice.DeckError, match=name):
+        lervane.wake_terms(rounded_fit(), dict(round_parts(), **{name: value}))
+
+
+def test_wake_terms_without_a_part_fail():
+    print("wake-up terms without IREF")
+    parts = round_parts()
+    del parts["iref"]
+    with pytest.raises(KeyError):
+        lervane.wake_terms(rounded_fit(), parts)
+
+
+def test_wake_terms_with_a_flat_gbw_fail():
+    print("wake-up terms of a fit with no GBW")
+    with pytest.raises(spice.DeckError, match="gbw"):
+        lervane.wake_terms(dict(rounded_fit(), gbw=0.0), round_parts())
+
+
+# Wake-up parts from the cells and decks
+
+
+@pytest.mark.parametrize("text, value", [("5u", 5e-6), ("119.77u", 119.77e-6), ("1meg", 1e6), ("1M", 1e-3),
+                                         ("1.5e-15", 1.5e-15), ("2k", 2e3), (".5", 0.5), ("-20m", -20e-3)])
+def test_spice_numbers(text, value):
+    print(f"reading {text}")
+    assert spice.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["5uA", "u5", "", "5 u", "5x", "1e"])
+def test_garbled_spice_numbers_fail(text):
+    print(f"reading '{text}'")
+    with pytest.raises(spice.DeckError, match="not a SPICE number"):
+        spice.spice_number(text)
+
+
+def test_wake_parts_of_the_cells():
+    print("gate area on NBIAS, Cc and IREF from the schematics and the amplifier deck")
+    parts = spice.wake_parts()
+
+    # XM0 is one 20u x 3u unit, the tail 4 and the sink 16
+    assert parts["nbias_gate_area"] == pytest.approx(21 * 20e-6 * 3e-6, rel=1e-12)
+    assert (parts["cc_width"], parts["cc_length"]) == pytest.approx((51.6e-6, 51.6e-6), rel=1e-12)
+    assert parts["iref"] == pytest.approx(5e-6, rel=1e-12)
+
+
+def copy_cells(folder):
+    for cell in spice.BIAS_CELLS:
+        (folder / f"{cell}.sp").write_text((ROOT / "cells" / f"{cell}.sp").read_text())
+
+
+def edit_line(path, start, change):
+    lines = path.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(start))
+    lines[index:index + 1] = change(lines[index])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_gate_area_counts_only_gates_on_the_net(tmp_path):
+    print("gate area on NBIAS with the sink's gate moved to OUT1, then with a second tail")
+    copy_cells(tmp_path)
+    edit_line(tmp_path / "second_stage.sp", "XM7 ", lambda line: [line.replace(" NBIAS ", " OUT1 ", 1)])
+    assert spice.gate_area("NBIAS", tmp_path) == pytest.approx(5 * 20e-6 * 3e-6, rel=1e-12)
+    edit_line(tmp_path / "diff_pair.sp", "XM5 ", lambda line: [line, line.replace("XM5", "XM5B", 1)])
+    assert spice.gate_area("NBIAS", tmp_path) == pytest.approx(9 * 20e-6 * 3e-6, rel=1e-12)
+
+
+BAD_BIAS_CELLS = {
+    "garbled width": ("w=80u", "w=80x", "not a SPICE number"),
+    "no length": (" l=3u", "", "has no l"),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_BIAS_CELLS))
+def test_gate_area_of_a_bad_cell_fails(case, tmp_path):
+    print(f"gate area on NBIAS with the tail's {case}")
+    copy_cells(tmp_path)
+    old, new, message = BAD_BIAS_CELLS[case]
+    edit_line(tmp_path / "diff_pair.sp", "XM5 ", lambda line: [line.replace(old, new)])
+    with pytest.raises(spice.DeckError, match=message):
+        spice.gate_area("NBIAS", tmp_path)
+
+
+def test_gate_area_of_another_device_fails(tmp_path):
+    print("gate area on NBIAS with the sink drawn as an sg13_lv_nmos")
+    copy_cells(tmp_path)
+    edit_line(tmp_path / "second_stage.sp", "XM7 ", lambda line: [line.replace("sg13_hv_nmos", "sg13_lv_nmos")])
+    with pytest.raises(spice.DeckError, match="not an sg13_hv_nmos"):
+        spice.gate_area("NBIAS", tmp_path)
+
+
+def test_gate_area_of_an_unused_net_fails(tmp_path):
+    print("gate area on NBIAS with every gate moved to VSS")
+    copy_cells(tmp_path)
+    for cell in spice.BIAS_CELLS:
+        path = tmp_path / f"{cell}.sp"
+        path.write_text(path.read_text().replace(" NBIAS VSS VSS sg13", " VSS VSS VSS sg13"))
+    with pytest.raises(spice.DeckError, match="no device"):
+        spice.gate_area("NBIAS", tmp_path)
+
+
+def test_gate_area_of_a_missing_cell_fails(tmp_path):
+    print("gate area from a folder without cells")
+    with pytest.raises(spice.DeckError, match="cannot read"):
+        spice.gate_area("NBIAS", tmp_path)
+
+
+@pytest.mark.parametrize("case, change, message", [
+    ("missing Cc", lambda line: [], "0 lines of XCC"),
+    ("Cc twice", lambda line: [line, line], "2 lines of XCC"),
+    ("Cc of another kind", lambda line: [line.replace("cap_cmim", "cap_rfcmim")], "not a cap_cmim"),
+    ("garbled Cc", lambda line: [line.replace("l=51.6u", "l=51,6u")], "not a SPICE number"),
+])
+def test_capacitor_size_of_a_bad_cell_fails(case, change, message, tmp_path):
+    print(case)
+    copy_cells(tmp_path)
+    edit_line(tmp_path / "second_stage.sp", "XCC ", change)
+    with pytest.raises(spice.DeckError, match=message):
+        spice.capacitor_size("second_stage", "XCC", tmp_path)
+
+
+@pytest.mark.parametrize("line, value", [("IREF VDD IREF 5u", 5e-6), ("IREF VDD IREF dc 7.5u", 7.5e-6)])
+def test_source_value(line, value, tmp_path):
+    print(f"reading '{line}'")
+    path = tmp_path / "deck.sp"
+    path.write_text(f"* deck\n{line}\n.end\n")
+    assert spice.source_value(path, "IREF") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("case, text, message", [
+    ("missing source", "* deck\n.end\n", "0 lines of IREF"),
+    ("source twice", "IREF VDD IREF 5u\nIREF VDD IREF 5u\n", "2 lines of IREF"),
+    ("source that is not plain DC", "IREF VDD IREF pwl(0 0 5u 5u)\n", "not a plain DC source"),
+    ("garbled value", "IREF VDD IREF 5uu\n", "not a SPICE number"),
+])
+def test_bad_source_fails(case, text, message, tmp_path):
+    print(case)
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    with pytest.raises(spice.DeckError, match=message):
+        spice.source_value(path, "IREF")
+
+
+def test_source_of_a_missing_deck_fails(tmp_path):
+    print("reading IREF from a deck that does not exist")
+    with pytest.raises(spice.DeckError, match="cannot read"):
+        spice.source_value(tmp_path / "deck.sp", "IREF")
+
+
+# Wake deck on a stand-in front end
+
+# OUT follows TARGET through 1 kOhm into the deck's 10 pF || 100 kOhm and its own 100 pF, so the wake is
+# a single pole of 1k || 100k times 110 pF. IREF and DECISION get a DC path, which the deck leaves to the cells.
+STAND_IN = """* Stand-in front end
+.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
+RIREF IREF VSS 100k
+RDECISION DECISION VSS 1meg
+BTARGET TARGET VSS v = v(PD) > 0.6 ? {asleep} : {awake}
+RTARGET TARGET OUT 1k
+COUT OUT VSS 100p
+.ends front_end
+"""
+
+
+def stand_in_wake(tmp_path, asleep, awake, stand_in=STAND_IN):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "front_end.sp").write_text(stand_in.format(asleep=asleep, awake=awake))
+    (tmp_path / "header.spice").write_text(".param vdd=3.3\n.param vdd_core=1.2\n")
+    (tmp_path / "netlist.spice").write_text("* no cells\n")
+    values = {"header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice", "root": tmp_path}
+    return spice.run_deck("wake", values, tmp_path / "run")
+
+
+STAND_IN_TAU = 1e3 * 100e3 / 101e3 * 110e-12
+
+
+def test_wake_deck_of_a_single_pole(tmp_path):
+    print("wake deck on a stand-in whose OUT moves from 0.2 V to 1 V with one 109 ns pole")
+    figures = stand_in_wake(tmp_path, 0.2, 1.0)
+    print(f"  {figures}")
+    settled = 1.0 * 100 / 101
+    asleep = 0.2 * 100 / 101
+    assert figures["out_asleep_v"] == pytest.approx(asleep, rel=1e-3)
+    assert figures["out_settled_v"] == pytest.approx(settled, rel=1e-4)
+
+    # PD crosses 0.6 V half-way down its 10 ns edge, and the last sample outside is at most one 20 ns step early
+    expected = 5e-9 + STAND_IN_TAU * math.log((settled - asleep) / (1e-3 * settled))
+    assert expected - 25e-9 < figures["wake_us"] * 1e-6 <= expected + 2e-9
+
+
+def test_wake_deck_of_a_falling_output(tmp_path):
+    print("wake deck on a stand-in whose OUT falls from 2 V to 1 V")
+    figures = stand_in_wake(tmp_path, 2.0, 1.0)
+    print(f"  {figures}")
+    expected = 5e-9 + STAND_IN_TAU * math.log(1.0 / 1e-3)
+    assert expected - 25e-9 < figures["wake_us"] * 1e-6 <= expected + 2e-9
+
+
+@pytest.mark.parametrize("case, change, message", [
+    ("OUT that ignores PD", ("v(PD) > 0.6", "0 > 1"), "never leaves"),
+    ("OUT that stays asleep once PD has risen", ("v(PD) > 0.6", "time > 1.5u"), "never leaves"),
+    ("OUT that settles with a 3 us pole", ("COUT OUT VSS 100p", "COUT OUT VSS 3n"), "still outside"),
+])
+def test_wake_deck_of_an_output_that_does_not_wake_fails(case, change, message, tmp_path):
+    print(f"wake deck on a stand-in with an {case}")
+    stand_in = STAND_IN.replace(*change)
+    assert stand_in != STAND_IN
+    with pytest.raises(spice.DeckError, match="exited with 1"):
+        stand_in_wake(tmp_path, 0.2, 1.0, stand_in)
+    assert message in (tmp_path / "run" / "wake.log").read_text()

@@ -82,3 +82,106 @@ def test_wrong_columns_fail(run_folder):
 def test_good_data_is_read(run_folder):
     (run_folder / "noise.dat").write_text(" 10 500\n 100 200\n")
     assert plots.read_data("noise", "tt")[:, 1].tolist() == [500.0, 200.0]
+
+
+# Wake-up from power-down
+
+
+def pd_pulse(time, falls=(100e-6,), high=1.2, edge=10e-9):
+    """PD high 20 us before each fall, with 10 ns edges."""
+    pd = np.zeros_like(time)
+    for fall in falls:
+        rise = fall - 20e-6
+        pd = np.maximum(pd, high * np.clip(np.minimum((time - rise) / edge, (fall + edge - time) / edge), 0, 1))
+    return pd
+
+
+def waking_out(time, asleep=0.17, settled=1.0, tau=0.3e-6, fall=100e-6):
+    """OUT at asleep until PD falls, then settling to settled with one pole."""
+    return np.where(time <= fall, asleep, settled - (settled - asleep) * np.exp(-(time - fall) / tau))
+
+
+def test_falling_edge_of_a_pd_pulse():
+    print("finding the falling edge of PD at 100 us, half-way down its 10 ns edge")
+    time = np.arange(0, 130e-6, 1e-9)
+    assert plots.falling_edge(time, pd_pulse(time)) == pytest.approx(100.005e-6, abs=1e-12)
+
+
+def test_falling_edge_takes_the_last():
+    print("finding the last of two falling edges, at 50 us and 100 us")
+    time = np.arange(0, 130e-6, 1e-9)
+    assert plots.falling_edge(time, pd_pulse(time, (50e-6, 100e-6))) == pytest.approx(100.005e-6, abs=1e-12)
+
+
+def test_no_falling_edge():
+    print("looking for a falling edge in a PD that only rises, and in one that stays low")
+    time = np.linspace(0, 10e-6, 101)
+    assert plots.falling_edge(time, np.where(time > 5e-6, 1.2, 0.0)) is None
+    assert plots.falling_edge(time, np.zeros_like(time)) is None
+
+
+def test_window_mean_weights_by_time():
+    print("mean of a ramp sampled unevenly, 0 to 4 over 4 s")
+    time = np.array([0.0, 0.1, 0.2, 0.3, 2.0, 4.0])
+    assert plots.window_mean(time, time.copy(), 0.0, 4.0) == pytest.approx(2.0, rel=1e-12)
+    assert plots.window_mean(time, time.copy(), 0.0, 0.3) == pytest.approx(0.15, rel=1e-12)
+
+
+def test_window_mean_of_an_empty_window_fails():
+    print("mean over a window with one sample")
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(plots.PlotError, match="fewer than two"):
+        plots.window_mean(time, time.copy(), 1.5, 2.5)
+
+
+@pytest.mark.parametrize("asleep, settled, tau", [(0.17, 1.0, 0.3e-6), (0.17, 1.0, 0.6e-6), (2.0, 1.0, 0.3e-6)])
+def test_wake_time_of_one_pole(asleep, settled, tau):
+    print(f"wake-up from {asleep} V to {settled} V with a {tau * 1e9:.0f} ns pole, sampled every 10 ns")
+    time = np.arange(90e-6, 125e-6, 10e-9)
+    out = waking_out(time, asleep, settled, tau, fall=100.005e-6)
+    edge, found, wake = plots.wake_time(time, out, pd_pulse(time))
+    assert edge == pytest.approx(100.005e-6, abs=1e-11)
+    assert found == pytest.approx(settled, rel=1e-9)
+    expected = tau * np.log(abs(settled - asleep) / (1e-3 * settled))
+    assert expected - 11e-9 < wake <= expected
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.002), (0.002, 0.05)])
+def test_wake_time_takes_the_last_excursion(first, second):
+    print(f"wake-up of a settled OUT with excursions of {first} V at 101 us and {second} V at 103 us")
+    time = np.arange(90e-6, 125e-6, 10e-9)
+    out = np.ones_like(time)
+    out[(time > 101e-6) & (time < 101.5e-6)] += first
+    out[(time > 103e-6) & (time < 103.5e-6)] -= second
+    _, _, wake = plots.wake_time(time, out, pd_pulse(time))
+    assert wake == pytest.approx(103.5e-6 - 100.005e-6, abs=11e-9)
+
+
+BAD_WAKES = {
+    "PD that never falls": (lambda time: waking_out(time), lambda time: np.where(time > 80e-6, 1.2, 0.0), "never falls"),
+    "OUT that never moves": (lambda time: np.ones_like(time), pd_pulse, "never leaves"),
+    "OUT with a 10 us pole": (lambda time: waking_out(time, tau=10e-6), pd_pulse, "still outside"),
+    "run that ends before OUT settles": (lambda time: waking_out(time), pd_pulse, "fewer than two"),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_WAKES))
+def test_bad_wake_fails(case):
+    print(case)
+    out, pd, message = BAD_WAKES[case]
+    end = 110e-6 if case.startswith("run") else 125e-6
+    time = np.arange(90e-6, end, 10e-9)
+    with pytest.raises(plots.PlotError, match=message):
+        plots.wake_time(time, out(time), pd(time))
+
+
+def test_powerdown_data_has_four_columns(tmp_path, monkeypatch):
+    print("reading powerdown data with four columns, then with two")
+    monkeypatch.setattr(plots, "RUNS_DIR", tmp_path)
+    folder = tmp_path / "powerdown-tt" / "spec" / "powerdown" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "powerdown.dat").write_text(" 0 0.17 0 1.2\n 1e-6 1.0 1e-6 0\n")
+    assert plots.read_data("powerdown", "tt")[:, 3].tolist() == [1.2, 0.0]
+    (folder / "powerdown.dat").write_text(" 0 0.17\n 1e-6 1.0\n")
+    with pytest.raises(plots.PlotError, match="columns"):
+        plots.read_data("powerdown", "tt")

@@ -21,9 +21,9 @@ CSERVO HOLD 0 1
 ESERVO VN CM HOLD 0 1
 
 * build the amplifier
-XBIAS IREF NBIAS VDD 0 bias_mirrors
+XBIAS IREF NBIAS 0 VDD 0 bias_mirrors
 XPAIR VP VN OUT1 NBIAS VDDP 0 diff_pair
-XSTAGE OUT1 OUT NBIAS VDD 0 second_stage
+XSTAGE OUT1 OUT NBIAS VDD VDD 0 second_stage
 
 * load the output
 CL OUT 0 10p

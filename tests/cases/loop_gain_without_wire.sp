@@ -13,9 +13,9 @@ VDP BRP ARMP 0
 VDN ARMN BRN 0
 
 * build the amplifier with its output on OUTA
-XBIAS IREF NBIAS VDD 0 bias_mirrors
+XBIAS IREF NBIAS PDH VDD 0 bias_mirrors
 XPAIR VP VN OUT1 NBIAS VDD 0 diff_pair
-XSTAGE OUT1 OUTA NBIAS VDD 0 second_stage
+XSTAGE OUT1 OUTA NBIAS PDL VDD 0 second_stage
 
 * break the loop at OUT
 * The combination below expects the plus side of VINJ on OUT and IINJ driving into OUT.
@@ -37,6 +37,7 @@ XUP0 D0 DH0 DL0 VDDL VDD 0 level_up
 XUPH HALF HH HL VDDL VDD 0 level_up
 XUPT TRIM TRIMH TRIML VDDL VDD 0 level_up
 XUPS STROBE STROBEH STROBEL VDDL VDD 0 level_up
+XUPP PD PDH PDL VDDL VDD 0 level_up
 
 * add the wiring of front_end
 XWOUT OUT 0 cparasitic c=40f

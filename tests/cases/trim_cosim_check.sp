@@ -16,8 +16,9 @@ rstart begin start 1k
 vdec answer 0 pwl(0 0 22.6u 0 22.602u {vdd_core} 23.8u {vdd_core} 23.802u 0
 + 46.6u 0 46.602u {vdd_core} 47.8u {vdd_core} 47.802u 0)
 rdec answer decision 1k
+vpd pd 0 0
 
-xlogic clk rstn start decision d5 d4 d3 d2 d1 d0 half trim strobe done vddl trim_logic
+xlogic clk rstn start decision pd d5 d4 d3 d2 d1 d0 half trim strobe done vddl trim_logic
 
 * level shifter inputs as loads
 c5 d5 0 20f
