@@ -58,6 +58,16 @@ module trim_reset_tb;
         end
     endtask
 
+    // Run a whole trim, check at every falling edge, and expect done at the end
+    task automatic run_trim(input string when);
+        start = 1'b1;
+        repeat (80) @(negedge clk) check_known(when);
+        if (done !== 1'b1) begin
+            wrong_values++;
+            $display("FAIL done is %b after 80 cycles", done);
+        end
+    endtask
+
     // Latch stand-in that alternates its answer
     always @(posedge strobe) #20ns decision = ~decision;
 
@@ -74,12 +84,7 @@ module trim_reset_tb;
         $display("group idle: %0d checks", checks);
 
         // Run a whole trim and check at every falling edge
-        start = 1'b1;
-        repeat (80) @(negedge clk) check_known("during a trim");
-        if (done !== 1'b1) begin
-            wrong_values++;
-            $display("FAIL done is %b after 80 cycles", done);
-        end
+        run_trim("during a trim");
         $display("group trim: %0d checks", checks);
 
         // Reset in the middle of the next trim
@@ -119,12 +124,7 @@ module trim_reset_tb;
         $display("group power-down at reset: %0d checks", checks);
 
         // Trim once awake, then reset in power-down after done
-        start = 1'b1;
-        repeat (80) @(negedge clk) check_known("during a trim after power-down");
-        if (done !== 1'b1) begin
-            wrong_values++;
-            $display("FAIL done is %b after 80 cycles", done);
-        end
+        run_trim("during a trim after power-down");
         start = 1'b0;
         pd = 1'b1;
         repeat (5) @(negedge clk) check_known("in power-down after done");

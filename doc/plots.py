@@ -93,12 +93,12 @@ def read_data(bench, corner):
     return data
 
 
-def falling_crossing(x, y, level, log_x=True):
-    """First x at which y falls through level, interpolated on a log axis where asked."""
+def falling_crossing(x, y, level, log_x=True, last=False):
+    """First x (or the last, where asked) at which y falls through level, interpolated on a log axis where asked."""
     below = np.nonzero((y[:-1] >= level) & (y[1:] < level))[0]
     if below.size == 0:
         return None
-    i = below[0]
+    i = below[-1] if last else below[0]
     u = np.log10(x[i:i + 2]) if log_x else x[i:i + 2]
     point = u[0] + (level - y[i]) * (u[1] - u[0]) / (y[i + 1] - y[i])
     return 10 ** point if log_x else point
@@ -111,11 +111,9 @@ def value_at(x, y, at):
 def falling_edge(time, signal):
     """Time at which signal last falls through half its highest value, interpolated."""
     half = signal.max() / 2
-    falls = np.nonzero((signal[:-1] >= half) & (signal[1:] < half))[0]
-    if half <= 0 or falls.size == 0:
+    if half <= 0:
         return None
-    i = falls[-1]
-    return time[i] + (half - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+    return falling_crossing(time, signal, half, log_x=False, last=True)
 
 
 def window_mean(time, signal, start, stop):

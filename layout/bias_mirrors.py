@@ -81,12 +81,7 @@ kit.box(top, "Metal1", pd_drain - 0.08, low, pd_drain + 0.08, 1.0)
 kit.box(top, "Metal1", pd_source - 0.08, 1.5, RING_RIGHT, 2.0)
 
 # contact its gate above the Activ
-gate_left, gate_right = PD_X + 0.34, PD_X + 0.34 + PD_LENGTH
-gate_top = 1.0 + PD_WIDTH
-kit.box(top, "GatPoly", gate_left, gate_top + 0.1, gate_right, gate_top + 1.0)
-gate_y = gate_top + 0.6
-kit.box(top, "Cont", PD_X + 0.565 - 0.08, gate_y - 0.08, PD_X + 0.565 + 0.08, gate_y + 0.08)
-kit.box(top, "Metal1", gate_left, gate_top + 0.35, gate_right, gate_top + 0.85)
+pdh_x, gate_y = kit.gate_contact(top, PD_X, 1.0 + PD_WIDTH, PD_LENGTH)
 
 # ring the block with substrate ties
 span = RING_TOP + RING_WIDTH - (RING_BOTTOM - RING_WIDTH)
@@ -115,7 +110,6 @@ kit.pin(top, "Metal2", "IREF", RES_X + 0.05, RING_TOP + RING_WIDTH + 1.0, RES_X 
 kit.pin(top, "Metal1", "VSS", RING_LEFT - RING_WIDTH, 40.0, RING_LEFT, 42.0)
 
 # run PDH from the pull-down's gate out under the ring
-pdh_x = PD_X + 0.565
 kit.via(top, pdh_x, gate_y, "Metal1", "Metal2")
 kit.box(top, "Metal2", pdh_x - 0.25, RING_BOTTOM - RING_WIDTH - 2.0, pdh_x + 0.25, gate_y)
 kit.pin(top, "Metal2", "PDH", pdh_x - 0.25, RING_BOTTOM - RING_WIDTH - 2.0, pdh_x + 0.25,

@@ -55,6 +55,16 @@ def box(top, name, x1, y1, x2, y2):
     return top.shapes(layer(top.layout(), name)).insert(shape)
 
 
+def gate_contact(top, x, edge, length):
+    """Contact the gate of a one-finger device placed at x, above its Activ's top edge; returns the contact's centre."""
+    left, right = x + 0.34, x + 0.34 + length
+    centre_x, centre_y = (left + right) / 2, edge + 0.6
+    box(top, "GatPoly", left, edge + 0.1, right, edge + 1.0)
+    box(top, "Cont", centre_x - 0.08, centre_y - 0.08, centre_x + 0.08, centre_y + 0.08)
+    box(top, "Metal1", left, edge + 0.35, right, edge + 0.85)
+    return centre_x, centre_y
+
+
 def via(top, x, y, bottom, upper, columns=1, rows=1):
     """A via stack from bottom to upper metal centred on (x, y) um."""
     cell = top.layout().create_cell("via_stack", "SG13_dev", {

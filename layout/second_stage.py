@@ -194,13 +194,7 @@ kit.box(top, "Metal1", TAP_X + 0.08, PU_Y - 0.6, TAP_X + 0.92, vdd_tie + 0.4)
 kit.box(top, "Metal1", m6_right - 1.0, vdd_tie - 0.4, TAP_X + 0.92, vdd_tie + 0.4)
 
 # contact its gate above the Activ and run PDL up past the block's top
-gate_left, gate_right = PU_X + 0.34, PU_X + 0.34 + PU_LENGTH
-gate_top = PU_Y + PU_WIDTH
-kit.box(top, "GatPoly", gate_left, gate_top + 0.1, gate_right, gate_top + 1.0)
-gate_y = gate_top + 0.6
-pdl_x = PU_X + 0.565
-kit.box(top, "Cont", pdl_x - 0.08, gate_y - 0.08, pdl_x + 0.08, gate_y + 0.08)
-kit.box(top, "Metal1", gate_left, gate_top + 0.35, gate_right, gate_top + 0.85)
+pdl_x, gate_y = kit.gate_contact(top, PU_X, PU_Y + PU_WIDTH, PU_LENGTH)
 kit.via(top, pdl_x, gate_y, "Metal1", "Metal2")
 pdl_top = vdd_tie + 3.0
 kit.box(top, "Metal2", pdl_x - 0.25, gate_y, pdl_x + 0.25, pdl_top)

@@ -118,15 +118,8 @@ def device_sizes(cells=ROOT / "cells"):
     """{name: the instance's parameters} of every device in DEVICES, read from its cell's schematic."""
     sizes = {}
     for name, (cell, instance) in DEVICES.items():
-        path = Path(cells) / f"{cell}.sp"
-        try:
-            lines = path.read_text().splitlines()
-        except OSError as error:
-            raise DeckError(f"cannot read {path}: {error}") from None
-        found = [line.split("$")[0].split() for line in lines if line.split()[:1] == [instance]]
-        if len(found) != 1:
-            raise DeckError(f"{path} has {len(found)} lines of {instance}, expected one")
-        parameters = [word for word in found[0] if "=" in word]
+        path, words = instance_line(cell, instance, cells)
+        parameters = [word for word in words if "=" in word]
         if not parameters:
             raise DeckError(f"{path}: {instance} has no sizes")
         sizes[name] = " ".join(parameters)
@@ -151,6 +144,15 @@ def cell_instances(cell, cells):
         raise DeckError(f"cannot read {path}: {error}") from None
     words = (line.split("$")[0].split() for line in lines)
     return path, [line for line in words if line and line[0][0] in "Xx"]
+
+
+def instance_line(cell, instance, cells):
+    """The path of a cell's schematic and the words of its one line of instance."""
+    path, instances = cell_instances(cell, cells)
+    found = [words for words in instances if words[0] == instance]
+    if len(found) != 1:
+        raise DeckError(f"{path} has {len(found)} lines of {instance}, expected one")
+    return path, found[0]
 
 
 def instance_parameters(path, words):
@@ -193,13 +195,10 @@ def gate_area(net, cells=ROOT / "cells", names=BIAS_CELLS):
 
 def capacitor_size(cell, instance, cells=ROOT / "cells"):
     """Width and length in m of one cap_cmim instance."""
-    path, instances = cell_instances(cell, cells)
-    found = [words for words in instances if words[0] == instance]
-    if len(found) != 1:
-        raise DeckError(f"{path} has {len(found)} lines of {instance}, expected one")
-    if len(found[0]) < 4 or found[0][3] != "cap_cmim":
+    path, words = instance_line(cell, instance, cells)
+    if len(words) < 4 or words[3] != "cap_cmim":
         raise DeckError(f"{path}: {instance} is not a cap_cmim")
-    size = instance_parameters(path, found[0])
+    size = instance_parameters(path, words)
     return size["w"], size["l"]
 
 
