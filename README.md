@@ -86,7 +86,7 @@ The input pair is common-centroid (ABBA three times) and the mirror load is inte
 
 ### Run time
 
-The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 21.5 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took about 20 minutes of it (936 s of testbenches, among them the powerdown testbench and the model bench at four corners and the OpenROAD flow of the trim logic, and 254 s for the six planted faults), each drawn block's sign-off about 10 s, and the build and tests under a minute.
+The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 22.5 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took about 21 minutes of it (980 s of testbenches, among them the powerdown testbench and the model bench at four corners and the OpenROAD flow of the trim logic, and 271 s for the six planted faults), each drawn block's sign-off about 10 s, and the build and tests under a minute.
 
 `make signoff` alone, on another clean clone with an empty HOME and before any `make test`, set up the Python environment, drew the blocks and ended in `SIGNOFF PASS` for signoff/lervane.toml.
 
