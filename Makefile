@@ -7,14 +7,16 @@ VENV := $(BUILD)/venv
 CORNERS := tt ss_hot ss_cold ff_cold
 BLOCKS := bias_mirrors diff_pair second_stage feedback_array trim_ladder strongarm_latch input_short level_up level_down
 LAYOUTS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
+MACRO := $(BUILD)/layout/front_end.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CROSSINGS := ss_cold_hv ff_hot_lv ss_fast_passives ff_slow_passives sf_hot_lv fs_cold_hv ff_hot_hv
 CROSSING_BENCHES := closed_loop loop_gain cm_window linearity supply cmrr latch ladder_transfer function noise powerdown
 
-.PHONY: all clean test function trim ladder imbalance signoff layout picture crossings plots flow model-records forced-offset sleep-with-iref
+.PHONY: all clean test function trim ladder imbalance signoff layout lef picture crossings plots flow model-records forced-offset sleep-with-iref
 
-all: $(COSIM) layout $(VENV)/bin/pytest
+all: $(COSIM) layout lef $(VENV)/bin/pytest
 
 # Build the trim logic for d_cosim. vlnggen names its library after the
 # first source that ends in .v, so the wrapper is given to it through a
@@ -26,8 +28,10 @@ $(COSIM): $(RTL)
 	cd $(BUILD) && ngspice -b vlnggen -- --top-module trim_cosim $(CURDIR)/rtl/trim_sar.sv trim_cosim.v
 	test -f $@
 
-# Draw every block from the kit's PCells
-layout: $(LAYOUTS)
+# Draw every block from the kit's PCells, then the front end that places them
+layout: $(LAYOUTS) $(MACRO)
+
+$(MACRO): $(LAYOUTS)
 
 # the latch and the level shifters share the two-row drawing of layout/channel.py
 $(BUILD)/layout/strongarm_latch.gds $(BUILD)/layout/level_up.gds $(BUILD)/layout/level_down.gds: layout/channel.py
@@ -40,10 +44,21 @@ $(BUILD)/layout/%.gds: layout/%.py layout/kit.py
 	TMPDIR=$(BUILD)/layout/$*.tmp LAYOUT_DIR=$(BUILD)/layout $(KLAYOUT) -r layout/$*.py
 	test -f $@
 
-# Draw the nine blocks into one picture
+# Write the front end's abstract from its GDS, read as drawn
+# Magic runs in the macro's own temporary folder, which takes whatever it leaves behind.
+lef: $(BUILD)/layout/front_end.lef
+
+$(BUILD)/layout/front_end.lef: $(MACRO)
+	rm -f $@
+	mkdir -p $(BUILD)/layout/front_end.tmp
+	cd $(BUILD)/layout/front_end.tmp && printf 'gds readonly true\ngds read %s\nload front_end\nlef write %s -hide\nquit -noprompt\n' \
+		$(CURDIR)/$< $(CURDIR)/$@ | $(MAGIC) > lef.log 2>&1
+	grep -q '^MACRO front_end' $@
+
+# Draw the front end with each block named
 picture: doc/layout.png
 
-doc/layout.png: layout/picture.py $(LAYOUTS)
+doc/layout.png: layout/picture.py $(MACRO)
 	mkdir -p $(BUILD)/layout/picture.tmp
 	TMPDIR=$(BUILD)/layout/picture.tmp $(KLAYOUT) -r layout/picture.py -rd gds_dir=$(BUILD)/layout -rd picture=$@
 
@@ -56,10 +71,10 @@ test: $(VENV)/bin/pytest $(COSIM)
 	$(VENV)/bin/python -m pytest -v tests
 
 # Trim and amplify with the whole circuit at tt
-function: $(COSIM) $(LAYOUTS)
+function: $(COSIM) $(LAYOUTS) $(MACRO)
 	signoff sim signoff/lervane.toml function --corner tt
 
-trim: $(COSIM) $(LAYOUTS)
+trim: $(COSIM) $(LAYOUTS) $(MACRO)
 	signoff sim signoff/lervane.toml trim --corner tt --samples 0
 
 # Step the trim ladder through all 128 settings at every corner
@@ -69,7 +84,7 @@ ladder: $(LAYOUTS)
 	done
 
 # Trim with balanced and unbalanced bridges at every corner
-imbalance: $(COSIM) $(LAYOUTS)
+imbalance: $(COSIM) $(LAYOUTS) $(MACRO)
 	for corner in $(CORNERS); do \
 		signoff sim signoff/lervane.toml trim --corner $$corner --samples 0 --at vd_zero=0,10m --out build/imbalance/$$corner || exit 1; \
 	done
@@ -77,7 +92,7 @@ imbalance: $(COSIM) $(LAYOUTS)
 # Run each block's shortest benches at the crossing corners, failures kept in the logs
 crossings: $(CROSSINGS:%=$(BUILD)/crossings/%.done)
 
-$(BUILD)/crossings/%.done: $(COSIM) $(LAYOUTS)
+$(BUILD)/crossings/%.done: $(COSIM) $(LAYOUTS) $(MACRO)
 	mkdir -p $(BUILD)/crossings/$*
 	for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench at $*"; \
@@ -89,7 +104,7 @@ $(BUILD)/crossings/%.done: $(COSIM) $(LAYOUTS)
 # Sleep at every corner with IREF's source left on, as the whole system draws it
 # IREF's 5 uA is counted here, so the sleep row is missed on purpose and signoff sim exits
 # non-zero. The run passes when that miss is its only one and every corner printed.
-sleep-with-iref: $(COSIM) $(LAYOUTS)
+sleep-with-iref: $(COSIM) $(LAYOUTS) $(MACRO)
 	mkdir -p $(BUILD)
 	signoff sim signoff/lervane.toml powerdown --corner $(subst $(space),$(comma),$(CORNERS)) --at iref_asleep=5u \
 		--out $(BUILD)/sleep_with_iref > $(BUILD)/sleep_with_iref.log 2>&1 || true
@@ -99,7 +114,7 @@ sleep-with-iref: $(COSIM) $(LAYOUTS)
 	grep -q '^row sleep_current, missed' $(BUILD)/sleep_with_iref.log
 
 # Draw the datasheet's curves from signoff sim runs
-plots: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS)
+plots: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS) $(MACRO)
 	$(VENV)/bin/python doc/plots.py
 
 # Put the trim logic through the stock flow and time it at both corners
@@ -112,7 +127,7 @@ MODEL_RECORDS := $(BUILD)/model-records
 MODEL_RECORD := $(VENV)/bin/python -m model.lervane
 WINDOW_LEVELS := 1.02,1.5,1.89
 
-model-records: $(VENV)/bin/pytest $(LAYOUTS)
+model-records: $(VENV)/bin/pytest $(LAYOUTS) $(MACRO)
 	signoff sim signoff/lervane.toml model --corner tt --out $(MODEL_RECORDS)/fit-tt
 	signoff sim signoff/lervane.toml model --corner ss_hot --out $(MODEL_RECORDS)/fit-ss_hot
 	signoff sim signoff/lervane.toml model --corner ss_cold --out $(MODEL_RECORDS)/fit-ss_cold
@@ -132,7 +147,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-forced-offset: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS)
+forced-offset: $(VENV)/bin/pytest $(COSIM) $(LAYOUTS) $(MACRO)
 	for corner in $(CORNERS); do \
 		signoff sim records/forced_offset.toml forced_offset --corner $$corner --samples 0 \
 			--at vos=$(subst $(space),$(comma),$(FORCED_MV:%=%m)) --out $(BUILD)/forced-offset/$$corner || exit 1; \

@@ -1,111 +1,122 @@
-* Lervane amplifier input common-mode window
+* Lervane amplifier input common-mode window in the front end
 
-* power the circuit
-VDD VDD 0 {vdd}
-IREF VDD IREF 5u
+* supplies, references and code 32
+.include $ROOT/benches/static_fixture.sp
 
-* drive the common mode and VP
+* drive both bridge pins from one common mode
+* Each pin sees the bridge's 1 kOhm. The array carries the common mode to VP and VN at about
+* 16/17 of its value, and the loop holds OUT at REF, so the pair sees the common mode alone.
 VCM CM 0 {vdd/2}
-VIN VP CM dc 0 ac 1
+RBP CM BRP 1k
+RBN CM BRN 1k
 
-* hold OUT with a DC servo
-* The servo keeps OUT at VDD/2 at any common mode. Its 1e9 s time constant leaves the loop open
-* at 10 Hz, where the gain is read.
-VHALF HALF 0 {vdd/2}
-EERR ERROR 0 OUT HALF 1
-RSERVO ERROR HOLD 1g
-CSERVO HOLD 0 1
-ESERVO VN CM HOLD 0 1
-
-* build the amplifier
-XBIAS IREF NBIAS 0 VDD 0 bias_mirrors
-XPAIR VP VN OUT1 NBIAS VDD 0 diff_pair
-XSTAGE OUT1 OUT NBIAS VDD VDD 0 second_stage
+* cut the loop at OUT
+* benches/open_loop.py writes front_end_open, whose second stage drives OUTA.
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 OUTA front_end_open
+VINJ OUT OUTA dc 0 ac 0
+IINJ 0 OUT dc 0 ac 0
 
 * load the output
 CL OUT 0 10p
 RL OUT 0 100k
 
 .control
-save v(out) v(vn) v(vdd) v(half) v(xpair.tail) v(xpair.mirror) v(nbias)
+save v(out) i(vinj) v(vdd) v(xfe.vp) v(xfe.vn)
 
-* read the headroom nodes at VDD/2
-* TAIL and MIRROR are labelled in the drawn pair, so these survive extraction. The hand formula
-* of the window adds the thresholds of M1 and M5, which the model supplies.
+* read the supply once
 op
-let vgs1_v = v(vn) - v(xpair.tail)
-let tail_v = v(xpair.tail)
-let vsg3_v = v(vdd) - v(xpair.mirror)
-let nbias_v = v(nbias)
-echo "vgs1_v = $&vgs1_v"
-echo "tail_v = $&tail_v"
-echo "vsg3_v = $&vsg3_v"
-echo "nbias_v = $&nbias_v"
 let supply_op = v(vdd)
-let half_op = v(half)
 set supply_text = $&supply_op
-set half_text = $&half_op
 
-* measure the gain at VDD/2
-* Keep every scalar in the const plot, because each ac run opens a new plot that hides the old one.
+* walk from mid-supply down, then up, to the first point 1 dB off
+* The loop gain is Tian's at 10 Hz, where it equals its DC value within 0.01 dB. It carries the
+* array's feedback factor, which does not move with the common mode, so a 1 dB change of the loop
+* gain is a 1 dB change of the amplifier's open-loop gain. A walk stops there, because the loop
+* loses its operating point once the tail collapses. The gain first rises as the tail leaves
+* saturation, so a point 1 dB high ends the window too. Scalars are kept in the const plot and
+* passed between plots as text, because each analysis opens a new plot that hides the old one.
 setplot const
 let supply = $supply_text
-let middle = $half_text
-let spacing = 0.01
-ac lin 1 10 10
-let gain_ac = db(v(out))
-set gain_text = $&gain_ac
-setplot const
-let gain_mid = $gain_text
-echo "gain_mid_db = $&gain_mid"
-
-* walk down in 10 mV steps to the first point 1 dB off
-* Stop there, because the servo loses the operating point once the tail collapses. The gain
-* first rises as the tail leaves saturation, so a point 1 dB high ends the window too.
+let spacing = 0.04
 let low_v = 0
-let cm_last = middle
-let gain_last = gain_mid
-while cm_last > 0.3
-  let cm_now = cm_last - spacing
-  alter vcm dc = $&cm_now
-  ac lin 1 10 10
-  let gain_ac = db(v(out))
-  set gain_text = $&gain_ac
-  setplot const
-  let gain_now = $gain_text
-  let departure_now = abs(gain_now - gain_mid)
-  if departure_now > 1
-    let departure_last = abs(gain_last - gain_mid)
-    let low_v = cm_last - spacing*(1 - departure_last)/(departure_now - departure_last)
-    break
-  end
-  let cm_last = cm_now
-  let gain_last = gain_now
-end
-
-* walk up the same way
 let high_v = 0
-let cm_last = middle
-let gain_last = gain_mid
-while cm_last < supply
-  let cm_now = cm_last + spacing
-  alter vcm dc = $&cm_now
+let loop_mid = 0
+let pair_mid = 0
+let loop_last = 0
+let pair_last = 0
+let direction = 0
+let bridge_now = supply / 2
+while direction < 2
+  alter vcm dc = $&bridge_now
+  alter vinj ac = 0
+  alter iinj ac = 0
+  op
+  let pair_op = (v(xfe.vp) + v(xfe.vn)) / 2
+  set pair_text = $&pair_op
+
+  * inject a voltage, then a current
+  alter vinj ac = 1
   ac lin 1 10 10
-  let gain_ac = db(v(out))
-  set gain_text = $&gain_ac
+  let vv_re = real(v(out))
+  let vv_im = imag(v(out))
+  let iv_re = real(i(vinj))
+  let iv_im = imag(i(vinj))
+  set vv_text = ( $&vv_re $&vv_im $&iv_re $&iv_im )
+  alter vinj ac = 0
+  alter iinj ac = 1
+  ac lin 1 10 10
+  let vv = $vv_text[0] + j($vv_text[1])
+  let iv = $vv_text[2] + j($vv_text[3])
+  let vi = v(out)
+  let ii = i(vinj)
+  let denominator = 2*(iv*vi - vv*ii) + vv + ii
+  let loop_ac = db(-1/(1 - 1/denominator))
+  set loop_text = $&loop_ac
+
   setplot const
-  let gain_now = $gain_text
-  let departure_now = abs(gain_now - gain_mid)
-  if departure_now > 1
-    let departure_last = abs(gain_last - gain_mid)
-    let high_v = cm_last + spacing*(1 - departure_last)/(departure_now - departure_last)
-    break
+  let pair_now = $pair_text
+  let loop_now = $loop_text
+  if direction = 0
+    let loop_mid = loop_now
+    let pair_mid = pair_now
+    let direction = -1
+  else
+    let departure_now = abs(loop_now - loop_mid)
+    if departure_now > 1
+      let departure_last = abs(loop_last - loop_mid)
+      let edge = pair_last + (pair_now - pair_last) * (1 - departure_last) / (departure_now - departure_last)
+      if direction < 0
+        let low_v = edge
+      else
+        let high_v = edge
+      end
+    end
+    let bridge_next = bridge_now + direction * spacing
+    let walking = 1
+    if departure_now > 1
+      let walking = 0
+    end
+    if bridge_next < 0.1
+      let walking = 0
+    end
+    if bridge_next > supply - 0.1
+      let walking = 0
+    end
+    if walking = 0
+      let direction = direction + 2
+      let loop_now = loop_mid
+      let pair_now = pair_mid
+      let bridge_now = supply / 2
+    end
   end
-  let cm_last = cm_now
-  let gain_last = gain_now
+  let loop_last = loop_now
+  let pair_last = pair_now
+  let bridge_now = bridge_now + direction * spacing
 end
 
-* print the edges found
+* print the gain at mid-supply and the edges found
+echo "loop_mid_db = $&loop_mid"
+echo "pair_mid_v = $&pair_mid"
 if low_v > 0
   echo "low_v = $&low_v"
 end

@@ -8,9 +8,9 @@
 * line is that of cells/front_end.sp.
 .subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
 VOS VPF VP dc {vos}
-xbias IREF NBIAS PDH VDD VSS bias_mirrors
-xpair VPF VN OUT1 NBIAS VDD VSS diff_pair
-xstage OUT1 OUT NBIAS PDL VDD VSS second_stage
+xbias IREF PDH VDD VSS bias_mirrors
+xpair VPF VN OUT1 IREF VDD VSS diff_pair
+xstage OUT1 OUT IREF PDL VDD VSS second_stage
 xarray BRP BRN VP VN OUT REF VSS feedback_array
 xladder DH5 DH4 DH3 DH2 DH1 DH0 DL5 DL4 DL3 DL2 DL1 DL0 HH HL VREFH VREFL REF VDD VSS trim_ladder
 xshort BRP BRN TRIMH TRIML VDD VSS input_short
@@ -26,13 +26,6 @@ xuph HALF HH HL VDDL VDD VSS level_up
 xupt TRIM TRIMH TRIML VDDL VDD VSS level_up
 xups STROBE STROBEH STROBEL VDDL VDD VSS level_up
 xupp PD PDH PDL VDDL VDD VSS level_up
-xwout OUT VSS cparasitic c=40f
-xwvn VN VSS cparasitic c=10f
-xwvp VP VSS cparasitic c=10f
-xwref REF VSS cparasitic c=15f
-xwmid VMID VSS cparasitic c=20f
-xwbrp BRP VSS cparasitic c=20f
-xwbrn BRN VSS cparasitic c=20f
 .ends front_end
 
 * balanced bridge, ladder centred on VMID, start at 11 us

@@ -96,6 +96,16 @@ let lsb = 8m
 let step = open[1,63] - open[0,62]
 let dnl = abs(step/lsb - 1)
 
+* find the code below the worst step
+let worst_code = 0
+let m = 1
+while m < 63
+  if dnl[m] > dnl[worst_code]
+    let worst_code = m
+  end
+  let m = m + 1
+end
+
 * report
 if done = 64
   let step_error_lsb = vecmax(dnl)
@@ -103,6 +113,7 @@ if done = 64
   let max_step_lsb = vecmax(step)/lsb
   let code32_mv = open[32]*1000
   echo "step_error_lsb = $&step_error_lsb"
+  echo "worst_code = $&worst_code"
   echo "min_step_lsb = $&min_step_lsb"
   echo "max_step_lsb = $&max_step_lsb"
   echo "code32_mv = $&code32_mv"

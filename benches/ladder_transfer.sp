@@ -49,7 +49,6 @@ XR2B12 R11 R12 0 rppd w=0.6u l=119.77u
 XR2B13 R12 R13 0 rppd w=0.6u l=119.77u
 XR2B14 R13 R14 0 rppd w=0.6u l=119.77u
 XR2B15 R14 VMID 0 rppd w=0.6u l=119.77u
-XWREF REF 0 cparasitic c=15f
 
 .control
 let refs = vector(128)

@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import lervane, spice  # noqa: E402
 
+import open_loop  # noqa: E402
+
 SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 
@@ -38,7 +40,7 @@ def run():
 
     # run the transistor closed loop, its loop gain and its common-mode rejection
     transistor = spice.run_deck("closed_loop", {"header": header, "netlist": netlist, "root": ROOT}, folder)
-    loop = spice.run_bench("loop_gain", header, netlist, folder)
+    loop = spice.run_bench("loop_gain", header, open_loop.write_open(netlist, folder), folder)
     rejection = spice.run_bench("cmrr", header, netlist, folder)
 
     # wake the transistor front end from power-down
@@ -51,12 +53,12 @@ def run():
     results["transistor_noise_nv_rthz"] = transistor["input_nv_rthz"]
     results["transistor_loop_gain_db"] = loop["loop_dc_db"]
     results["transistor_cmrr_db"] = rejection["cmrr_db"]
-    results.update(lervane.against_transistors(results, transistor, loop, rejection))
+    results.update(lervane.against_transistors(results, transistor, loop, rejection, figures["amplifier"]))
 
     # print the amplifier's measured gains beside the equations
     amplifier = figures["amplifier"]
     results["transistor_ad1_db"] = float(lervane.db(amplifier["ad1"]))
-    results["transistor_amp_cmrr_db"] = float(lervane.db(amplifier["ad1"] / amplifier["cm_out1"]))
+    results["transistor_amp_cmrr_db"] = float(lervane.db(lervane.measured_amplifier_cmrr(amplifier)))
     results.update(
         gm1_us=fit["gm1"] * 1e6,
         gm3_us=fit["gm3"] * 1e6,
@@ -64,6 +66,13 @@ def run():
         ro24_mohm=fit["ro24"] * 1e-6,
         ro5_mohm=fit["ro5"] * 1e-6,
         ro67_kohm=fit["ro67"] * 1e-3,
+        gmb1_us=fit["gmb1"] * 1e6,
+        gds1_us=fit["gds1"] * 1e6,
+        gds3_us=fit["gds3"] * 1e6,
+        dgm12_ns=fit["dgm12"] * 1e9,
+        dgmb12_ns=fit["dgmb12"] * 1e9,
+        dgds12_ns=fit["dgds12"] * 1e9,
+        dgm34_ns=fit["dgm34"] * 1e9,
         gbw_mhz=fit["gbw"] * 1e-6,
         unit_kohm=fit["r2a"] / 16e3,
         r1_kohm=fit["r1a"] * 1e-3,

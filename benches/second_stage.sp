@@ -22,7 +22,6 @@ XSTAGE OUT1 OUT NBIAS VDD VDD 0 second_stage
 
 * load the output as the front end does
 * RFB is the feedback array seen from OUT, R2a and R1a to the virtual ground at VDD/2.
-XWOUT OUT 0 cparasitic c=40f
 CL OUT 0 10p
 RL OUT 0 100k
 RFB OUT HALF 867k

@@ -1,11 +1,6 @@
 * Bias mirror bank
 
-.subckt bias_mirrors IREF NBIAS PDH VDD VSS
-
-* isolate the pin
-* Put the diode behind one array unit so that NBIAS has its own DC path. With the gate line fed
-* only through rppd, the operating point settled on a false solution with NBIAS far above VDD.
-XRS IREF NBIAS VSS rppd w=0.6u l=119.77u
+.subckt bias_mirrors NBIAS PDH VDD VSS
 
 * mirror the reference
 * One 20u x 3u finger at 5 uA is the unit that the tail (4 fingers) and the sink (16 fingers) copy.

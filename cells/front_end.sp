@@ -3,9 +3,9 @@
 .subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
 
 * bias and amplifier
-xbias IREF NBIAS PDH VDD VSS bias_mirrors
-xpair VP VN OUT1 NBIAS VDD VSS diff_pair
-xstage OUT1 OUT NBIAS PDL VDD VSS second_stage
+xbias IREF PDH VDD VSS bias_mirrors
+xpair VP VN OUT1 IREF VDD VSS diff_pair
+xstage OUT1 OUT IREF PDL VDD VSS second_stage
 
 * feedback network and trim ladder
 xarray BRP BRN VP VN OUT REF VSS feedback_array
@@ -29,14 +29,5 @@ xuph HALF HH HL VDDL VDD VSS level_up
 xupt TRIM TRIMH TRIML VDDL VDD VSS level_up
 xups STROBE STROBEH STROBEL VDDL VDD VSS level_up
 xupp PD PDH PDL VDDL VDD VSS level_up
-
-* wiring between blocks
-xwout OUT VSS cparasitic c=40f
-xwvn VN VSS cparasitic c=10f
-xwvp VP VSS cparasitic c=10f
-xwref REF VSS cparasitic c=15f
-xwmid VMID VSS cparasitic c=20f
-xwbrp BRP VSS cparasitic c=20f
-xwbrn BRN VSS cparasitic c=20f
 
 .ends front_end

@@ -3,7 +3,7 @@ Lervane bridge-sensor front end
 
 Lervane amplifies the differential output of a resistive sensor bridge by 16 and nulls its own input offset with an on-chip successive-approximation trim. A Miller two-stage amplifier on sg13_hv devices sits in a four-resistor difference amplifier of rppd units, so the gain is set by a ratio of matched resistors and holds within 1 % over process, a 3.0 to 3.6 V supply and -40 to 85 C. The output drives 10 pF in parallel with 100 kOhm. At power-up a 6-bit R-2R ladder on the reference side of the difference amplifier is searched by a StrongARM latch and a small SystemVerilog state machine until the output sits at mid-supply with the bridge pins shorted, which leaves at most 1.5 mV of input-referred offset. Between reads the analog side can be put to sleep on the PD pin, where it draws nanoamperes from VDD and keeps its trim code.
 
-The figures in this datasheet come from simulation on the IHP SG13G2 PDK. Every one of the nine cells is simulated from its extracted layout with wiring capacitance. The wires between the cells are still estimated loads, because the cells are drawn one by one and not yet assembled. Each figure names the run that made it.
+The figures in this datasheet come from simulation on the IHP SG13G2 PDK. Every testbench of the sign-off is simulated on the flat extraction of the assembled macro, with the wires between the blocks as drawn, and each figure names the run that made it. The records of doc/records.rst were made before the assembly, with the blocks extracted one by one and the wires between them as estimated loads, and say so.
 
 Block diagram
 -------------
@@ -125,7 +125,7 @@ Every row of the specification is listed below with its limit, the worst figure 
      - closed_loop
    * - Phase margin of the loop, array and load in place
      - at least 55 deg
-     - 69.7 deg
+     - 70.3 deg
      - ff_cold
      - extracted
      - loop_gain
@@ -137,13 +137,13 @@ Every row of the specification is listed below with its limit, the worst figure 
      - linearity
    * - Input common-mode window, low edge (1 dB flatness)
      - at most 1.40 V
-     - 1.02 V
+     - 0.761 V
      - ss_cold
      - extracted
      - cm_window
    * - Input common-mode window, high edge (1 dB flatness)
      - at least 1.60 V
-     - 1.89 V
+     - 1.99 V
      - ss_cold
      - extracted
      - cm_window
@@ -155,25 +155,25 @@ Every row of the specification is listed below with its limit, the worst figure 
      - supply
    * - Input-referred offset after trim, 12 samples a corner
      - at most 1.5 mV
-     - 0.513 mV
+     - 0.314 mV
      - tt
      - extracted, logic in d_cosim
      - trim
    * - Amplifier offset before trim, 12 samples a corner (stretch)
      - at most 16 mV
-     - 0.877 mV
-     - ss_hot
+     - 1.36 mV
+     - ff_cold
      - extracted
      - trim
    * - Latch input offset sigma, 30 samples
      - at most 4 mV
-     - 1.73 mV
+     - 1.82 mV
      - tt
      - extracted
      - latch
    * - Front-end DC CMRR against Vd, worst of 12 samples
      - at least 60 dB
-     - 67.7 dB
+     - 68.9 dB
      - ss_hot
      - extracted
      - cmrr
@@ -193,17 +193,23 @@ Every row of the specification is listed below with its limit, the worst figure 
      - at most 0.2 pp
      - 0.0003 pp
      - tt
-     - model fitted to the extracted blocks
+     - model fitted to the extracted blocks, against the extracted macro
      - model
    * - Model DC loop gain against the loop_gain testbench (own row)
      - within 0.5 dB
      - 0.004 dB
-     - ff_cold
+     - ss_hot
      - model, devices' operating points
      - model
    * - Model front-end CMRR against the cmrr testbench, no mismatch (own row)
      - -3 to +0.5 dB
-     - -2.57 dB
+     - -0.55 to -0.16 dB
+     - every corner
+     - model, devices' operating points
+     - model
+   * - Model amplifier CMRR against the amplifier deck, no mismatch (own row)
+     - within 1 dB
+     - +0.19 dB
      - ff_cold
      - model, devices' operating points
      - model
@@ -268,22 +274,22 @@ Every row of the specification is listed below with its limit, the worst figure 
      - all nine layouts
      - kit_rules
 
-The model agreement row holds at every corner when the model's gain error is within 0.2 percentage points of the transistors' at the same corner. The two rows marked own row are the project's, not the specification's, as are the power-down rows (see Power-down). The model takes gm and gds of each amplifier device from its operating point, so Ad1 = gm1 (ro2 || ro4), the loop gain and CMRR = 2 gm1 gm3 ro5 (ro2 || ro4) are computed and never fitted to the figure that they are compared with. The model's CMRR reads low because the formula puts the amplifier's own common-mode gain about three times above what the amplifier deck measures (102.8 dB against 114.5 dB at tt). Stretch rows are printed and do not gate the sign-off.
+The model agreement row holds at every corner when the model's gain error is within 0.2 percentage points of the transistors' at the same corner. The two rows marked own row are the project's, not the specification's, as are the power-down rows (see Power-down). The model takes gm and gds of each amplifier device from its operating point, so Ad1 = gm1 (ro2 || ro4), the loop gain and the amplifier's CMRR are computed and never fitted to the figure that they are compared with. The textbook CMRR = 2 gm1 gm3 ro5 (ro2 || ro4) assumes matched halves and reads 102.8 dB at tt, where the amplifier deck's common-mode step gives 114.5 dB. The small differences between the two halves of the pair and its mirror outweigh the matched term, so the model solves the currents at the tail, MIRROR and OUT1 with each device at its own operating point, and the model_amp_cmrr row holds that within 1 dB of the amplifier deck. Stretch rows are printed and do not gate the sign-off.
 
 Typical curves
 --------------
 
-The curves are made by ``make plots`` (doc/plots.py), which runs the named testbench with ``signoff sim`` at the named corner, with no mismatch and every cell from its extracted layout.
+The curves are made by ``make plots`` (doc/plots.py), which runs the named testbench with ``signoff sim`` at the named corner, with no mismatch, on the macro's flat extraction.
 
 .. figure:: closed_loop_gain.png
    :alt: Closed-loop gain against frequency at the four corners
 
-   Closed-loop gain against Vd. The gain at 100 Hz is 15.955 to 16.023 V/V and the -3 dB bandwidth 500 kHz (ss_hot) to 1,060 kHz (ff_cold). Testbench closed_loop at every corner.
+   Closed-loop gain against Vd. The gain at 100 Hz is 15.955 to 16.023 V/V and the -3 dB bandwidth 500 kHz (ss_hot) to 1,058 kHz (ff_cold). Testbench closed_loop at every corner.
 
 .. figure:: loop_gain.png
    :alt: Loop gain and phase at tt and ff_cold
 
-   Loop gain and phase, broken at OUT with the array and the load in place. At tt the loop gain is 66.9 dB at 1 Hz, below the open loop's dominant pole, and crosses 0 dB at 508 kHz with 75.5 deg of margin. At ff_cold it crosses at 670 kHz with 69.7 deg. Testbench loop_gain at tt and ff_cold.
+   Loop gain and phase, with the loop cut at OUT in the macro's netlist and the array and the load in place. At tt the loop gain is 66.9 dB at 1 Hz, below the open loop's dominant pole, and crosses 0 dB at 511 kHz with 76.1 deg of margin. At ff_cold it crosses at 673 kHz with 70.3 deg. Testbench loop_gain at tt and ff_cold.
 
 .. figure:: linearity.png
    :alt: Incremental gain over the output range at ss_cold
@@ -323,14 +329,14 @@ Bridge imbalance and signal during trim
    A bridge that is not balanced during trim leaks Ron/(Ron + 2 kOhm) of its imbalance into the trim, 1.3 % at ss_hot, where the model bench fits Ron at 26 Ohm. ``make imbalance`` ran the trim with a 10 mV bridge zero offset at every corner. The search ended one code lower than with a balanced bridge (code 11 against 12), and the residual moved from +0.22 to +0.24 mV to -0.26 to -0.28 mV, which is within half a code of the ideal either way. A bridge signal above about 38 mV during trim takes up the 0.5 mV that the trimmed-offset budget leaves for it at ss_hot, so keep the bridge at rest while DONE is low.
 
 What the residue is made of
-   The search ends on the highest code with OUT at or below VMID, and the half-step leg (4 mV at REF) that turns on with DONE centres the residue at +-0.5 of a code (+-0.23 mV input-referred). The latch offset at OUT is divided by the gain of about 17, and the trim release adds 1.8 % of the nulled offset. The trim testbench, which starts every run about 10 mV off, ended within 0.513 mV (at tt) over 12 mismatch samples at each corner. The model trims 1,000 mismatch samples at each corner to a sigma of 0.180 to 0.181 mV and a worst of 0.581 mV (ff_cold), and all of them within 1.5 mV. The model fits the latch's centre at each corner (0 to -0.1 mV) and takes its sigma, 1.73 mV, from the 30 samples at tt.
+   The search ends on the highest code with OUT at or below VMID, and the half-step leg (4 mV at REF) that turns on with DONE centres the residue at +-0.5 of a code (+-0.23 mV input-referred). The latch offset at OUT is divided by the gain of about 17, and the trim release adds 1.8 % of the nulled offset. The trim testbench, which starts every run about 10 mV off, ended within 0.314 mV (at tt) over 12 mismatch samples at each corner. The model trims 1,000 mismatch samples at each corner to a sigma of 0.180 to 0.181 mV and a worst of 0.581 mV (ff_cold), and all of them within 1.5 mV. The model fits the latch's centre at each corner (0 to -0.1 mV) and takes its sigma, 1.73 mV, from the 30 samples at tt of the latch testbench before the assembly (1.82 mV on the macro).
 
 Input common-mode range
 -----------------------
 
-The specification's rows judge the input common-mode window as gain flatness. The cm_window testbench holds OUT at VDD/2 with a DC servo, moves the common mode from VDD/2 in 10 mV steps, and stops where the open-loop gain has moved by 1 dB. At ss_cold the window is 1.02 to 1.89 V, against the specification's 1.40 and 1.60 V.
+The specification's rows judge the input common-mode window as gain flatness. The pair's inputs are inside the macro, so the cm_window testbench drives both bridge pins from one common mode, cuts the loop at OUT in the macro's netlist (benches/open_loop.py) and reads Tian's loop gain at 10 Hz. The loop holds OUT at REF, and the array carries about 16/17 of the bridge's common mode to VP and VN. The testbench walks the common mode from VDD/2 in 40 mV steps, stops where the loop gain has moved by 1 dB, and reads the edge as the pair's own common mode, (VP + VN)/2. At ss_cold the window is 0.761 to 1.99 V, against the specification's 1.40 and 1.60 V. The last run before the assembly drove the amplifier alone with OUT held at VDD/2 by a DC servo and read 1.02 to 1.89 V. The difference between the two drives was not traced further.
 
-The headroom of the input pair is wider. By hand it runs from Vgs(M1) + Vov(M5), where the tail transistor leaves saturation, up to VDD - Vsg(M3) + Vth(M1), where the input transistors leave saturation. With the model's figures at ss_cold (Vgs(M1) 0.851 V, Vth(M1) 0.835 V, Vgs(M5) 0.782 V, Vth(M5) 0.662 V and Vsg(M3) 0.855 V) the headroom runs from 0.97 to 2.98 V. The low edges nearly agree. The high edge of flatness is much lower because the output resistance of the sg13_hv input devices falls as their drain-source voltage shrinks. The model's amplifier deck, run at ss_cold with the common mode at 1.02, 1.5 and 1.89 V by ``make model-records``, gave Ad1 of 471, 419 and 373 V/V, with the pair's output resistance at 1.87, 1.60 and 1.40 MOhm (doc/records.rst, "Pair gain across the common-mode window"). With 66 dB of loop gain a 1 dB change of the open-loop gain moves the closed-loop gain by less than 0.01 %. In the application the input common mode is VDD/2 from the bridge, which is inside both windows at ss_cold and inside the headroom that the model bench prints at every corner (0.97 to 2.98 V at ss_cold, the narrowest, and 0.88 to 3.05 V at ss_hot).
+The headroom of the input pair is wider. By hand it runs from Vgs(M1) + Vov(M5), where the tail transistor leaves saturation, up to VDD - Vsg(M3) + Vth(M1), where the input transistors leave saturation. With the model's figures at ss_cold (Vgs(M1) 0.851 V, Vth(M1) 0.835 V, Vgs(M5) 0.782 V, Vth(M5) 0.662 V and Vsg(M3) 0.855 V) the headroom runs from 0.97 to 2.98 V. The high edge of flatness is much lower because the output resistance of the sg13_hv input devices falls as their drain-source voltage shrinks. The model's amplifier deck, run at ss_cold with the common mode at 1.02, 1.5 and 1.89 V (the earlier window's edges) by ``make model-records``, gave Ad1 of 471, 419 and 373 V/V, with the pair's output resistance at 1.87, 1.60 and 1.40 MOhm (doc/records.rst, "Pair gain across the common-mode window"). With 66 dB of loop gain a 1 dB change of the open-loop gain moves the closed-loop gain by less than 0.01 %. In the application the input common mode is VDD/2 from the bridge, which is inside both windows at ss_cold and inside the headroom that the model bench prints at every corner (0.97 to 2.98 V at ss_cold, the narrowest, and 0.88 to 3.05 V at ss_hot).
 
 Noise
 -----
@@ -419,7 +425,7 @@ The model bench puts an estimate of the wake-up time from the model's equations 
 * the compensation capacitor slewed by the tail current over the output's step from asleep to settled, t_slew = Cc dV_out / I_tail (0.17 us),
 * the loop's settling to 0.1 % as one pole at beta GBW, t_settle = ln(1000) / (2 pi beta GBW) (2.13 us).
 
-Their sum, 3.10 us at tt, is above the transistors' 2.04 us, and over the four corners the model reads 0.74 to 1.06 us high (model bench in the sign-off run, every block extracted). The gate capacitance is taken as the whole Cox W L, but the channels are not inverted while NBIAS is below threshold, so NBIAS settles sooner. With 75 deg of phase margin the loop settles as a pair of poles about 1.65 times faster than one pole at beta GBW. The slew term misses the start of the wake, where the second stage's sink turns on while OUT1 is still at VDD, so OUT first falls to VSS for about half a microsecond (see the figure) and OUT1 slews about 0.75 V before M6 conducts. These three effects were read off the node voltages of one run of the wake deck at tt. The estimate is printed beside the transistors' figure and is not held as a row.
+Their sum, 3.10 us at tt, is above the transistors' 2.04 us, and over the four corners the model reads 0.72 to 1.06 us high (model bench at each corner, its transistor deck on the extracted macro). The gate capacitance is taken as the whole Cox W L, but the channels are not inverted while NBIAS is below threshold, so NBIAS settles sooner. With 76 deg of phase margin at tt the loop settles as a pair of poles about 1.65 times faster than one pole at beta GBW. The slew term misses the start of the wake, where the second stage's sink turns on while OUT1 is still at VDD, so OUT first falls to VSS for about half a microsecond (see the figure) and OUT1 slews about 0.75 V before M6 conducts. These three effects were read off the node voltages of one run of the wake deck at tt. The estimate is printed beside the transistors' figure and is not held as a row.
 
 .. figure:: wake_up.png
    :alt: OUT and PD during a wake-up at tt
@@ -438,7 +444,7 @@ Miller compensation and a small load
    The lab's bandwidth is set by the output resistance against 1 nF at the single high-impedance node. Lervane drives 10 pF || 100 kOhm at about 124 uA in all, an eighth of the lab's bias current, and has two high-impedance nodes, so it needs compensation to be stable in the feedback loop. A 4 pF cap_cmim with a 21 kOhm rppd nulling resistor splits the poles. The loop keeps at least 69.7 deg of phase margin at every corner, and the closed-loop bandwidth is at least 500 kHz.
 
 Matching on chip
-   The lab relies on two matched transistors in one package and notes that the measured common-mode gain is much worse than the calculated one because of mismatch (TA notes, Lab). On chip the input pair is drawn as a common centroid (ABBA three times) between dummies, with 900 um2 a device for offset and flicker noise, and the resistor array interleaves the two R2 strings about their common centre. CMRR then rests mostly on the array's ratio matching (at least 67.7 dB over 12 mismatch samples), not on the amplifier's 2 gm1 gm3 ro5 (ro2 || ro4).
+   The lab relies on two matched transistors in one package and notes that the measured common-mode gain is much worse than the calculated one because of mismatch (TA notes, Lab). On chip the input pair is drawn as a common centroid (ABBA three times) between dummies, with 900 um2 a device for offset and flicker noise, and the resistor array interleaves the two R2 strings about their common centre. CMRR then rests mostly on the array's ratio matching (at least 68.9 dB over 12 mismatch samples), not on the amplifier's own CMRR, which is above 110 dB.
 
 Common-mode choice
    The lab chooses its input common mode as Vov5 + Vgs4 for the widest output swing (Preparation 3). Lervane's common mode is fixed at VDD/2 by the bridge, and the same expression sets the low edge of its headroom (see Input common-mode range).
@@ -455,11 +461,13 @@ Layout
 ------
 
 .. image:: layout.png
-   :alt: Layout of the nine blocks
+   :alt: The assembled front end with its blocks named
 
-The picture shows the nine drawn blocks, made by ``make layout`` and ``make picture`` from one klayout.db script a block. The upper row is the amplifier core (diff_pair, second_stage and feedback_array) and the lower row the bias and the trim path (bias_mirrors, trim_ladder, strongarm_latch, input_short, level_up and level_down). The power-down pull-down is drawn beside the bias resistor in bias_mirrors, and the pull-up above the nulling resistor in second_stage, in its own well. Each block has no DRC error in the kit's KLayout deck, its extraction matches its schematic, and the two kit rules that the deck leaves out (LU.b and the spacing beside wide metal) are measured by tools/kit_rules.py with no fault. The blocks are not yet assembled, so the wires between them are the estimated loads of cells/front_end.sp.
+The picture shows the assembled macro, front_end, 292 um by 331 um (96,652 um2), made by ``make layout`` and ``make picture``. Each block is drawn by one klayout.db script, and layout/front_end.py places the nine blocks at written coordinates and draws every wire between them as an explicit segment. The amplifier (bias_mirrors, diff_pair, second_stage and feedback_array) sits beside the trim ladder, so that VP, VN, REF and OUT1 are short and no switching line runs beside them. The ten level shifters and level_down stand in a row along the top edge on their own VDDL rail, and their outputs run down channels at the sides to the ladder, the switch and the latch. BRP and BRN rise from the bottom edge as mirror-image legs of equal length through input_short into the array. Every pin is on the top or the bottom edge, on Metal4 except BRP and BRN on Metal2, and ``make lef`` writes the macro's LEF abstract with Magic.
+
+The macro has no DRC error in the kit's KLayout deck, its flat extraction matches cells/front_end.sp (242 devices and 21 ports), and its LEF agrees with the layout (``signoff run signoff/front_end.toml``). The two kit rules that the deck leaves out (LU.b and the spacing beside wide metal) are measured by tools/kit_rules.py with no fault on every block and on the macro. Every figure of this datasheet that the sign-off run makes is simulated on the macro's flat extraction, with the wires between the blocks as drawn (3.19 pF of wiring in all).
 
 Later work
 ----------
 
-A chopped first stage is the next step. It would move the pair's flicker noise, the larger part of the amplifier's noise below about 1 kHz, out of the signal band, and the drift of the pair's offset with it, which the model's record over temperature does not cover. The nine drawn blocks are to be assembled into one macro with its wires drawn, which replaces the estimated wire loads between them.
+A chopped first stage is the next step. It would move the pair's flicker noise, the larger part of the amplifier's noise below about 1 kHz, out of the signal band, and the drift of the pair's offset with it, which the model's record over temperature does not cover.

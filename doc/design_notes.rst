@@ -13,7 +13,7 @@ Phase margin lost to the larger input pair
    The larger pair puts 1.44 pF against the 48 kOhm at VN, and the loop_gain margin at ff_cold fell to 59.7 deg. Rz was raised from 2.5 kOhm to 20.7 kOhm, which places a left-half-plane zero near 2 MHz. The margin is now 69.9 deg at ff_cold with 16.7 dB of gain margin.
 
 False operating point in the bias
-   With NBIAS fed only through an rppd filter after the diode, one cm_window operating point settled with NBIAS at an absurd voltage, because NBIAS had no DC path of its own in the solver. The diode now sits on NBIAS and the rppd is in series from the IREF pin.
+   With NBIAS fed only through an rppd filter after the diode, one cm_window operating point settled with NBIAS at an absurd voltage, because NBIAS had no DC path of its own in the solver. The diode now sits on NBIAS and the rppd is in series from the IREF pin. That resistor did nothing for the circuit and cost 0.26 V of the pin's compliance, so it was later deleted and the reference current fed straight into the diode. With the gate line driven directly, closed_loop, cm_window, supply, powerdown and bias_compliance found their operating points at tt and ss_cold on the schematic with the pin at 0.69 to 0.78 V, and no testbench needs a nodeset.
 
 cm_window lost its operating point
    A fixed common-mode grid down to 0.5 V failed to converge at the low points. The bench now walks out from VDD/2 in both directions and stops at the first point that is 1 dB off.
@@ -124,6 +124,9 @@ Whole-circuit run over its 45 s budget
 Whole-circuit run over its 45 s budget with every block drawn
    With all nine cells extracted the function testbench at tt took 62.3 s of analysis time on one thread in ``signoff sim``, and 63.2 s as a copy of the same deck in ngspice alone. Runs with one cell put back to its schematic, four at a time on this machine, took 39.5 s without the extracted ladder, 42.2 s without input_short, 44.6 s without level_up and 45.8 s without the latch, all with the same figures. The ladder costs the most. Its rppd bodies become 24 floating nets with their own capacitance, worth about 8 s in a run with the sparse solver, and its gates grow from 42 instances to 81 fingers. The remedy tried was KLU in place of the sparse solver, in the whole-circuit fixture alone, because KLU breaks .noise. The copy of the deck then took 46.2 s and ``signoff sim`` 45.7 s, with the same error and code, which is still 0.7 s over the budget. The trim, function, supply and forced-offset testbenches keep KLU.
 
+Whole-circuit run within its budget on the macro
+   On the assembled macro, with the bias block's series rppd deleted, the function testbench at tt took 39.3 s and 39.1 s of analysis time in two runs of ``signoff sim`` on one thread, with the same error and code as before. The budget of 45 s is met.
+
 Model
 -----
 
@@ -133,8 +136,80 @@ Ad1 taken from the figure it was compared with
 CMRR formula pessimistic
    CMRR = 2 gm1 gm3 ro5 (ro2 || ro4) gives 101 to 103 dB for the amplifier, and the amplifier deck's own common-mode step gives 113 to 118 dB at the four corners (transistor_amp_cmrr_db in the model bench). The formula assumes that OUT1 follows MIRROR, and OUT1 moves about a third as much. With no mismatch the front end's common-mode gain is mostly the array's ratio error, so the model's front-end CMRR reads 1.9 to 2.6 dB below the cmrr testbench. The model_cmrr row holds the model within 3 dB below and 0.5 dB above the transistors.
 
+The amplifier's CMRR term escaped its row
+   That term was a third of the array's, so a factor of 2 in gm3, ro5 or gm1 moved model_cmrr by only 1.2 dB, inside its band. With matched halves OUT1 does follow MIRROR, but in the transistors the small differences between the halves (OUT1 16 mV below MIRROR, and the offset that the deck's servo sets) outweigh the matched term and oppose it at every corner. The model now solves the currents at the tail, MIRROR and OUT1 with each device at its own operating point, and the devices deck computes the differences between the halves inside ngspice, because they lie below the six digits that echo prints. The new row model_amp_cmrr holds it within 1 dB of the amplifier deck, and read +0.02 to +0.19 dB over the four corners in model bench runs.
+
 The loop-gain testbench read its DC gain above the pole
    loop_gain printed loop_dc_db at its first point, 100 Hz, but the open loop's dominant pole sits near 200 Hz at tt, so the figure was 0.8 dB below DC. The sweep now starts at 1 Hz.
+
+Assembly
+--------
+
+The latch testbench took three minutes a sample on the macro
+   Moved onto the extracted macro, the latch testbench's ramp of 400 strobes (0.2 mV a strobe) took about 110 s a sample on the schematic, and 40 strobes still took 192 s at tt extracted, about 5 s a strobe with the whole front end in the matrix. Its 30 samples would have added about 12 minutes to CI. The testbench now searches VMID by successive approximation, nine strobes with steps halving from 6.4 mV, and reads where the decision flips within 25 uV. A sample takes 42 s at tt extracted.
+
+The common-mode window took three minutes on the macro
+   The pair's inputs are inside the macro, so the window is now found from Tian's DC loop gain at a walk of bridge common modes, with the loop cut at OUT in the netlist. In 20 mV steps the walk took longer than four minutes at ss_cold extracted. It now walks in 40 mV steps and interpolates the 1 dB point, which took 2.9 minutes.
+
+kit_rules missed two wide lines side by side
+   The planted fault that runs OUT beside VMID, two 0.5 um Metal4 lines 0.22 um apart, read no wide-metal fault. The separation check between the metal and its wide part let each wide line's own edge shield its wide neighbour, so only a wide line beside a narrow one was ever found. Shielding is now off, each pair of facing edges is counted once, and a test of two wide lines side by side is added. Every block and the macro still read no fault.
+
+Rows before and after the assembly
+   The table gives each row's worst figure over its corners and samples in the clean-clone CI run on commit 6473adf, with the nine blocks extracted one by one and the wires between them as estimated loads, and in the whole sign-off run of the assembled macro, on its flat extraction. The bias block lost its series rppd between the two runs. The mismatch rows draw their samples onto other devices in the flat netlist, so their figures move with the draw as well as with the wiring.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Blocks one by one
+        - Assembled macro
+      * - gain_error
+        - 0.280 % (ff_cold)
+        - 0.280 % (ff_cold)
+      * - bandwidth
+        - 500 kHz (ss_hot)
+        - 500 kHz (ss_hot)
+      * - phase_margin
+        - 69.7 deg (ff_cold)
+        - 70.3 deg (ff_cold)
+      * - incremental_gain
+        - 0.119 % (ss_cold)
+        - 0.119 % (ss_cold)
+      * - cm_window_low, cm_window_high
+        - 1.02 V, 1.89 V (ss_cold, amplifier alone with a servo)
+        - 0.761 V, 1.99 V (ss_cold, loop gain in the macro)
+      * - supply_current
+        - 124 uA (tt)
+        - 124 uA (tt)
+      * - trimmed_offset
+        - 0.513 mV (tt)
+        - 0.314 mV (tt)
+      * - offset_before_trim
+        - 0.877 mV (ss_hot)
+        - 1.36 mV (ff_cold)
+      * - latch_offset_sigma
+        - 1.73 mV (tt, ramp of 400 strobes)
+        - 1.82 mV (tt, search of nine strobes)
+      * - cmrr
+        - 67.7 dB (ss_hot)
+        - 68.9 dB (ss_hot)
+      * - function_typical, function
+        - 0.195 mV (tt), 0.290 mV (ff_cold)
+        - 0.195 mV (tt), 0.290 mV (ff_cold)
+      * - noise
+        - 53.6 nV/rtHz (ss_hot)
+        - 53.6 nV/rtHz (ss_hot)
+      * - sleep_current, wake_time, error_after_wake
+        - 2.60 nA, 2.98 us (ss_hot), 0.290 mV (ff_cold)
+        - 2.60 nA, 2.98 us (ss_hot), 0.290 mV (ff_cold)
+      * - model_agreement, model_loop_gain
+        - 0.0003 pp, 0.004 dB
+        - 0.0003 pp, 0.004 dB
+      * - model_cmrr
+        - -2.57 dB (ff_cold, the earlier equation)
+        - -0.55 to -0.16 dB (the equation of model_amp_cmrr)
+
+   The rows that read the same to the digits given are set by the resistor ratio, the bias currents and the second stage, which the wiring's 3.19 pF hardly touches. In the macro's extraction (``signoff extract signoff/front_end.toml front_end``) the wiring capacitance on VN and VP is 132 fF and 134 fF, the blocks' own wiring included, against the 1.44 pF of the pair's gates, and 177 fF on OUT against its 10 pF load.
 
 Planted faults
 --------------

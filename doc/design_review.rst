@@ -136,3 +136,35 @@ The drawn core, the model, the flow, the records and the datasheet were then rev
      - Costs a newcomer's first run
      - Both targets depend on the install step.
      - ``make signoff`` on a clean clone with an empty HOME, before ``make test`` (recorded in the README).
+
+The six blocks drawn last, their configurations, testbenches and the model's new equations were then reviewed from a clean CI run, the layout scripts and the model code. The circuit held, and so did a few runs outside CI. The faults below are in what two rows could see and in one cell that carried a device for the simulator's sake. Each fix is in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - trim_ladder's step-error row ran no mismatch samples, and the extraction carries capacitance only, so its 0.044 LSB was the pass gates' on-resistance alone. A missing dummy or a 2R unit moved to the array's edge could not move it.
+     - Costs the meaning of the ladder row
+     - The row runs 30 samples with the kit's rppd mismatch at every corner, and every sample must hold. The testbench prints the code below the worst step beside the figure.
+     - ladder_step_error in ``signoff run signoff/trim_ladder.toml``: worst sample 0.161 LSB at ss_cold (limit 0.5), at the step from code 31 to 32 in the same sample at every corner.
+   * - 22
+     - model_cmrr could not catch an error in the amplifier's CMRR equation. The amplifier's term was about a third of the array's, so doubling gm3, ro5 or gm1 moved the figure by only 1.2 dB, inside its band, and the row's reason claimed otherwise.
+     - Costs the meaning of the model's CMRR
+     - The model solves the currents at the tail, the mirror node and OUT1 with every device at its own operating point (body effect, gds of M1, M3 and M5, and the small differences between the halves). A new row, model_amp_cmrr, compares it with the amplifier deck's common-mode step with no mismatch, within 1 dB. The reason of model_cmrr now says what that row can and cannot see.
+     - model_amp_cmrr at every corner (+0.02 to +0.19 dB in model bench runs), and the planted fault tests/faults/model_gm3_doubled.patch, which must fail it in the faults check (-7.96 dB at tt).
+   * - 23
+     - bias_mirrors put a 200-square rppd in series with the diode only so that the solver left a false operating point. It cost 0.26 V of IREF compliance (1.061 V at ss_cold) and set the block's 120 um height.
+     - Costs margin and area
+     - The resistor is deleted and the block redrawn compact, 542 um2. Without it the operating point was found in every testbench that was run at tt and ss_cold, with the gate line at 0.69 to 0.78 V, so no nodeset was needed.
+     - bias_compliance in ``signoff run signoff/bias_mirrors.toml``: 0.783 V at ss_cold. Every testbench's operating point at every corner in the sign-off.
+   * - 24
+     - layout/channel.py placed two nets on one track without a word when their spans overlapped, so the short showed only in LVS.
+     - Minor
+     - channel.py refuses two nets on one track whose Metal2 bars would touch, and names both nets and the track. The assembled macro's wires are drawn as explicit segments in layout/front_end.py, without channel.py.
+     - tests/test_channel.py, and ``make layout`` with LVS of the latch and both level shifters, whose GDS files did not change.

@@ -173,7 +173,7 @@ def closed_loop_plot():
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
     axes.set_title("Closed-loop gain, 10 pF || 100 kOhm load", fontsize=10)
-    save(figure, "closed_loop_gain.png", "Bench closed_loop at tt, ss_hot, ss_cold and ff_cold, every block extracted")
+    save(figure, "closed_loop_gain.png", "Bench closed_loop at tt, ss_hot, ss_cold and ff_cold, on the extracted macro")
     return figures
 
 
@@ -203,7 +203,7 @@ def loop_gain_plot():
         axes.grid(True, which="both", linewidth=0.3)
     magnitude.legend(fontsize=8, loc="lower left")
     magnitude.set_title("Loop gain, broken at OUT", fontsize=10)
-    save(figure, "loop_gain.png", "Bench loop_gain at tt and ff_cold, every block extracted")
+    save(figure, "loop_gain.png", "Bench loop_gain at tt and ff_cold, on the extracted macro")
     return figures
 
 
@@ -227,7 +227,7 @@ def linearity_plot():
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="lower center")
     axes.set_title("Incremental gain over the output range, 3.0 V, -40 C", fontsize=10)
-    save(figure, "linearity.png", "Bench linearity at ss_cold, every block extracted")
+    save(figure, "linearity.png", "Bench linearity at ss_cold, on the extracted macro")
     return lowest, highest
 
 
@@ -260,7 +260,7 @@ def trim_plot():
         axes.grid(True, linewidth=0.3)
     steps.annotate(f"DONE, code {code[-1]}", (done_us, code[-1]), xytext=(-70, 12), textcoords="offset points", fontsize=8)
     voltage.set_title("Offset trim search, balanced bridge", fontsize=10)
-    save(figure, "trim_search.png", "Bench trim at tt, every block extracted")
+    save(figure, "trim_search.png", "Bench trim at tt, on the extracted macro")
     return done_us, int(code[-1])
 
 
@@ -285,7 +285,7 @@ def noise_plot():
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="upper right")
     axes.set_title("Input-referred noise against Vd", fontsize=10)
-    save(figure, "noise.png", "Bench noise at tt and ss_hot, every block extracted, output noise over the closed-loop gain at each frequency")
+    save(figure, "noise.png", "Bench noise at tt and ss_hot, on the extracted macro, output noise over the closed-loop gain at each frequency")
     return figures
 
 
@@ -314,7 +314,7 @@ def wake_up_plot():
                      arrowprops={"arrowstyle": "<->", "color": "tab:red", "linewidth": 0.9})
     voltage.text((edge + wake) * 1e6 + 0.2, level, f"{wake * 1e6:.2f} us from PD falling", color="tab:red", fontsize=8, va="center")
     voltage.set_title(f"Wake-up from power-down, Vd = -40 mV, {wake * 1e6:.2f} us to within 0.1 %", fontsize=10)
-    save(figure, "wake_up.png", "Bench powerdown at tt, every block extracted, IREF's source off while PD is high")
+    save(figure, "wake_up.png", "Bench powerdown at tt, on the extracted macro, IREF's source off while PD is high")
     return wake
 
 

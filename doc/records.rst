@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-Runs that are too long or too many for CI are make targets. Their results are kept here, failures too, with the command that made them.
+Runs that are too long or too many for CI are make targets. Their results are kept here, failures too, with the command that made them. Every table below was made before the nine blocks were assembled into the macro, with each block extracted on its own and the wires between them as estimated loads in cells/front_end.sp. A target whose testbench instantiates front_end now simulates the macro, and no table has been made again since.
 
 Trim ladder transfer
 --------------------

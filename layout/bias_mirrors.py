@@ -12,12 +12,9 @@ HEIGHT = 20.0
 FINGER = PITCH + 0.30
 GAP = 0.21
 
-RES_X = 9.0
-RES_WIDTH = 0.6
-RES_LENGTH = 119.77
-
-# Power-down pull-down, right of the resistor
-PD_X = 11.5
+# Power-down pull-down, right of the row
+# Its thick oxide abuts the dummy's and merges with it, because a gap under 0.86 um breaks TGO.e.
+PD_X = 2 * FINGER + GAP + 2 * 0.27
 PD_WIDTH = 2.0
 PD_LENGTH = 0.45
 
@@ -25,7 +22,7 @@ PD_LENGTH = 0.45
 RING_LEFT = -FINGER - GAP - 2.11
 RING_RIGHT = PD_X + 2.5
 RING_BOTTOM = -3.0
-RING_TOP = RES_LENGTH + 2.7
+RING_TOP = HEIGHT + 2.0
 RING_WIDTH = 1.0
 
 layout, top = kit.new("bias_mirrors")
@@ -62,19 +59,14 @@ source, drain = strips(unit_x)
 kit.box(top, "Metal1", source - 0.08, HEIGHT, source + 0.08, HEIGHT + 0.4)
 kit.box(top, "Metal1", RING_LEFT, low, strips(dummy_xs[1])[1] + 0.08, high)
 
-# join the diode's gate and drain below the row and run NBIAS to the resistor
+# join the diode's gate and drain below the row and run NBIAS to the pull-down
 low, high = gate_head(unit_x, 0, -1)
 kit.box(top, "Metal1", drain - 0.08, low, drain + 0.08, 0)
-kit.box(top, "Metal1", unit_x + 0.34, low, RES_X + RES_WIDTH, high)
-
-# place the series resistor beside the row, NBIAS end down
-kit.device(top, "rppd", RES_X, 0, w=f"{RES_WIDTH}u", l=f"{RES_LENGTH}u", b=0)
-kit.box(top, "Metal1", RES_X, low, RES_X + RES_WIDTH, -0.13)
 
 # place the power-down pull-down with its drain on NBIAS
 kit.device(top, "nmosHV", PD_X, 1.0, w=f"{PD_WIDTH:g}u", l=f"{PD_LENGTH:g}u", ng=1)
 pd_drain, pd_source = PD_X + 0.15, PD_X + 0.98
-kit.box(top, "Metal1", RES_X + RES_WIDTH, low, pd_drain + 0.08, high)
+kit.box(top, "Metal1", unit_x + 0.34, low, pd_drain + 0.08, high)
 kit.box(top, "Metal1", pd_drain - 0.08, low, pd_drain + 0.08, 1.0)
 
 # tie its source to the ring
@@ -95,27 +87,21 @@ kit.box(top, "Metal1", RING_LEFT - RING_WIDTH, RING_BOTTOM - RING_WIDTH, RING_RI
 kit.box(top, "Metal1", RING_LEFT - RING_WIDTH, RING_BOTTOM, RING_LEFT, RING_TOP)
 kit.box(top, "Metal1", RING_RIGHT, RING_BOTTOM, RING_RIGHT + RING_WIDTH, RING_TOP)
 
-# bring the ports out over the ring
+# bring the ports out under the ring
+pin_low = RING_BOTTOM - RING_WIDTH - 2.0
 nbias_x = (drain + dummy_xs[1]) / 2 + 1.5
 kit.via(top, nbias_x, (low + high) / 2, "Metal1", "Metal2")
-kit.box(top, "Metal2", nbias_x - 0.25, RING_BOTTOM - RING_WIDTH - 2.0, nbias_x + 0.25, (low + high) / 2)
-kit.pin(top, "Metal2", "NBIAS", nbias_x - 0.25, RING_BOTTOM - RING_WIDTH - 2.0, nbias_x + 0.25,
-        RING_BOTTOM - RING_WIDTH - 1.0)
-iref_y = RES_LENGTH + 0.9
-kit.box(top, "Metal1", RES_X + 0.15, RES_LENGTH + 0.13, RES_X + RES_WIDTH - 0.15, iref_y + 0.25)
-kit.via(top, RES_X + RES_WIDTH / 2, iref_y, "Metal1", "Metal2")
-kit.box(top, "Metal2", RES_X + 0.05, iref_y, RES_X + 0.55, RING_TOP + RING_WIDTH + 2.0)
-kit.pin(top, "Metal2", "IREF", RES_X + 0.05, RING_TOP + RING_WIDTH + 1.0, RES_X + 0.55,
-        RING_TOP + RING_WIDTH + 2.0)
-kit.pin(top, "Metal1", "VSS", RING_LEFT - RING_WIDTH, 40.0, RING_LEFT, 42.0)
+kit.box(top, "Metal2", nbias_x - 0.25, pin_low, nbias_x + 0.25, (low + high) / 2)
+kit.pin(top, "Metal2", "NBIAS", nbias_x - 0.25, pin_low, nbias_x + 0.25, pin_low + 1.0)
+kit.pin(top, "Metal1", "VSS", RING_LEFT - RING_WIDTH, 8.0, RING_LEFT, 10.0)
 
 # run PDH from the pull-down's gate out under the ring
 kit.via(top, pdh_x, gate_y, "Metal1", "Metal2")
-kit.box(top, "Metal2", pdh_x - 0.25, RING_BOTTOM - RING_WIDTH - 2.0, pdh_x + 0.25, gate_y)
-kit.pin(top, "Metal2", "PDH", pdh_x - 0.25, RING_BOTTOM - RING_WIDTH - 2.0, pdh_x + 0.25,
-        RING_BOTTOM - RING_WIDTH - 1.0)
+kit.box(top, "Metal2", pdh_x - 0.25, pin_low, pdh_x + 0.25, gate_y)
+kit.pin(top, "Metal2", "PDH", pdh_x - 0.25, pin_low, pdh_x + 0.25, pin_low + 1.0)
 
 # VDD reaches no device in this block, and only its pin is drawn.
-kit.pin(top, "Metal2", "VDD", RING_LEFT - RING_WIDTH - 3.0, 60.0, RING_LEFT - RING_WIDTH - 2.0, 62.0)
+vdd_x = dummy_xs[0] + FINGER / 2
+kit.pin(top, "Metal2", "VDD", vdd_x - 0.25, pin_low, vdd_x + 0.25, pin_low + 1.0)
 
 kit.write(layout)

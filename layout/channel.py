@@ -2,6 +2,7 @@
 
 import os
 import sys
+from itertools import combinations
 
 import klayout.db as db
 
@@ -12,6 +13,7 @@ TRACK = 0.8
 FIRST = 1.0
 GAP = 0.6
 CLEAR = 1.2
+OVERHANG = 0.2
 THICK_OXIDE = (44, 0)
 
 
@@ -70,6 +72,18 @@ def tracks(found, columns, order):
     if missing:
         sys.exit(f"layout: no track for {sorted(missing)}")
     return spans, index, len(order)
+
+
+def separate(spans, index, channel):
+    """Refuse two nets whose Metal2 on one track would touch, naming both and the track."""
+    for first, second in combinations(sorted(spans), 2):
+        if index[first] != index[second]:
+            continue
+        (first_low, first_high), (second_low, second_high) = spans[first], spans[second]
+        if max(first_low, second_low) - OVERHANG <= min(first_high, second_high) + OVERHANG:
+            sys.exit(f"layout: {first} and {second} overlap on track {index[first]} of the {channel} channel "
+                     f"(Metal2 from {first_low - OVERHANG:.2f} to {first_high + OVERHANG:.2f} um "
+                     f"and from {second_low - OVERHANG:.2f} to {second_high + OVERHANG:.2f} um)")
 
 
 def via1(top, x, y):
@@ -171,6 +185,10 @@ def route(top, lower_rows, upper_rows, orders, columns, partners, centre, ports)
                 spans[first] = (low, high)
                 spans[second] = (2 * centre - high, 2 * centre - low)
 
+    # refuse nets that would short on a shared track
+    separate(lower_spans, lower_index, "lower")
+    separate(upper_spans, upper_index, "upper")
+
     # stack the channels
     lower_edge = 0.0
     lower_y = {net: lower_edge + FIRST + number * TRACK for net, number in lower_index.items()}
@@ -207,7 +225,7 @@ def route(top, lower_rows, upper_rows, orders, columns, partners, centre, ports)
     # lay the tracks and the columns
     for spans, track_y in ((lower_spans, lower_y), (upper_spans, upper_y)):
         for net, (low, high) in spans.items():
-            kit.box(top, "Metal2", low - 0.2, track_y[net] - 0.15, high + 0.2, track_y[net] + 0.15)
+            kit.box(top, "Metal2", low - OVERHANG, track_y[net] - 0.15, high + OVERHANG, track_y[net] + 0.15)
     for net, x in columns.items():
         via2(top, x, lower_y[net])
         via2(top, x, upper_y[net])
@@ -216,7 +234,7 @@ def route(top, lower_rows, upper_rows, orders, columns, partners, centre, ports)
     # label the ports at the left end of their tracks
     for net in ports:
         spans, track_y = (lower_spans, lower_y) if net in lower_spans else (upper_spans, upper_y)
-        low = spans[net][0] - 0.2
+        low = spans[net][0] - OVERHANG
         kit.pin(top, "Metal2", net, low, track_y[net] - 0.15, low + 0.6, track_y[net] + 0.15)
 
 

@@ -68,6 +68,9 @@ WAKE_ACCURACY = 1e-3
 # extracted latch. It is the tt figure at every corner. Its centre is fitted at each corner.
 LATCH_SIGMA_V = 1.73e-3
 
+# fit parameters of the amplifier's own CMRR
+AMPLIFIER_CMRR_TERMS = ("gm1", "gm3", "gmb1", "gds1", "gds3", "ro5", "dgm12", "dgmb12", "dgds12", "dgm34")
+
 
 def parallel(*resistances):
     """Resistances in parallel. An infinite one drops out."""
@@ -92,7 +95,10 @@ def fit_parameters(figures, vdd, temp_c):
     if missing:
         raise spice.DeckError(f"no figures of the {', '.join(missing)} deck")
     amplifier, devices, array, trim_parts, latch = (figures[name] for name in decks)
-    for name in ("gm1", "gm3", "gm6", "gds2", "gds4", "gds5", "gds6", "gds7"):
+    absent = [name for name in spice.EXPECTED["devices"] if name not in devices]
+    if absent:
+        raise spice.DeckError(f"the devices deck gave no {', '.join(absent)}")
+    for name in ("gm1", "gm3", "gm6", "gmb1", "gds1", "gds2", "gds3", "gds4", "gds5", "gds6", "gds7"):
         if devices[name] <= 0:
             raise spice.DeckError(f"{name} of {devices[name]:.4g} S is not positive")
 
@@ -111,6 +117,13 @@ def fit_parameters(figures, vdd, temp_c):
         "ro24": 1 / (devices["gds2"] + devices["gds4"]),
         "ro5": 1 / devices["gds5"],
         "ro67": 1 / (devices["gds6"] + devices["gds7"]),
+        "gmb1": devices["gmb1"],
+        "gds1": devices["gds1"],
+        "gds3": devices["gds3"],
+        "dgm12": devices["dgm12"],
+        "dgmb12": devices["dgmb12"],
+        "dgds12": devices["dgds12"],
+        "dgm34": devices["dgm34"],
         "gbw": amplifier["a0"] * pole,
         "offset": amplifier["offset_mv"] * 1e-3,
         "drain_current": amplifier["tail_ua"] * 1e-6 / 2,
@@ -203,9 +216,36 @@ def model_gain(fit, frequency=100.0):
 # Common-mode rejection
 
 
-def amplifier_cmrr(gm1, gm3, ro5, ro24):
-    """CMRR = 2 gm1 gm3 ro5 (ro2 || ro4) of the pair with its mirror."""
-    return 2 * gm1 * gm3 * ro5 * ro24
+def amplifier_cmrr(gm1, gm3, gmb1, gds1, gds3, ro5, dgm12, dgmb12, dgds12, dgm34):
+    """CMRR = gm1 / |mirror (gds1 + gds3 - dgm34) - dgm12 (1 - tail) + (dgmb12 + dgds12) tail|.
+
+    tail and mirror are the swings of those nodes per volt of common mode. Each d term is the right
+    half less the left (M2 less M1, M4 less M3), every device at its own operating point. OUT1 sits
+    below the mirror node and the offset tilts the pair, and these small differences outweigh the
+    matched term, so the short formula 2 gm1 gm3 ro5 (ro2 || ro4) reads 10 to 15 dB low. Ad1 and
+    the common-mode gain share ro2 || ro4 and the second stage's gain, so neither enters.
+    """
+    # follow the inputs at the tail
+    tail = gm1 / (gm1 + gmb1 + gds1 + 1 / (2 * ro5))
+
+    # pass half the tail current through the mirror's diode
+    mirror = -tail / (2 * ro5 * (gm3 + gds3))
+
+    # sum the current left over at OUT1
+    unbalance = mirror * (gds1 + gds3 - dgm34) - dgm12 * (1 - tail) + (dgmb12 + dgds12) * tail
+    return gm1 / abs(unbalance)
+
+
+def fitted_amplifier_cmrr(fit):
+    return amplifier_cmrr(**{name: fit[name] for name in AMPLIFIER_CMRR_TERMS})
+
+
+def measured_amplifier_cmrr(amplifier):
+    """Ad1 over the common-mode gain, both at OUT1 in the amplifier deck."""
+    for name in ("ad1", "cm_out1"):
+        if not amplifier[name] > 0:
+            raise spice.DeckError(f"{name} of the amplifier deck is {amplifier[name]:.4g}, not a positive gain")
+    return amplifier["ad1"] / amplifier["cm_out1"]
 
 
 def ratio_cm_gain(ra, rb, r2a, r2b):
@@ -458,7 +498,7 @@ def monte_carlo(fit, samples=SAMPLES, seed=SEED, imbalance=0.0):
     residue, code = trim(fit, offset, latch, imbalance, resistors, sampled_ladder_errors(normal))
 
     r1a, r1b, r2a, r2b = resistors
-    amplifier = amplifier_cmrr(fit["gm1"], fit["gm3"], fit["ro5"], fit["ro24"])
+    amplifier = fitted_amplifier_cmrr(fit)
     cmrr = front_end_cmrr(r1a + SOURCE_OHM, r1b + SOURCE_OHM, r2a, r2b, amplifier)
     return {"residue": residue, "code": code, "offset": offset, "cmrr": cmrr}
 
@@ -559,7 +599,7 @@ def evaluate(fit, samples=SAMPLES, seed=SEED):
     """Every figure the model gives at the fit's corner."""
     ra, rb, r2a, r2b = legs(fit)
     gain = model_gain(fit)
-    amplifier = amplifier_cmrr(fit["gm1"], fit["gm3"], fit["ro5"], fit["ro24"])
+    amplifier = fitted_amplifier_cmrr(fit)
     runs = monte_carlo(fit, samples, seed)
     low, high = cm_window(fit["vdd"], fit["vgs1"], fit["vsg3"], fit["vgs5"], fit["vth1"], fit["vth5"])
     during = output_coefficients(*legs(fit, source=0.0), fit["switch_ron"])
@@ -589,16 +629,17 @@ def evaluate(fit, samples=SAMPLES, seed=SEED):
     }
 
 
-def against_transistors(model, closed_loop, loop, rejection):
-    """The model's gain error, DC loop gain and CMRR beside the transistor runs of the same corner.
+def against_transistors(model, closed_loop, loop, rejection, amplifier):
+    """The model's gain error, DC loop gain and both CMRRs beside the transistor runs of the same corner.
 
-    The gain error and loop gain differences are magnitudes. The CMRR difference keeps its sign,
-    model minus transistors, because the model's unsigned amplifier term should only read low.
+    The gain error and loop gain differences are magnitudes. The CMRR differences keep their sign,
+    model minus transistors, so that their rows can bound each side apart.
     """
     return {
         "gain_error_delta_pp": abs(model["model_gain_error_pct"] - closed_loop["gain_error_pct"]),
         "loop_gain_delta_db": abs(model["loop_gain_db"] - loop["loop_dc_db"]),
         "cmrr_delta_db": model["model_cmrr_db"] - rejection["cmrr_db"],
+        "amp_cmrr_delta_db": model["amp_cmrr_db"] - float(db(measured_amplifier_cmrr(amplifier))),
     }
 
 

@@ -25,7 +25,8 @@ EXPECTED = {
         "a_1k", "rout1", "rout2", "cm_tail", "cm_mirror", "cm_current", "cm_out1", "input_nv_rthz",
     ),
     "devices": (
-        "gm1", "gm3", "gm6", "gds2", "gds4", "gds5", "gds6", "gds7", "vth1_v", "vth5_v", "id1_ua", "id5_ua", "id6_ua",
+        "gm1", "gm3", "gm6", "gds2", "gds4", "gds5", "gds6", "gds7", "gmb1", "gds1", "gds3", "dgm12", "dgmb12",
+        "dgds12", "dgm34", "vth1_v", "vth5_v", "id1_ua", "id5_ua", "id6_ua",
     ),
     "array": ("r1a", "r1b", "r2a", "r2b"),
     "trim_parts": ("code32_v", "switch_ron", "ladder_rout", "code32_half_v", "code0_v", "code63_v"),
@@ -296,7 +297,8 @@ def fit_decks(header, netlist, folder, temp_c, retune=True):
         header = retemper(header, folder, temp_c)
     paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
     amplifier = run_deck("amplifier", {**paths, "common_mode": "{vdd/2}"}, folder)
-    nodes = {name: f"{amplifier[name]:.9g}" for name in ("vp_v", "vn_v", "tail_v", "mirror_v", "nbias_v", "out1_v", "out_v")}
+    nodes = {name: f"{amplifier[name]:.9g}" for name in ("vp_v", "tail_v", "mirror_v", "nbias_v", "out1_v", "out_v")}
+    nodes["offset_v"] = f"{amplifier['offset_mv'] * 1e-3:.9g}"
     return {
         "amplifier": amplifier,
         "devices": run_deck("devices", {**paths, **nodes, **device_sizes()}, folder),

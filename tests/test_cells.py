@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 PORTS = {
-    "bias_mirrors": "IREF NBIAS PDH VDD VSS",
+    "bias_mirrors": "NBIAS PDH VDD VSS",
     "diff_pair": "VP VN OUT1 NBIAS VDD VSS",
     "second_stage": "OUT1 OUT NBIAS PDL VDD VSS",
     "feedback_array": "BRP BRN VP VN OUT REF VSS",
@@ -93,8 +93,8 @@ def drawn_cells():
 
 
 def test_every_cell_is_drawn():
-    print("every cell of the front end has its layout key")
-    assert drawn_cells() == sorted(PORTS)
+    print("every cell of the front end and the assembled macro have their layout keys")
+    assert drawn_cells() == sorted([*PORTS, "front_end"])
 
 
 @pytest.mark.parametrize("name", sorted(PORTS))
@@ -102,6 +102,12 @@ def test_drawn_cell_has_no_wire_estimate(name):
     print(f"{name}: drawn, so its wiring comes from the extraction and not from cparasitic")
     assert name in drawn_cells()
     _, instances = subcircuits((ROOT / "cells" / f"{name}.sp").read_text())[name]
+    assert not [words[0] for words in instances if "cparasitic" in words]
+
+
+def test_front_end_has_no_wire_estimate():
+    _, instances = subcircuits((ROOT / "cells" / "front_end.sp").read_text())["front_end"]
+    print("front_end is drawn, so the wires between its blocks come from the extraction")
     assert not [words[0] for words in instances if "cparasitic" in words]
 
 
@@ -168,39 +174,6 @@ def front_end_instances():
     return {words[0].lower(): instance(words) for words in instances}
 
 
-def loop_gain_differences(deck_text):
-    """Where a loop-gain deck leaves front_end, once the loop is broken at the second stage's output."""
-    expected = front_end_instances()
-    nets, cell, values = expected["xstage"]
-    expected["xstage"] = (tuple("OUTA" if net == "OUT" else net for net in nets), cell, values)
-    found = top_instances(deck_text)
-    differences = [f"{name}: missing" for name in expected if name not in found]
-    differences += [f"{name}: not in front_end" for name in found if name not in expected]
-    differences += [f"{name}: {found[name]} against {expected[name]}" for name in expected if name in found and found[name] != expected[name]]
-    return differences
-
-
-def test_loop_gain_is_front_end():
-    print("comparing benches/loop_gain.sp with cells/front_end.sp")
-    assert loop_gain_differences((ROOT / "benches" / "loop_gain.sp").read_text()) == []
-
-
-@pytest.mark.parametrize("case, expected", [
-    ("loop_gain_without_wire.sp", "xwref: missing"),
-    ("loop_gain_with_swapped_pins.sp", "xarray:"),
-])
-def test_loop_gain_check_catches_a_change(case, expected):
-    path = CASES / case
-    assert path.is_file(), f"{path} is missing"
-    print(f"checking planted case {case}")
-    assert any(difference.startswith(expected) for difference in loop_gain_differences(path.read_text()))
-
-
-def test_loop_gain_check_refuses_a_garbled_deck():
-    differences = loop_gain_differences("this is not a deck\n")
-    assert "xstage: missing" in differences
-
-
 def forced_offset_differences(deck_text):
     """Where the forced-offset deck's front end leaves front_end, once VOS is taken out of the pair's VP."""
     expected = front_end_instances()
@@ -231,8 +204,8 @@ def test_forced_offset_check_catches_a_change():
     print("checking a forced-offset deck with the source on VN")
     moved = text.replace("VOS VPF VP", "VOS VNF VN").replace("xpair VPF VN", "xpair VP VNF")
     assert forced_offset_differences(moved) != []
-    print("checking a forced-offset deck without the OUT wire load")
-    assert "xwout: missing" in forced_offset_differences(text.replace("xwout OUT VSS cparasitic c=40f\n", ""))
+    print("checking a forced-offset deck without the decision's level shifter")
+    assert "xdown: missing" in forced_offset_differences(text.replace("xdown Q DECISION VDDL VSS level_down\n", ""))
 
 
 def test_forced_offset_check_refuses_a_garbled_deck():

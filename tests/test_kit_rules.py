@@ -84,6 +84,13 @@ def test_wide_metal2_space(tmp_path, space, expected):
     assert measure(path)[1]["wide_metal_violations"] == expected
 
 
+@pytest.mark.parametrize("space, expected", [(0.22, 1), (0.25, 0)])
+def test_two_wide_lines_side_by_side(tmp_path, space, expected):
+    print(f"two Metal2 lines 0.5 um wide, 100 um run, {space} um apart")
+    path = draw(tmp_path / "pair.gds", [(METAL2, (0, 0, 0.5, 100)), (METAL2, (0.5 + space, 0, 1.0 + space, 100))])
+    assert measure(path)[1]["wide_metal_violations"] == expected
+
+
 def test_narrow_metal2_needs_no_wide_space(tmp_path):
     print("Metal2 0.3 um wide, neighbour at 0.23 um")
     path = draw(tmp_path / "narrow.gds", [(METAL2, (0, 0, 5, 0.3)), (METAL2, (0, 0.53, 5, 0.83))])

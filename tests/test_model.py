@@ -20,8 +20,17 @@ from model import lervane, spice  # noqa: E402
 BOLTZMANN = 1.380649e-23
 
 
+# terms of the amplifier's CMRR, rounded from a tt run, which the rounded case file does not hold
+ROUNDED_CMRR_TERMS = {"gmb1": 55e-6, "gds1": 0.45e-6, "gds3": 0.08e-6, "dgm12": -1.6e-9, "dgmb12": 0.8e-9,
+                      "dgds12": 1e-9, "dgm34": 16e-9}
+
+# figures that the devices deck prints beyond model_fit_devices_tt.log, from a later tt run of the model bench
+DEVICES_TT_CMRR = {"gmb1": 5.47919e-05, "gds1": 4.5243e-07, "gds3": 7.83152e-08, "dgm12": -1.59135e-09,
+                   "dgmb12": 7.72648e-10, "dgds12": 9.95783e-10, "dgm34": 1.58901e-08}
+
+
 def rounded_fit():
-    return json.loads((CASES / "model_fit_rounded.json").read_text())["fit"]
+    return dict(json.loads((CASES / "model_fit_rounded.json").read_text())["fit"], **ROUNDED_CMRR_TERMS)
 
 
 def figure_lines(text):
@@ -101,6 +110,8 @@ def hand_figures(**changes):
     devices = {
         "gm1": 200e-6, "gm3": 160e-6, "gm6": 1.25e-3, "gds2": 0.3e-6, "gds4": 0.2e-6, "gds5": 1e-6,
         "gds6": 1.5e-6, "gds7": 1e-6, "vth1_v": 0.8, "vth5_v": 0.57, "id1_ua": 10.0, "id5_ua": 20.0, "id6_ua": 80.0,
+        "gmb1": 49e-6, "gds1": 0.5e-6, "gds3": 0.1e-6, "dgm12": -2.75e-9, "dgmb12": 0.5e-9, "dgds12": 1.25e-9,
+        "dgm34": 20e-9,
     }
     for name, value in changes.items():
         (devices if name in devices else amplifier)[name] = value
@@ -133,6 +144,8 @@ def test_fit_of_round_figures():
     assert fit["vsg3"] == pytest.approx(0.74, rel=1e-9)
     assert fit["vgs5"] == pytest.approx(0.69, rel=1e-9)
     assert fit["latch_centre"] == pytest.approx(-0.1e-3, rel=1e-9)
+    assert fit["gmb1"] == 49e-6 and fit["gds1"] == 0.5e-6 and fit["gds3"] == 0.1e-6
+    assert (fit["dgm12"], fit["dgmb12"], fit["dgds12"], fit["dgm34"]) == (-2.75e-9, 0.5e-9, 1.25e-9, 20e-9)
 
 
 def test_fit_takes_no_gain_it_is_compared_with():
@@ -140,15 +153,23 @@ def test_fit_takes_no_gain_it_is_compared_with():
     fit = lervane.fit_parameters(hand_figures(), vdd=3.3, temp_c=27.0)
     moved = lervane.fit_parameters(hand_figures(ad1=800.0, a0=80000.0, a_1k=80000.0 / math.sqrt(26),
                                                 rout1=1e6, rout2=40e3), vdd=3.3, temp_c=27.0)
-    for name in ("gm1", "gm3", "gm6", "ro24", "ro5", "ro67"):
+    for name in ("gm1", "gm3", "gm6", "ro24", "ro5", "ro67") + lervane.AMPLIFIER_CMRR_TERMS:
         assert moved[name] == fit[name]
     assert lervane.loop_gain(moved) == lervane.loop_gain(fit)
+
+    # move the measured common-mode swings too
+    swung = lervane.fit_parameters(hand_figures(cm_out1=0.01, cm_mirror=0.01, cm_tail=0.5, cm_current=1e-6),
+                                   vdd=3.3, temp_c=27.0)
+    assert lervane.fitted_amplifier_cmrr(swung) == lervane.fitted_amplifier_cmrr(fit)
 
 
 def test_fit_of_a_real_run():
     print("fitting the logs of a tt run and comparing with that run's printed parameters")
-    figures = {name: spice.parse_figures((CASES / f"model_fit_{name}_tt.log").read_text(), spice.EXPECTED[name])
+    older = tuple(name for name in spice.EXPECTED["devices"] if name not in DEVICES_TT_CMRR)
+    expected = dict(spice.EXPECTED, devices=older)
+    figures = {name: spice.parse_figures((CASES / f"model_fit_{name}_tt.log").read_text(), expected[name])
                for name in ("amplifier", "devices", "array", "trim_parts", "latch")}
+    figures["devices"].update(DEVICES_TT_CMRR)
     fit = lervane.fit_parameters(figures, 3.3, 27.0)
     assert fit["gm1"] * 1e6 == pytest.approx(230.774, rel=1e-5)
     assert fit["gm3"] * 1e6 == pytest.approx(130.394, rel=1e-5)
@@ -164,10 +185,16 @@ def test_fit_of_a_real_run():
     assert float(lervane.db(lervane.pair_gain(fit["gm1"], fit["ro24"]))) == pytest.approx(52.7734, abs=1e-3)
     assert float(lervane.db(figures["amplifier"]["ad1"])) == pytest.approx(52.7711, abs=1e-3)
 
+    # the amplifier deck's CMRR against the one from the devices
+    assert float(lervane.db(lervane.measured_amplifier_cmrr(figures["amplifier"]))) == pytest.approx(114.5393, abs=1e-3)
+    assert float(lervane.db(lervane.fitted_amplifier_cmrr(fit))) == pytest.approx(114.573, abs=2e-3)
+
 
 IMPOSSIBLE = {
     "no output conductance at M4": ({"gds4": 0.0}, "gds4 of 0 S is not positive"),
     "negative transconductance of M1": ({"gm1": -200e-6}, "gm1 of -0.0002 S is not positive"),
+    "no body effect at M1": ({"gmb1": 0.0}, "gmb1 of 0 S is not positive"),
+    "negative output conductance at M3": ({"gds3": -1e-7}, "gds3 of -1e-07 S is not positive"),
     "flat gain": ({"a_1k": 40000.0}, "does not fall"),
     "rising gain": ({"a_1k": 41000.0}, "does not fall"),
 }
@@ -179,6 +206,15 @@ def test_impossible_figures_fail(case):
     changes, message = IMPOSSIBLE[case]
     with pytest.raises(spice.DeckError, match=message):
         lervane.fit_parameters(hand_figures(**changes), vdd=3.3, temp_c=27.0)
+
+
+@pytest.mark.parametrize("name", ["gmb1", "gds1", "dgm12", "dgm34"])
+def test_fit_without_a_device_figure_fails(name):
+    print(f"fitting with {name} missing from the devices deck's figures")
+    figures = hand_figures()
+    del figures["devices"][name]
+    with pytest.raises(spice.DeckError, match=f"devices deck gave no {name}"):
+        lervane.fit_parameters(figures, vdd=3.3, temp_c=27.0)
 
 
 def test_fit_without_the_latch_deck_fails():
@@ -258,10 +294,87 @@ def test_loop_gain_of_round_figures():
     assert float(lervane.db(lervane.loop_gain(doubled) / lervane.loop_gain(fit))) == pytest.approx(6.0206, abs=1e-3)
 
 
+ROUND_CMRR = {"gm1": 200e-6, "gm3": 159.9e-6, "gmb1": 49e-6, "gds1": 0.5e-6, "gds3": 0.1e-6, "ro5": 1e6,
+              "dgm12": -2.75e-9, "dgmb12": 0.5e-9, "dgds12": 1.25e-9, "dgm34": 20e-9}
+
+
 def test_amplifier_cmrr_of_round_figures():
-    print("CMRR of gm1 200 uS, gm3 160 uS, ro5 1 MOhm and ro24 2 MOhm")
-    assert lervane.amplifier_cmrr(200e-6, 160e-6, 1e6, 2e6) == pytest.approx(2 * 200e-6 * 160e-6 * 1e6 * 2e6, rel=1e-12)
-    assert lervane.amplifier_cmrr(400e-6, 160e-6, 1e6, 2e6) == pytest.approx(256000, rel=1e-12)
+    print("CMRR with the tail at 0.8 and the mirror at -2.5 mV per volt: 200 uS / 0.5 nS")
+    # tail = 200 / 250, mirror = -0.8 / 320, leftover = -1.45 + 0.55 + 1.4 nS
+    assert lervane.amplifier_cmrr(**ROUND_CMRR) == pytest.approx(400e3, rel=1e-9)
+
+    # double gm3 + gds3: leftover = -0.725 + 0.55 + 1.4 nS
+    assert lervane.amplifier_cmrr(**dict(ROUND_CMRR, gm3=319.9e-6)) == pytest.approx(200e-6 / 1.225e-9, rel=1e-9)
+
+    # swap the sign of the body-effect step: leftover = -1.45 + 0.55 + 0.6 nS
+    assert lervane.amplifier_cmrr(**dict(ROUND_CMRR, dgmb12=-0.5e-9)) == pytest.approx(200e-6 / 0.3e-9, rel=1e-9)
+
+    # double the mirror's step: leftover = -1.4 + 0.55 + 1.4 nS
+    assert lervane.amplifier_cmrr(**dict(ROUND_CMRR, dgm34=40e-9)) == pytest.approx(200e-6 / 0.55e-9, rel=1e-9)
+
+
+def nodal_cmrr(gm1, gm2, gmb1, gmb2, gds1, gds2, gm3, gm4, gds3, gds4, gds5):
+    """Ad1 / |Acm| at OUT1 from KCL at the tail, the mirror and OUT1, every device on its own."""
+    conductances = np.array([
+        [-(gm1 + gmb1 + gds1) - (gm2 + gmb2 + gds2) - gds5, gds1, gds2],
+        [-(gm1 + gmb1 + gds1), gds1 + gm3 + gds3, 0.0],
+        [-(gm2 + gmb2 + gds2), gm4, gds2 + gds4],
+    ])
+
+    def out1(vn, vp):
+        return np.linalg.solve(conductances, [-(gm1 * vn + gm2 * vp), -gm1 * vn, -gm2 * vp])[2]
+
+    return abs(out1(-0.5, 0.5) / out1(1.0, 1.0))
+
+
+def test_amplifier_cmrr_against_kcl_of_the_pair():
+    print("equation against a nodal solution of the tt run's devices, then with each step reversed")
+    tt = {"gm1": 230.774e-6, "gm3": 130.394e-6, "gds2": 453.426e-9, "gds4": 76.8678e-9, "gds5": 819.651e-9,
+          **DEVICES_TT_CMRR}
+    for reverse in (None, "dgm12", "dgmb12", "dgds12", "dgm34"):
+        steps = {name: -tt[name] if name == reverse else tt[name] for name in ("dgm12", "dgmb12", "dgds12", "dgm34")}
+        nodal = nodal_cmrr(
+            gm1=tt["gm1"], gm2=tt["gm1"] + steps["dgm12"], gmb1=tt["gmb1"], gmb2=tt["gmb1"] + steps["dgmb12"],
+            gds1=tt["gds2"] - steps["dgds12"], gds2=tt["gds2"], gm3=tt["gm3"], gm4=tt["gm3"] + steps["dgm34"],
+            gds3=tt["gds3"], gds4=tt["gds4"], gds5=tt["gds5"])
+        equation = lervane.amplifier_cmrr(tt["gm1"], tt["gm3"], tt["gmb1"], tt["gds2"] - steps["dgds12"], tt["gds3"],
+                                          1 / tt["gds5"], **steps)
+        print(f"  {reverse or 'as run'}: nodal {float(lervane.db(nodal)):.3f} dB, "
+              f"equation {float(lervane.db(equation)):.3f} dB")
+        assert equation == pytest.approx(nodal, rel=5e-3)
+
+
+def test_amplifier_cmrr_of_matched_halves_is_the_short_formula():
+    print("matched halves with no body effect: 2 (gm1 + gds1 + gds5/2) (gm3 + gds3) ro5 (ro2 || ro4)")
+    matched = dict(ROUND_CMRR, gmb1=0.0, dgm12=0.0, dgmb12=0.0, dgds12=0.0, dgm34=0.0)
+    ro24 = 1 / (matched["gds1"] + matched["gds3"])
+    expected = 2 * (200e-6 + 0.5e-6 + 0.5e-6) * 160e-6 * 1e6 * ro24
+    assert lervane.amplifier_cmrr(**matched) == pytest.approx(expected, rel=1e-12)
+
+    # shrink every conductance against gm
+    small = dict(matched, gds1=1e-12, gds3=1e-12, ro5=1e12)
+    short = 2 * 200e-6 * 159.9e-6 * 1e12 / 2e-12
+    assert lervane.amplifier_cmrr(**small) == pytest.approx(short, rel=1e-6)
+
+
+def test_fitted_amplifier_cmrr_reads_every_term():
+    print("CMRR of the hand fit, then of a fit without gmb1")
+    fit = lervane.fit_parameters(hand_figures(gm3=159.9e-6), vdd=3.3, temp_c=27.0)
+    assert lervane.fitted_amplifier_cmrr(fit) == pytest.approx(400e3, rel=1e-9)
+    assert lervane.evaluate(fit, samples=20)["amp_cmrr_db"] == pytest.approx(20 * math.log10(400e3), abs=1e-9)
+    del fit["gmb1"]
+    with pytest.raises(KeyError, match="gmb1"):
+        lervane.fitted_amplifier_cmrr(fit)
+
+
+def test_measured_amplifier_cmrr():
+    print("Ad1 435 over 0.87 mV per volt of common mode, then with no common-mode swing")
+    assert lervane.measured_amplifier_cmrr({"ad1": 435.0, "cm_out1": 0.87e-3}) == pytest.approx(500e3, rel=1e-12)
+    for figures in ({"ad1": 435.0, "cm_out1": 0.0}, {"ad1": -435.0, "cm_out1": 0.87e-3}):
+        with pytest.raises(spice.DeckError, match="not a positive gain"):
+            lervane.measured_amplifier_cmrr(figures)
+    with pytest.raises(KeyError, match="cm_out1"):
+        lervane.measured_amplifier_cmrr({"ad1": 435.0})
 
 
 def test_front_end_cmrr_of_an_array_error():
@@ -271,27 +384,36 @@ def test_front_end_cmrr_of_an_array_error():
     assert lervane.front_end_cmrr(51e3, 51e3, 816e3, 816.816e3, math.inf) == pytest.approx(abs(gain) / common, rel=1e-9)
 
 
-def comparison(model_error, transistor_error, model_loop, transistor_loop, model_cmrr, transistor_cmrr):
+def comparison(model_error, transistor_error, model_loop, transistor_loop, model_cmrr, transistor_cmrr, model_amp,
+               transistor_amp):
     return lervane.against_transistors(
-        {"model_gain_error_pct": model_error, "loop_gain_db": model_loop, "model_cmrr_db": model_cmrr},
-        {"gain_error_pct": transistor_error}, {"loop_dc_db": transistor_loop}, {"cmrr_db": transistor_cmrr})
+        {"model_gain_error_pct": model_error, "loop_gain_db": model_loop, "model_cmrr_db": model_cmrr,
+         "amp_cmrr_db": model_amp},
+        {"gain_error_pct": transistor_error}, {"loop_dc_db": transistor_loop}, {"cmrr_db": transistor_cmrr},
+        {"ad1": 400.0, "cm_out1": 400.0 / 10 ** (transistor_amp / 20)})
 
 
 def test_comparison_in_both_orders():
-    print("model against transistors: 66.0 and 66.5 dB, 90 and 93 dB, -0.05 and 0.05 %, each way round")
-    low = comparison(-0.05, 0.05, 66.0, 66.5, 90.0, 93.0)
-    high = comparison(0.05, -0.05, 66.5, 66.0, 93.0, 90.0)
+    print("model against transistors: 66.0 and 66.5 dB, 90 and 93 dB, 110 and 116 dB, -0.05 and 0.05 %, each way round")
+    low = comparison(-0.05, 0.05, 66.0, 66.5, 90.0, 93.0, 110.0, 116.0)
+    high = comparison(0.05, -0.05, 66.5, 66.0, 93.0, 90.0, 116.0, 110.0)
     assert low["gain_error_delta_pp"] == pytest.approx(0.1) == high["gain_error_delta_pp"]
     assert low["loop_gain_delta_db"] == pytest.approx(0.5) == high["loop_gain_delta_db"]
     assert low["cmrr_delta_db"] == pytest.approx(-3.0)
     assert high["cmrr_delta_db"] == pytest.approx(3.0)
+    assert low["amp_cmrr_delta_db"] == pytest.approx(-6.0, abs=1e-9)
+    assert high["amp_cmrr_delta_db"] == pytest.approx(6.0, abs=1e-9)
 
 
 def test_comparison_of_a_missing_figure_fails():
-    print("model against transistors without the loop gain testbench's figure")
+    print("model against transistors without the loop gain testbench's figure, then without the amplifier deck's")
+    model = {"model_gain_error_pct": 0.0, "loop_gain_db": 66.0, "model_cmrr_db": 90.0, "amp_cmrr_db": 114.0}
+    amplifier = {"ad1": 435.0, "cm_out1": 0.87e-3}
     with pytest.raises(KeyError):
-        lervane.against_transistors({"model_gain_error_pct": 0.0, "loop_gain_db": 66.0, "model_cmrr_db": 90.0},
-                                    {"gain_error_pct": 0.0}, {}, {"cmrr_db": 93.0})
+        lervane.against_transistors(model, {"gain_error_pct": 0.0}, {}, {"cmrr_db": 93.0}, amplifier)
+    with pytest.raises(KeyError, match="cm_out1"):
+        lervane.against_transistors(model, {"gain_error_pct": 0.0}, {"loop_dc_db": 66.0}, {"cmrr_db": 93.0},
+                                    {"ad1": 435.0})
 
 
 # wrdata columns

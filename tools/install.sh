@@ -15,7 +15,7 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 # Check the tools that come with the machine
-for tool in ngspice verilator iverilog vvp klayout signoff; do
+for tool in ngspice verilator iverilog vvp klayout magic signoff; do
     command -v "$tool" >/dev/null || { echo "install: $tool is missing from PATH"; exit 1; }
 done
 

@@ -83,11 +83,14 @@ def wide_metal_violations(layout, top):
             wide = metal.sized(-half).sized(half) & metal
             if wide.is_empty():
                 continue
+            # Shielding stays off, because a wide line's own edge would otherwise hide a wide
+            # neighbour from it. A gap between two wide lines is then found from both sides,
+            # so each pair of facing edges is counted once.
             pairs = metal.separation_check(
                 wide, int(round(space_um / layout.dbu)), False, db.Metrics.Projection, None,
-                int(round(run_um / layout.dbu)) + 1, None,
+                int(round(run_um / layout.dbu)) + 1, None, False,
             )
-            count += pairs.count()
+            count += len({frozenset((str(pair.first), str(pair.second))) for pair in pairs.each()})
     return count
 
 

@@ -7,7 +7,7 @@
 * VDDP carries only the pair's current, so its AC current is the change of the tail current.
 VDD VDD 0 {vdd}
 VDDP VDDP 0 {vdd}
-IREF VDD IREF 5u
+IREF VDD NBIAS 5u
 
 * drive the common mode and VP
 VCM CM 0 <<common_mode>>
@@ -23,7 +23,7 @@ CSERVO HOLD 0 1
 ESERVO VN CMIN HOLD 0 1
 
 * build the amplifier
-XBIAS IREF NBIAS 0 VDD 0 bias_mirrors
+XBIAS NBIAS 0 VDD 0 bias_mirrors
 XPAIR VP VN OUT1 NBIAS VDDP 0 diff_pair
 XSTAGE OUT1 OUT NBIAS VDD VDD 0 second_stage
 

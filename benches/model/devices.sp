@@ -7,7 +7,9 @@
 * extracted pair and stage are split into fingers that the @-probes cannot reach.
 VVDD VDD 0 {vdd}
 VVP VP 0 <<vp_v>>
-VVN VN 0 <<vn_v>>
+* VN is set from VP and the offset, because the six digits printed for VN can be a few uV off,
+* which alone moves gm2 - gm1 by several times its size.
+VVN VN VP <<offset_v>>
 VTAIL TAIL 0 <<tail_v>>
 VMIRROR MIRROR 0 <<mirror_v>>
 VOUT1 OUT1 0 <<out1_v>>
@@ -47,6 +49,25 @@ echo "gds4 = $&gds4"
 echo "gds5 = $&gds5"
 echo "gds6 = $&gds6"
 echo "gds7 = $&gds7"
+
+* read the body effect and the conductances of M1 and M3
+let gmb1 = @n.xm1.nsg13_hv_nmos[gmb]
+let gds1 = @n.xm1.nsg13_hv_nmos[gds]
+let gds3 = @n.xm3.nsg13_hv_pmos[gds]
+echo "gmb1 = $&gmb1"
+echo "gds1 = $&gds1"
+echo "gds3 = $&gds3"
+
+* take the right half less the left
+* The halves differ in the fifth digit, below what echo prints, so only the differences are printed.
+let dgm12 = @n.xm2.nsg13_hv_nmos[gm] - @n.xm1.nsg13_hv_nmos[gm]
+let dgmb12 = @n.xm2.nsg13_hv_nmos[gmb] - @n.xm1.nsg13_hv_nmos[gmb]
+let dgds12 = @n.xm2.nsg13_hv_nmos[gds] - @n.xm1.nsg13_hv_nmos[gds]
+let dgm34 = @n.xm4.nsg13_hv_pmos[gm] - @n.xm3.nsg13_hv_pmos[gm]
+echo "dgm12 = $&dgm12"
+echo "dgmb12 = $&dgmb12"
+echo "dgds12 = $&dgds12"
+echo "dgm34 = $&dgm34"
 
 * read thresholds and currents
 let vth1_v = @n.xm1.nsg13_hv_nmos[vth]

@@ -26,7 +26,7 @@ XUP CLKL CLK CLKB VDDL VDD 0 level_up
 
 XDUT INP INN CLK Q QB VDD 0 strongarm_latch
 XDOWN Q DECISION VDDL 0 level_down
-XWD DECISION 0 cparasitic c=5f
+CDEC DECISION 0 5f
 
 .control
 save v(q) v(inps) v(inns) v(vdd)

@@ -4,6 +4,33 @@ Lervane is a trimmed bridge-sensor front end for a pressure or strain sensor on 
 
 Lervane moves a classic discrete matched-pair amplifier on chip ("Lab 4: Operational Amplifier", Preparation 1 to 3). Its single stage of 36 dB driving 1 nF at 1 mA ("Lab 4: Operational Amplifier", TA notes, Preparation 2) becomes a two-stage amplifier driving 10 pF at about 100 uA, and the potentiometer null of that lab (Lab 2 to 5) becomes the trim.
 
+## Macro
+
+![The assembled front end with its blocks named](doc/layout.png)
+
+Lervane is one drawn macro, front_end, 292 um wide and 331 um high (96,652 um2), with a LEF abstract for placing it. `make layout` draws the nine blocks and then the macro, and `make lef` writes build/layout/front_end.lef (CLASS BLOCK, every pin on its own metal, the rest an obstruction). layout/front_end.py places the blocks at written coordinates and draws every wire between them as an explicit segment. The amplifier (bias_mirrors, diff_pair, second_stage and feedback_array) sits beside the trim ladder, so VP, VN, REF and OUT1 are short and no switching line runs beside them. The level shifters stand in a row along the top edge on their own VDDL rail, and their outputs reach the ladder, the switch and the latch down channels at the sides. BRP and BRN come up from the bottom edge as mirror-image legs of equal length through input_short into the array. Every pin is on the top or the bottom edge.
+
+| Pin | Edge | Metal | x (um) | Pin | Edge | Metal | x (um) |
+|---|---|---|---|---|---|---|---|
+| TRIM | top | Metal4 | 13.03 | PD | top | Metal4 | 161.03 |
+| D5 | top | Metal4 | 31.53 | STROBE | top | Metal4 | 171.50 |
+| D3 | top | Metal4 | 50.03 | DECISION | top | Metal4 | 189.80 |
+| D1 | top | Metal4 | 68.53 | VDDL | top | Metal4 | 195.00 |
+| HALF | top | Metal4 | 87.03 | VDD | top | Metal4 | 200.00 |
+| D4 | top | Metal4 | 97.50 | VSS | top | Metal4 | 210.00 |
+| D2 | top | Metal4 | 116.00 | VREFH | bottom | Metal4 | 74.75 |
+| D0 | top | Metal4 | 134.50 | VREFL | bottom | Metal4 | 75.75 |
+| IREF | top | Metal4 | 147.40 | BRN | bottom | Metal2 | 127.40 |
+| | | | | BRP | bottom | Metal2 | 132.60 |
+| | | | | OUT | bottom | Metal4 | 161.00 |
+| | | | | VMID | bottom | Metal4 | 204.70 |
+
+signoff/front_end.toml signs off the macro alone: the kit's DRC deck, LVS of the flat extraction against cells/front_end.sp, the LEF against the layout, and the closed-loop gain error on the whole extracted macro at every corner.
+
+| Macro | Area | DRC | LVS | LEF | Own row | Worst |
+|---|---|---|---|---|---|---|
+| front_end | 96,652 um2 | 0 errors | 242 devices and 21 ports match | 21 pins, 292 x 331 um | closed-loop gain error, at most 1 % | 0.280 % at ff_cold |
+
 ## Block diagram
 
 ```
@@ -24,59 +51,60 @@ The gain is taken against the bridge's open-circuit differential voltage Vd, so 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs. All nine cells are simulated from their extracted layouts, with wiring capacitance. The wires between the blocks are still the estimated loads of cells/front_end.sp, because the blocks are drawn one by one and not yet assembled. The Python model (model/lervane.py) is fitted at each corner to runs of those same blocks. The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
+Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs. Every testbench of a row is simulated on the flat extraction of the assembled macro, with the wires between the blocks as drawn. The loop_gain and cm_window testbenches cut the loop at OUT in that netlist (benches/open_loop.py moves the drains of M6 and M7 and the plate of Cc to a port of their own), because OUT is one net inside the macro. The Python model (model/lervane.py) is fitted at each corner to runs of the extracted blocks, and compared with runs of the extracted macro. The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Closed-loop gain error against Vd | at most 1 % | 0.280 % | ff_cold | extracted |
 | -3 dB bandwidth | at least 200 kHz | 500 kHz | ss_hot | extracted |
-| Loop phase margin (Tian) | at least 55 deg | 69.7 deg | ff_cold | extracted |
+| Loop phase margin (Tian, loop cut at OUT in the macro's netlist) | at least 55 deg | 70.3 deg | ff_cold | extracted |
 | Incremental gain, OUT from 0.3 to 2.7 V | within 1 % | 0.119 % | ss_cold | extracted |
-| Input common-mode window, low edge | at most 1.40 V | 1.02 V | ss_cold | extracted |
-| Input common-mode window, high edge | at least 1.60 V | 1.89 V | ss_cold | extracted |
+| Input common-mode window, low edge | at most 1.40 V | 0.761 V | ss_cold | extracted |
+| Input common-mode window, high edge | at least 1.60 V | 1.99 V | ss_cold | extracted |
 | Supply current, trim idle, bridge excluded | at most 300 uA | 124 uA | tt | extracted |
-| Input-referred offset after trim, 12 samples | at most 1.5 mV | 0.513 mV | tt | extracted, with the trim logic |
-| Amplifier offset before trim, 12 samples (stretch) | at most 16 mV | 0.877 mV | ss_hot | extracted |
-| Latch input offset sigma, 30 samples | at most 4 mV | 1.73 mV | tt | extracted |
-| Front-end DC CMRR, worst of 12 samples | at least 60 dB | 67.7 dB | ss_hot | extracted |
+| Input-referred offset after trim, 12 samples | at most 1.5 mV | 0.314 mV | tt | extracted, with the trim logic |
+| Amplifier offset before trim, 12 samples (stretch) | at most 16 mV | 1.36 mV | ff_cold | extracted |
+| Latch input offset sigma, 30 samples | at most 4 mV | 1.82 mV | tt | extracted |
+| Front-end DC CMRR, worst of 12 samples | at least 60 dB | 68.9 dB | ss_hot | extracted |
 | Whole circuit after trim, error at +-40 mV, tt | at most 1.9 mV | 0.195 mV | tt | extracted, with the trim logic |
 | Whole circuit after trim, error at +-40 mV | at most 1.9 mV | 0.290 mV | ff_cold | extracted, with the trim logic |
 | Sleep current from VDD, PD high, IREF's source off (own row) | at most 100 nA | 2.60 nA | ss_hot | extracted |
 | Wake-up time, PD falling to OUT within 0.1 % (own row) | at most 10 us | 2.98 us | ss_hot | extracted |
 | Error after waking at Vd = -40 mV (own row) | at most 1.9 mV | 0.290 mV | ff_cold | extracted, with the trim logic |
 | Input-referred noise at 10 kHz (stretch) | at most 55 nV/rtHz | 53.6 nV/rtHz | ss_hot | .noise on the extracted netlist |
-| Model gain error against the transistors | at most 0.2 pp | 0.0003 pp | tt | model, fitted to the extracted blocks |
+| Model gain error against the transistors | at most 0.2 pp | 0.0003 pp | tt | model, fitted to the extracted blocks, against the extracted macro |
 | Model trim yield, 1,000 samples (stretch) | at least 99 % | 100 % | every corner | model, fitted to the extracted blocks |
-| Model DC loop gain against the loop_gain testbench (own row) | within 0.5 dB | 0.004 dB | ff_cold | model, devices' operating points |
-| Model front-end CMRR against the cmrr testbench, no mismatch (own row) | -3 to +0.5 dB | -2.57 dB | ff_cold | model, devices' operating points |
+| Model DC loop gain against the loop_gain testbench (own row) | within 0.5 dB | 0.004 dB | ss_hot | model, devices' operating points |
+| Model front-end CMRR against the cmrr testbench, no mismatch (own row) | -3 to +0.5 dB | -0.55 to -0.16 dB | every corner | model, devices' operating points |
+| Model amplifier CMRR against the amplifier deck, no mismatch (own row) | within 1 dB | +0.19 dB | ff_cold | model, devices' operating points |
 | Trim logic route and DRC violations | 0 | 0 | | OpenROAD flow, flow/run.sh |
 | Trim logic setup slack, 1 MHz, 5 % derate | at least 0 ns | 498.478 ns | slow | OpenROAD flow, routed |
 | Trim logic hold slack, 1 MHz, 5 % derate | at least 0 ns | 0.116 ns | fast | OpenROAD flow, routed |
-| N+ areas beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | all nine layouts, tools/kit_rules.py |
-| Spacing faults beside wide metal | 0 | 0 | | all nine layouts, tools/kit_rules.py |
+| N+ areas beyond 20 um of a substrate tie (LU.b) | 0 | 0 | | the nine blocks and the macro, tools/kit_rules.py |
+| Spacing faults beside wide metal | 0 | 0 | | the nine blocks and the macro, tools/kit_rules.py |
 | Trim logic testbench failures | 0 | 0 | | RTL in Icarus |
 | Trim logic cases | at least 64 | 166 | | RTL in Icarus |
 | Unknown output bits after reset | 0 | 0 | | RTL in Icarus |
 
-Every trim and function run starts about 10 mV off, because the testbenches centre the ladder references 160 mV above VMID (trim) or below it (function). The search then has to move about 20 codes. The function run at tt ended on code 52, against 32 at the start. The offset before trim is the amplifier's own, with that known shift taken out. The power-down devices and their level shifter add devices to the netlist, so each seed draws its mismatch onto other devices, as extraction did before (doc/design_notes.rst). With the same seeds the worst trimmed offset moved from 0.424 to 0.513 mV and the worst CMRR from 72.6 to 67.7 dB.
+The input common-mode window is found from the DC loop gain inside the macro, with the loop cut at OUT, over a walk of the bridge's common mode, and the edges are read as the pair's input common mode. With the amplifier alone and OUT held by a DC servo, the last run before the assembly read 1.02 to 1.89 V.
 
-The model bench copies each device of the amplifier at its operating point and reads gm and gds from it. From these it computes Ad1 = gm1 (ro2 || ro4), the second stage's gain, the loop gain and CMRR = 2 gm1 gm3 ro5 (ro2 || ro4), and runs the loop_gain and cmrr testbenches beside them. It also prints the wake-up time from power-down as the sum of three equations (bias charging, slew and settling) beside a short transistor deck, and reads 0.74 to 1.06 us above the transistors' 1.67 to 2.98 us over the corners (doc/datasheet.rst, Power-down). The rows marked "own row" are the project's own, and their limits and tolerances are argued in signoff/lervane.toml. The model's CMRR reads 1.9 to 2.6 dB low, because the formula puts the amplifier's common-mode gain about three times higher than the amplifier deck measures. The latch's centre is fitted at each corner from a nominal ramp, and the latch sigma is the tt figure above. Six planted faults are caught: a swapped decision polarity in the logic, a missing tie strip in the pair's layout, a long input leg, a sixteenth unit in the reference string, a power-down pull-up on the output in place of M6's gate, and a model that doubles gm1.
+Every trim and function run starts about 10 mV off, because the testbenches centre the ladder references 160 mV above VMID (trim) or below it (function). The search then has to move about 20 codes. The function run at tt ended on code 52, against 32 at the start. The offset before trim is the amplifier's own, with that known shift taken out. The macro is extracted as one flat netlist, so each seed draws its mismatch onto other devices than it did with the blocks extracted one by one, as extraction and the power-down devices did before (doc/design_notes.rst). With the same seeds the worst trimmed offset moved from 0.513 to 0.314 mV, the worst offset before trim from 0.877 to 1.36 mV, and the worst CMRR from 67.7 to 68.9 dB.
+
+The model bench copies each device of the amplifier at its operating point and reads gm and gds from it. From these it computes Ad1 = gm1 (ro2 || ro4), the second stage's gain and the loop gain, solves the amplifier's common-mode gain from the currents at the tail, MIRROR and OUT1 with each device at its own operating point, and runs the loop_gain and cmrr testbenches and the amplifier deck's common-mode step beside them. It also prints the wake-up time from power-down as the sum of three equations (bias charging, slew and settling) beside a short transistor deck, and reads 0.72 to 1.06 us above the transistors' 1.67 to 2.99 us over the corners (doc/datasheet.rst, Power-down). The rows marked "own row" are the project's own, and their limits and tolerances are argued in signoff/lervane.toml. The latch's centre is fitted at each corner from a nominal ramp, and the latch sigma is the tt figure above. Eight planted faults are caught: a swapped decision polarity in the logic, a missing tie strip in the pair's layout, a long input leg, a sixteenth unit in the reference string, a power-down pull-up on the output in place of M6's gate, OUT's line in the macro run 0.22 um beside VMID's, and models that double gm1 or gm3.
 
 The datasheet, doc/datasheet.rst, gives every row with the run that made it, the pins, how to trim, the power-down mode and the main curves.
 
 ### Drawn blocks
 
-![Layout of the nine blocks](doc/layout.png)
-
-`make layout` draws every block from the kit's PCells with one short klayout.db script a block (layout/), and `make picture` renders the picture above, with the amplifier core in the upper row. Each block has its own configuration of kind analog, in which `signoff run` reads the kit's KLayout DRC deck, matches the extracted netlist against the schematic and holds one or two rows of the block alone at every corner, extracted.
+`make layout` draws every block from the kit's PCells with one short klayout.db script a block (layout/), and `make picture` renders the macro's picture above. Each block has its own configuration of kind analog, in which `signoff run` reads the kit's KLayout DRC deck, matches the extracted netlist against the schematic and holds one or two rows of the block alone at every corner, extracted.
 
 | Block | Area | DRC | LVS | Own row | Worst |
 |---|---|---|---|---|---|
-| bias_mirrors | 3,291 um2 | 0 errors | match | IREF pin voltage at 5 uA, at most 1.8 V | 1.061 V at ss_cold |
+| bias_mirrors | 542 um2 | 0 errors | match | NBIAS pin voltage at 5 uA, at most 1.8 V | 0.783 V at ss_cold |
 | diff_pair | 5,746 um2 | 0 errors | match | pair gain Ad1, at least 40 dB | 52.5 dB at ss_cold |
 | second_stage | 11,464 um2 | 0 errors | match | stage gain into its load, at least 35 dB | 37.4 dB at ss_hot |
 | feedback_array | 7,483 um2 | 0 errors | match | capacitance of an R2 string, at most 0.25 pF | 0.226 pF |
-| trim_ladder | 8,920 um2 | 0 errors | match | largest step error over 64 codes, at most 0.5 LSB | 0.044 LSB at ff_cold |
+| trim_ladder | 8,920 um2 | 0 errors | match | largest step error over 64 codes, at most 0.5 LSB, 30 mismatch samples | 0.161 LSB at ss_cold |
 | strongarm_latch | 2,095 um2 | 0 errors | match | decision time with 1 mV at the input, at most 20 ns | 8.93 ns at ss_hot |
 | input_short | 567 um2 | 0 errors | match | on-resistance, at most 40 Ohm | 26.2 Ohm at ss_hot |
 | level_up | 344 um2 | 0 errors | match | delay at VDDL = 1.08 V, at most 20 ns; output levels within 10 mV | 3.17 ns at ss_hot; 5e-6 mV |
@@ -90,7 +118,7 @@ The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 22.5 mi
 
 `make signoff` alone, on another clean clone with an empty HOME and before any `make test`, set up the Python environment, drew the blocks and ended in `SIGNOFF PASS` for signoff/lervane.toml.
 
-A whole-circuit run (the function testbench, about 83 us of transient with the logic in d_cosim) took 43.4 s and 48.5 s of analysis time in two runs on one thread at tt with every block extracted and the power-down devices drawn, against its 45 s budget. Before the power-down devices it took 45.7 s, and 62.3 s with the sparse solver. The extracted trim ladder costs the most, and the whole-circuit testbenches now solve with KLU. doc/design_notes.rst has the details.
+A whole-circuit run (the function testbench, about 83 us of transient with the logic in d_cosim) took 39.3 s and 39.1 s of analysis time in two runs on one thread at tt on the assembled macro, against its 45 s budget. With the blocks extracted one by one it took 43.4 s and 48.5 s, and the extracted trim ladder costs the most. The whole-circuit testbenches solve with KLU. doc/design_notes.rst has the details.
 
 ## Getting started
 
@@ -110,20 +138,20 @@ Run the project's tests (the install step adds any missing Debian packages and a
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does, and `.ci/run` builds everything, runs the tests and then the sign-off of every configuration in signoff/ (lervane.toml and the nine drawn blocks). `make signoff` and `make all` set up the Python environment first, because the model bench and the kit-rule measurement run in it. Items that are not met or not built yet are listed in `signoff/pending` with their reasons. `make ladder`, `make imbalance`, `make crossings`, `make forced-offset`, `make model-records` and `make sleep-with-iref` make the records of doc/records.rst. `make plots` draws the datasheet's curves from `signoff sim` runs (doc/plots.py), and `make flow` puts the trim logic through the stock OpenROAD flow on its own.
+`make signoff` runs the whole sign-off, as CI does, and `.ci/run` builds everything, runs the tests and then the sign-off of every configuration in signoff/ (lervane.toml, the macro and the nine drawn blocks). `make all` also writes the macro's LEF (`make lef`). `make signoff` and `make all` set up the Python environment first, because the model bench and the kit-rule measurement run in it. Items that are not met or not built yet are listed in `signoff/pending` with their reasons. `make ladder`, `make imbalance`, `make crossings`, `make forced-offset`, `make model-records` and `make sleep-with-iref` make the records of doc/records.rst. `make plots` draws the datasheet's curves from `signoff sim` runs (doc/plots.py), and `make flow` puts the trim logic through the stock OpenROAD flow on its own.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and `front_end.sp`, which joins them. Every cell is hand-written except `feedback_array.sp`, which `feedback_array.py` types out |
-| benches/ | Plain ngspice testbenches, one a figure group, their shared fixtures, and the model bench with its fit decks (benches/model/) |
+| benches/ | Plain ngspice testbenches, one a figure group, their shared fixtures, the script that cuts the macro's loop at OUT for the loop_gain and cm_window testbenches (open_loop.py), and the model bench with its fit decks (benches/model/) |
 | rtl/ | The trim search and its d_cosim wrapper in SystemVerilog |
 | model/ | The Python model of gain error, CMRR, offset, trim residue and noise, and the runs that fit it |
 | flow/ | The script, configuration and constraints that put the trim logic through the stock OpenROAD flow |
-| layout/ | The klayout.db script of each drawn block, a small module of the kit's layers and placement calls (kit.py), the two-row drawing shared by the latch and the level shifters (channel.py), and the script that renders doc/layout.png |
-| signoff/ | The sign-off configurations, the locked limits and corners, and the pending list |
+| layout/ | The klayout.db script of each drawn block, the script that assembles them into the macro (front_end.py), a small module of the kit's layers and placement calls (kit.py), the two-row drawing shared by the latch and the level shifters (channel.py), and the script that renders doc/layout.png |
+| signoff/ | The sign-off configurations (lervane.toml for every row, front_end.toml for the macro, one for each drawn block), the locked limits and corners, and the pending list |
 | records/ | The configurations of `make crossings` and `make forced-offset`, outside the sign-off |
-| tools/ | The install step and the project's own measurement of two kit rules on the drawn GDS |
+| tools/ | The install step and the project's own measurement of two kit rules on the drawn GDS files |
 | tests/ | The project's own tests, with their inputs in tests/cases/ |
-| doc/ | The datasheet with its plots and the script that draws them, the design review, the design notes, the records of runs outside CI and the picture of the drawn blocks (made by `make picture`) |
+| doc/ | The datasheet with its plots and the script that draws them, the design review, the design notes, the records of runs outside CI and the picture of the macro (made by `make picture`) |
