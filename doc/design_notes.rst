@@ -226,6 +226,12 @@ Two fault builds redrew the core at once and one lost its PCells
 A pull-down on the wrong side of NBIAS slipped past the sleep row
    The first power-down fault tried put the drain of bias_mirrors' NBIAS pull-down on VSS, so that NBIAS floats in power-down. With IREF's source off nothing charges NBIAS, so the diode discharges it by itself, and the powerdown testbench read 17 nA asleep at tt, inside the 100 nA limit. The fault is now the second stage's pull-up with its drain on OUT in place of OUT1, which holds OUT at VDD against the load and the array and took the sleep current to 33.9 uA at tt.
 
+A strobe line beside the amplifier's inputs slipped past the whole-circuit rows
+   The macro's planted fault was first to be a switching line run along a high-impedance net. On the schematic at tt, a 20 fF capacitor from STROBEH to VN left the function row at 0.195 mV and code 52, as without it, because the 1.44 pF of the pair's gates takes the kick. A capacitor from STROBEH to OUT1 gave 0.195 mV with 20 fF and 0.342 mV (one code lower) with 60 fF, against the 1.9 mV limit. So the fault is OUT's line run 0.22 um beside VMID's on Metal4, which the DRC deck and LVS pass and the wide-metal rule row catches.
+
+The reference-string fault broke the macro's wiring
+   The first sign-off of the assembled macro caught the sixteenth-unit fault with a CMRR of 7.6 dB, not 49 dB. The extra unit in the middle of the array moved every pin of the array by 0.75 um and the string's end to the array's top, so the macro's wires missed the pins, and the macro no longer matched its schematic. The patch now draws the unit in place of the right-hand dummy, so the array keeps its size and pins, and moves the macro's REF wire to the top end. The patched macro matches its schematic, and the cmrr testbench read 49.1 dB at tt with no mismatch.
+
 Records and plots
 -----------------
 

@@ -25,7 +25,7 @@ HV_P = [
 ]
 LV_P = [device("pmos", 2.0, 0.13, ["AB", "VDDL"], ["A"], gap=1.2, shift=-0.7)]
 
-# keep the VDDL well 5 um from the VDD well for the wells' and buried layers' spacings
+# start the VDD row 5 um after the 1.2 V row, for the wells' and buried layers' spacings
 lv_end = place(LV_N, 0.0)
 place(LV_P, 0.0)
 place(HV_N, lv_end + 1.6)

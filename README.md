@@ -114,7 +114,7 @@ The input pair is common-centroid (ABBA three times) and the mirror load is inte
 
 ### Run time
 
-The last `.ci/run`, on a clean clone with an empty HOME on 8 cores, took 22.5 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took about 21 minutes of it (980 s of testbenches, among them the powerdown testbench and the model bench at four corners and the OpenROAD flow of the trim logic, and 271 s for the six planted faults), each drawn block's sign-off about 10 s, and the build and tests under a minute.
+The last `.ci/run`, on a clean clone of commit 9e80409 with an empty HOME on 8 cores, took 19.0 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took about 16 minutes of it (689 s of testbenches on the extracted macro, among them the powerdown testbench, the model bench at four corners and the OpenROAD flow of the trim logic, and 254 s for the eight planted faults). trim_ladder's sign-off spent 100 s on its 120 mismatch runs, the macro's checks took about 20 s, and the build, the tests and the other blocks' sign-offs the rest.
 
 `make signoff` alone, on another clean clone with an empty HOME and before any `make test`, set up the Python environment, drew the blocks and ended in `SIGNOFF PASS` for signoff/lervane.toml.
 
