@@ -24,12 +24,13 @@ CL OUT 0 10p
 RL OUT 0 100k
 
 .control
-save v(out) i(vinj)
+save v(out) v(outa) v(xfe.vp) v(xfe.vn) i(vinj)
 
 * inject a voltage
 ac dec 40 1 1g
 let vv = v(out)
 let iv = i(vinj)
+let beta = mag((v(xfe.vn) - v(xfe.vp)) / v(out))
 
 * inject a current
 alter vinj ac = 0
@@ -44,6 +45,16 @@ let loop = -1/(1 - 1/denominator)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 wrdata loop_gain.dat loop_db loop_phase
+
+* refer the loop gain to the amplifier's own gain through the array's feedback factor
+* The factor is VN - VP over OUT in the voltage run. The gain-bandwidth is taken at 10 kHz, above
+* the dominant pole and below the second.
+let amplifier = mag(loop) / ac1.beta
+let open_loop_db = db(amplifier[0])
+meas ac amplifier_10k find amplifier at=10k
+let gbw_mhz = amplifier_10k * 10k / 1meg
+echo "open_loop_db = $&open_loop_db"
+echo "gbw_mhz = $&gbw_mhz"
 
 * read the margin at unity gain
 let loop_dc_db = loop_db[0]

@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import lervane, spice  # noqa: E402
+from model.amplifier import db, measured_amplifier_cmrr, speed_terms, wake_terms  # noqa: E402
+from model.trim import SAMPLES, SEED  # noqa: E402
 
 import open_loop  # noqa: E402
 
@@ -46,8 +48,12 @@ def run():
     # wake the transistor front end from power-down
     wake = spice.run_deck("wake", {"header": header, "netlist": netlist, "root": ROOT}, folder)
 
+    # run the amplifier's open loop for its GBW and large steps of the front end for its slew rate
+    gbw = spice.run_deck("gbw", {"header": header, "netlist": netlist}, folder)
+    slew = spice.run_deck("slew", {"header": header, "netlist": netlist, "root": ROOT}, folder)
+
     # evaluate the model beside it
-    print(f"model: {lervane.SAMPLES} mismatch samples at {corner}, seed {lervane.SEED}", file=sys.stderr)
+    print(f"model: {SAMPLES} mismatch samples at {corner}, seed {SEED}", file=sys.stderr)
     results = lervane.evaluate(fit)
     results["transistor_gain_error_pct"] = transistor["gain_error_pct"]
     results["transistor_noise_nv_rthz"] = transistor["input_nv_rthz"]
@@ -57,8 +63,8 @@ def run():
 
     # print the amplifier's measured gains beside the equations
     amplifier = figures["amplifier"]
-    results["transistor_ad1_db"] = float(lervane.db(amplifier["ad1"]))
-    results["transistor_amp_cmrr_db"] = float(lervane.db(lervane.measured_amplifier_cmrr(amplifier)))
+    results["transistor_ad1_db"] = float(db(amplifier["ad1"]))
+    results["transistor_amp_cmrr_db"] = float(db(measured_amplifier_cmrr(amplifier)))
     results.update(
         gm1_us=fit["gm1"] * 1e6,
         gm3_us=fit["gm3"] * 1e6,
@@ -82,10 +88,11 @@ def run():
         vth1_v=fit["vth1"],
         vth5_v=fit["vth5"],
         latch_centre_mv=fit["latch_centre"] * 1e3,
+        stage_current_ua=fit["stage_current"] * 1e6,
     )
 
     # print the wake-up terms beside the transistor wake-up
-    terms = lervane.wake_terms(fit, parts)
+    terms = wake_terms(fit, parts)
     results.update(
         model_wake_us=terms["wake"] * 1e6,
         transistor_wake_us=wake["wake_us"],
@@ -93,13 +100,18 @@ def run():
         slew_us=terms["slew"] * 1e6,
         settle_us=terms["settle"] * 1e6,
     )
+
+    # print the gain-bandwidth and slew rate beside the transistors
+    results.update(lervane.speed_against_transistors(speed_terms(fit, parts), gbw, slew))
+
     bad = [name for name, value in results.items() if not math.isfinite(value)]
     if bad:
         raise spice.DeckError(f"not a number: {', '.join(bad)}")
 
     # keep the fit for the records
     document = {"corner": corner, "header": str(header), "netlist": str(netlist), "fit": fit,
-                "figures": {**figures, "closed_loop": transistor, "loop_gain": loop, "cmrr": rejection, "wake": wake},
+                "figures": {**figures, "closed_loop": transistor, "loop_gain": loop, "cmrr": rejection, "wake": wake,
+                            "gbw": gbw, "slew": slew},
                 "wake_parts": parts, "results": results}
     (folder / "fit.json").write_text(json.dumps(document, indent=2) + "\n")
 

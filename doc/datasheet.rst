@@ -99,7 +99,157 @@ The simulated corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V
 Electrical characteristics
 --------------------------
 
-Every row of the specification is listed below with its limit, the worst figure over the corners (and mismatch samples, where a row has them) and the corner where it occurred. Unless stated otherwise, a figure comes from the whole sign-off run, ``signoff run signoff/lervane.toml``, of the last CI run recorded in the README, and the Source column says what was simulated: the nine cells from their extracted layouts, the Python model (model/lervane.py), the RTL, or the drawn layouts.
+The table gives each figure as its lowest (min), its tt value (typ) and its highest (max) over the four corners, from the whole sign-off run of the last CI run recorded in the README, on the macro's flat extraction with no mismatch unless a row says otherwise. The rows with a limit are the project's own and hold at every corner (signoff/lervane.toml gives each one's reason). The Testbench column names the run. A step of 0.96 V at OUT is 60 mV of Vd. At this size the output does not slew, so the slew rows follow the closed-loop bandwidth, and the model bench compares the slew rate of Cc and of the load on a larger step (see the model rows below). The supply rows ripple the macro's VDD pin alone, with the bridge, VMID and the ladder references on quiet supplies. If your system takes the references or the bridge's excitation from VDD, that ripple reaches REF or the inputs as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 11 9 9 9 10 16
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Testbench
+   * - Supply rejection from VDD at 10 Hz, input-referred
+     - at least 70
+     - 81.3
+     - 90.3
+     - 95.2
+     - dB
+     - psrr
+   * - Supply rejection from VDD at 100 kHz, input-referred
+     - at least 30
+     - 36.1
+     - 38.3
+     - 40.9
+     - dB
+     - psrr
+   * - CMRR at 100 kHz, bridge return driven, worst of 12 samples
+     - at least 60
+     - 67.9
+     - 68.4
+     - 68.7
+     - dB
+     - cmrr_ac
+   * - Slew rate of a 0.96 V step, 20 to 80 %, rising
+     - at least 1
+     - 1.30
+     - 1.80
+     - 2.60
+     - V/us
+     - step
+   * - Slew rate of a 0.96 V step, 20 to 80 %, falling
+     - at least 1
+     - 1.26
+     - 1.73
+     - 2.45
+     - V/us
+     - step
+   * - Settling of that step to 0.1 %, rising
+     - at most 5
+     - 1.14
+     - 1.47
+     - 2.25
+     - us
+     - step
+   * - Settling of that step to 0.1 %, falling
+     - at most 5
+     - 1.17
+     - 1.49
+     - 2.27
+     - us
+     - step
+   * - Overshoot of that step, worse edge
+     - at most 2
+     - 0.00
+     - 0.00
+     - 0.62
+     - %
+     - step
+   * - Output swing within 1 % of the ideal line, above VSS
+     - at most 100
+     - 1.2
+     - 1.5
+     - 1.7
+     - mV
+     - swing
+   * - Output swing within 1 % of the ideal line, below VDD
+     - at most 100
+     - 11.3
+     - 15.3
+     - 18.9
+     - mV
+     - swing
+   * - Overload recovery from +-150 mV to within 1 mV at OUT, worse polarity
+     - at most 10
+     - 2.36
+     - 2.76
+     - 3.64
+     - us
+     - overload
+   * - Open-loop DC gain, loaded as in the front end
+     - none
+     - 90.2
+     - 91.5
+     - 92.7
+     - dB
+     - loop_gain
+   * - Gain-bandwidth, open-loop gain times frequency at 10 kHz
+     - none
+     - 6.79
+     - 8.81
+     - 11.9
+     - MHz
+     - loop_gain
+   * - Input-referred noise density at 1 Hz
+     - none
+     - 1,519
+     - 1,817
+     - 2,098
+     - nV/rtHz
+     - noise
+   * - Input-referred noise density at 10 Hz
+     - none
+     - 430
+     - 515
+     - 594
+     - nV/rtHz
+     - noise
+   * - Input-referred noise density at 1 kHz
+     - none
+     - 51.4
+     - 61.8
+     - 71.4
+     - nV/rtHz
+     - noise
+   * - Input-referred noise density at 10 kHz (stretch row)
+     - at most 55
+     - 38.5
+     - 46.4
+     - 53.6
+     - nV/rtHz
+     - noise
+   * - Input-referred noise, 0.1 to 10 Hz, rms
+     - none
+     - 3.29
+     - 3.93
+     - 4.54
+     - uV
+     - noise
+   * - Input-referred noise, 0.1 to 10 Hz, peak-to-peak (6.6 times the rms)
+     - none
+     - 21.7
+     - 26.0
+     - 30.0
+     - uV
+     - noise
+
+Sign-off rows
+-------------
+
+Every row of the specification is listed below with its limit, the worst figure over the corners (and mismatch samples, where a row has them) and the corner where it occurred. Unless stated otherwise, a figure comes from the whole sign-off run, ``signoff run signoff/lervane.toml``, of the last CI run recorded in the README, and the Source column says what was simulated: the assembled macro from its flat extraction, the Python model (model/), the RTL, or the drawn layouts.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +363,18 @@ Every row of the specification is listed below with its limit, the worst figure 
      - ff_cold
      - model, devices' operating points
      - model
+   * - Model amplifier gain-bandwidth gm1 / (2 pi Cc) against the gbw deck (own row)
+     - -10 to +20 %
+     - -5.7 to +15.1 %
+     - every corner
+     - model, devices' operating points
+     - model
+   * - Model slew rate min(I_tail / Cc, I_stage / C_out) against the slew deck's slower edge (own row)
+     - 0 to +35 %
+     - +7.2 to +29.1 %
+     - every corner
+     - model, devices' operating points
+     - model
    * - Model trim yield, 1,000 samples within 1.5 mV (stretch)
      - at least 99 %
      - 100 %
@@ -304,7 +466,17 @@ The curves are made by ``make plots`` (doc/plots.py), which runs the named testb
 .. figure:: noise.png
    :alt: Input-referred noise against frequency at tt and ss_hot
 
-   Input-referred noise density against Vd, from .noise at code 32 referred by the closed-loop gain at each frequency. It is 46.4 nV/rtHz at 10 kHz at tt and 53.6 nV/rtHz at ss_hot. Testbench noise at tt and ss_hot.
+   Input-referred noise density against Vd from 0.1 Hz to 1 MHz, from .noise at code 32 referred by the closed-loop gain at each frequency. It is 46.4 nV/rtHz at 10 kHz at tt and 53.6 nV/rtHz at ss_hot, and from 0.1 to 10 Hz (shaded) it integrates to 3.93 uV rms (26 uV peak-to-peak) at tt and 4.54 uV rms (30 uV) at ss_hot. Testbench noise at tt and ss_hot.
+
+.. figure:: rejection.png
+   :alt: Supply and common-mode rejection against frequency at tt and ss_hot
+
+   Input-referred rejection of ripple on VDD, and common-mode rejection with the bridge's return driven, with no mismatch. Supply rejection is 90.3 dB at 10 Hz and 38.3 dB at 100 kHz at tt, and falls with the loop gain above a few hundred hertz. With no mismatch the common-mode rejection is 92.4 dB at 100 kHz at tt; with mismatch the worst of 12 samples is 67.9 dB (ss_hot), because the array's ratio error sets it. Testbenches psrr and cmrr_ac at tt and ss_hot.
+
+.. figure:: step.png
+   :alt: A 0.96 V output step, rising and falling, at the four corners
+
+   OUT for a Vd step from -30 to +30 mV and back, into 10 pF || 100 kOhm. Both edges settle to 0.1 % within 2.27 us (ss_hot) and overshoot by 0.62 % at most (ff_cold). Testbench step at every corner.
 
 The plots run without mismatch, so the trim plot shows the search, not a spread.
 
@@ -341,7 +513,7 @@ The headroom of the input pair is wider. By hand it runs from Vgs(M1) + Vov(M5),
 Noise
 -----
 
-The noise row is an estimate from ngspice's .noise analysis on the operating point at code 32, with the trim idle and the latch and logic not clocking. ngspice has no periodic noise analysis and its devices are silent in transient, so what the clocked trim circuit adds is not in the figure. In normal operation the latch and the logic are idle after DONE. The input-referred density at 10 kHz is 46.4 nV/rtHz at tt and 53.6 nV/rtHz at ss_hot, against the stretch limit of 55 nV/rtHz. The passives (the bridge's 1 kOhm a side and R1 and R2 referred to the input) are 83 % of the noise power at ss_hot (48.8 nV/rtHz), and the amplifier is the rest. The amplifier's flicker noise is the larger part below about 1 kHz. doc/records.rst has the spectrum from 10 Hz to 1 MHz, from the model and from .noise on the transistors.
+The noise row is an estimate from ngspice's .noise analysis on the operating point at code 32, with the trim idle and the latch and logic not clocking. ngspice has no periodic noise analysis and its devices are silent in transient, so what the clocked trim circuit adds is not in the figure. In normal operation the latch and the logic are idle after DONE. The input-referred density at 10 kHz is 46.4 nV/rtHz at tt and 53.6 nV/rtHz at ss_hot, against the stretch limit of 55 nV/rtHz. The passives (the bridge's 1 kOhm a side and R1 and R2 referred to the input) are 83 % of the noise power at ss_hot (48.8 nV/rtHz), and the amplifier is the rest. The amplifier's flicker noise is the larger part below about 1 kHz. From 0.1 to 10 Hz, the band of a slowly read bridge, the input noise integrates to 3.29 to 4.54 uV rms over the corners, 22 to 30 uV peak-to-peak as 6.6 times the rms. The figure comes from .noise, integrated over 20 points a decade, because ngspice's transient noise cannot be seeded. doc/records.rst has the spectrum from 10 Hz to 1 MHz from the model and from .noise on the transistors, made before the assembly.
 
 Power-down
 ----------

@@ -211,6 +211,12 @@ Rows before and after the assembly
 
    The rows that read the same to the digits given are set by the resistor ratio, the bias currents and the second stage, which the wiring's 3.19 pF hardly touches. In the macro's extraction (``signoff extract signoff/front_end.toml front_end``) the wiring capacitance on VN and VP is 132 fF and 134 fF, the blocks' own wiring included, against the 1.44 pF of the pair's gates, and 177 fF on OUT against its 10 pF load.
 
+Characterisation
+----------------
+
+The open-loop gain read 14 dB high from one injection
+   The loop_gain testbench first took the amplifier's open-loop gain as OUTA over VP - VN in the voltage run of Tian's method, and read 105.6 dB at tt against 66.9 dB of loop gain and a feedback factor of 0.0588 (-24.6 dB). That run's return ratio counts the second stage's output resistance against the load and the array, which made OUTA over OUT 5.1 times the loop gain. The testbench now divides the loop gain of both runs by the feedback factor, VN - VP over OUT, and reads 91.5 dB at tt.
+
 Planted faults
 --------------
 
@@ -231,6 +237,9 @@ A strobe line beside the amplifier's inputs slipped past the whole-circuit rows
 
 The reference-string fault broke the macro's wiring
    The first sign-off of the assembled macro caught the sixteenth-unit fault with a CMRR of 7.6 dB, not 49 dB. The extra unit in the middle of the array moved every pin of the array by 0.75 um and the string's end to the array's top, so the macro's wires missed the pins, and the macro no longer matched its schematic. The patch now draws the unit in place of the right-hand dummy, so the array keeps its size and pins, and moves the macro's REF wire to the top end. The patched macro matches its schematic, and the cmrr testbench read 49.1 dB at tt with no mismatch.
+
+A shorted nulling resistor slipped past the phase-margin and settling rows
+   With Rz shorted in the second stage's schematic and drawing, the zero moves into the right half-plane, but the phase margin stayed at 56.4 deg at ff_cold (limit 55) and the 0.96 V step settled within 1.82 to 2.03 us over the corners (limit 5 us). The step's overshoot rose from 0.62 % at most to 1.7 to 10.7 %, so the step_overshoot row holds the loop's damping at 2 %, and the fault (tests/faults/rz_shorted.patch) is aimed at it.
 
 Records and plots
 -----------------

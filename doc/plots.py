@@ -33,10 +33,18 @@ RUNS = [
     ("noise", "tt"),
     ("noise", "ss_hot"),
     ("powerdown", "tt"),
+    ("psrr", "tt"),
+    ("psrr", "ss_hot"),
+    ("cmrr_ac", "tt"),
+    ("cmrr_ac", "ss_hot"),
+    *[("step", corner) for corner in CORNERS],
 ]
 
 # Columns that each bench's wrdata line writes
-COLUMNS = {"closed_loop": 2, "loop_gain": 4, "linearity": 6, "noise": 2, "trim": 10, "powerdown": 4}
+COLUMNS = {"closed_loop": 2, "loop_gain": 4, "linearity": 6, "noise": 2, "trim": 10, "powerdown": 4, "psrr": 2, "cmrr_ac": 2, "step": 4}
+
+# Peak-to-peak over rms of Gaussian noise, the bound that 99.9 % of the time stays inside
+PEAK_TO_PEAK = 6.6
 
 # OUT settles within 0.1 % of its value 18 us to 22 us after PD falls, as the powerdown bench measures it
 SETTLE_BAND = 1e-3
@@ -138,6 +146,27 @@ def wake_time(time, out, pd):
     if last >= edge + SETTLED_WINDOW[0]:
         raise PlotError(f"OUT is still outside {SETTLE_BAND:.1%} of its settled value {(last - edge) * 1e6:.1f} us after PD falls")
     return edge, settled, last - edge
+
+
+def band_rms(frequency, density, low, high):
+    """rms of a noise density over low to high, by trapezoids on its own points; both ends must be points."""
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2 or not np.isclose(frequency[inside][0], low) or not np.isclose(frequency[inside][-1], high):
+        raise PlotError(f"the spectrum has no points at both {low:g} Hz and {high:g} Hz")
+    return float(np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
+
+
+def step_edges(time, drive):
+    """Times at which the drive rises and then falls through zero, interpolated."""
+    rising = np.nonzero((drive[:-1] < 0) & (drive[1:] >= 0))[0]
+    falling = np.nonzero((drive[:-1] >= 0) & (drive[1:] < 0))[0]
+    if rising.size == 0 or falling.size == 0 or falling[0] < rising[0]:
+        raise PlotError("the step's drive does not rise and then fall through zero")
+
+    def cross(i):
+        return float(time[i] + (0 - drive[i]) * (time[i + 1] - time[i]) / (drive[i + 1] - drive[i]))
+
+    return cross(rising[0]), cross(falling[0])
 
 
 def save(figure, name, text):
@@ -271,21 +300,73 @@ def noise_plot():
         data = read_data("noise", corner)
         frequency, density = data[:, 0], data[:, 1]
         at_10k = 10 ** value_at(frequency, np.log10(density), 1e4)
-        figures[corner] = at_10k
-        axes.loglog(frequency, density, label=f"{corner}, {at_10k:.1f} nV/rtHz at 10 kHz")
+        rms_uv = band_rms(frequency, density * 1e-3, 0.1, 10.0)
+        figures[corner] = (at_10k, rms_uv)
+        label = f"{corner}, {at_10k:.1f} nV/rtHz at 10 kHz, {rms_uv:.2f} uV rms ({PEAK_TO_PEAK * rms_uv:.0f} uV p-p) 0.1 to 10 Hz"
+        axes.loglog(frequency, density, label=label)
         axes.plot([1e4], [at_10k], "o", markersize=4, color=axes.lines[-1].get_color())
-        print(f"plots: noise at {corner}: {at_10k:.2f} nV/rtHz at 10 kHz, {density[0]:.0f} nV/rtHz at {frequency[0]:.0f} Hz")
+        print(f"plots: noise at {corner}: {at_10k:.2f} nV/rtHz at 10 kHz, {density[0]:.0f} nV/rtHz at {frequency[0]:g} Hz, "
+              f"{rms_uv:.3f} uV rms from 0.1 to 10 Hz")
 
-    axes.set_ylim(20, 1000)
-    axes.set_yticks([20, 30, 50, 100, 200, 300, 500, 1000])
+    axes.axvspan(0.1, 10.0, color="0.93")
+    axes.set_ylim(20, 20000)
     axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input-referred noise (nV/rtHz)")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, loc="upper right")
-    axes.set_title("Input-referred noise against Vd", fontsize=10)
+    axes.legend(fontsize=7, loc="upper right")
+    axes.set_title("Input-referred noise against Vd, 0.1 to 10 Hz shaded", fontsize=10)
     save(figure, "noise.png", "Bench noise at tt and ss_hot, on the extracted macro, output noise over the closed-loop gain at each frequency")
+    return figures
+
+
+def step_plot():
+    figure, (rise, fall) = plt.subplots(1, 2, figsize=(6.4, 3.6), sharey=True)
+    figures = {}
+    for corner in CORNERS:
+        data = read_data("step", corner)
+        time, out, drive = data[:, 0], data[:, 1], data[:, 3]
+        edge_rise, edge_fall = step_edges(time, drive)
+        start = window_mean(time, out, edge_rise - 0.5e-6, edge_rise)
+        high = window_mean(time, out, edge_fall - 2e-6, edge_fall)
+        figures[corner] = high - start
+        for axes, edge in ((rise, edge_rise), (fall, edge_fall)):
+            shown = (time >= edge - 0.5e-6) & (time <= edge + 4e-6)
+            axes.plot((time[shown] - edge) * 1e6, out[shown] - start, linewidth=0.9, label=corner)
+        print(f"plots: step at {corner}: OUT steps by {(high - start) * 1e3:.1f} mV")
+
+    rise.set_title("Rising, Vd -30 to +30 mV", fontsize=9)
+    fall.set_title("Falling, Vd +30 to -30 mV", fontsize=9)
+    rise.set_ylabel("OUT from its starting level (V)")
+    for axes in (rise, fall):
+        axes.set_xlabel("Time from the input edge (us)")
+        axes.grid(True, linewidth=0.3)
+    fall.legend(fontsize=8, loc="center right")
+    figure.suptitle("Large step of 0.96 V at OUT, 10 pF || 100 kOhm", fontsize=10)
+    save(figure, "step.png", "Bench step at tt, ss_hot, ss_cold and ff_cold, on the extracted macro")
+    return figures
+
+
+def rejection_plot():
+    figure, axes = plt.subplots(figsize=(6.4, 4))
+    figures = {}
+    for bench, name, style in (("psrr", "supply (VDD)", "-"), ("cmrr_ac", "common mode", "--")):
+        for corner in ["tt", "ss_hot"]:
+            data = read_data(bench, corner)
+            frequency, rejection = data[:, 0], data[:, 1]
+            at_10 = value_at(frequency, rejection, 10.0)
+            at_100k = value_at(frequency, rejection, 1e5)
+            figures[(bench, corner)] = (at_10, at_100k)
+            axes.semilogx(frequency, rejection, style, label=f"{name}, {corner}, {at_100k:.1f} dB at 100 kHz")
+            print(f"plots: {bench} at {corner}: {at_10:.1f} dB at 10 Hz, {at_100k:.1f} dB at 100 kHz")
+
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Rejection, input-referred (dB)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    axes.set_title("Supply and common-mode rejection, no mismatch", fontsize=10)
+    save(figure, "rejection.png", "Benches psrr and cmrr_ac at tt and ss_hot, on the extracted macro, no mismatch")
     return figures
 
 
@@ -346,10 +427,12 @@ def main():
         trim_plot()
         noise_plot()
         wake_up_plot()
+        rejection_plot()
+        step_plot()
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    print(f"plots: {len(RUNS)} runs and 6 curves in {time.monotonic() - start:.0f} s")
+    print(f"plots: {len(RUNS)} runs and 8 curves in {time.monotonic() - start:.0f} s")
     return 0
 
 

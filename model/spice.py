@@ -26,7 +26,7 @@ EXPECTED = {
     ),
     "devices": (
         "gm1", "gm3", "gm6", "gds2", "gds4", "gds5", "gds6", "gds7", "gmb1", "gds1", "gds3", "dgm12", "dgmb12",
-        "dgds12", "dgm34", "vth1_v", "vth5_v", "id1_ua", "id5_ua", "id6_ua",
+        "dgds12", "dgm34", "vth1_v", "vth5_v", "id1_ua", "id5_ua", "id6_ua", "id7_ua",
     ),
     "array": ("r1a", "r1b", "r2a", "r2b"),
     "trim_parts": ("code32_v", "switch_ron", "ladder_rout", "code32_half_v", "code0_v", "code63_v"),
@@ -35,6 +35,8 @@ EXPECTED = {
     "loop_gain": ("loop_dc_db", "phase_margin_deg"),
     "cmrr": ("cmrr_db",),
     "wake": ("out_asleep_v", "out_settled_v", "wake_us"),
+    "gbw": ("gbw_mhz", "rolloff_db"),
+    "slew": ("slew_rise_v_per_us", "slew_fall_v_per_us"),
 }
 
 # each amplifier device that the devices deck copies: (cell, instance)

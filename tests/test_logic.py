@@ -13,14 +13,6 @@ SEARCH = ROOT / "rtl" / "trim_sar.sv"
 BUILD_PARTS = ["Makefile", "rtl/trim_sar.sv", "rtl/trim_cosim.sv", "benches/trim_logic.sp"]
 
 
-@pytest.fixture
-def say(capsys):
-    def show(text):
-        with capsys.disabled():
-            print(text, flush=True)
-
-    return show
-
 
 def need_tools(*names):
     for name in names:

@@ -185,3 +185,54 @@ def test_powerdown_data_has_four_columns(tmp_path, monkeypatch):
     (folder / "powerdown.dat").write_text(" 0 0.17\n 1e-6 1.0\n")
     with pytest.raises(plots.PlotError, match="columns"):
         plots.read_data("powerdown", "tt")
+
+
+def test_band_rms_of_white_noise():
+    print("10 nV/rtHz white from 0.1 to 10 Hz on a log grid is 10 nV x sqrt(9.9)")
+    frequency = np.logspace(-1, 1, 41)
+    rms = plots.band_rms(frequency, np.full(41, 10.0), 0.1, 10.0)
+    assert rms == pytest.approx(10.0 * np.sqrt(9.9), rel=1e-9)
+
+
+def test_band_rms_of_flicker_noise():
+    print("a density of 1/sqrt(f) integrates to ln(100) in power from 0.1 to 10 Hz")
+    frequency = np.logspace(-1, 1, 401)
+    rms = plots.band_rms(frequency, 1 / np.sqrt(frequency), 0.1, 10.0)
+    assert rms == pytest.approx(np.sqrt(np.log(100)), rel=1e-3)
+
+
+def test_band_rms_keeps_to_its_band():
+    frequency = np.logspace(-2, 2, 81)
+    density = np.where(frequency < 0.1, 1e6, 1.0)
+    print("a huge density below 0.1 Hz must not count")
+    assert plots.band_rms(frequency, density, 0.1, 10.0) == pytest.approx(np.sqrt(9.9), rel=1e-6)
+
+
+def test_band_rms_needs_both_ends():
+    print("a spectrum that starts at 1 Hz cannot give the 0.1 to 10 Hz rms")
+    frequency = np.logspace(0, 2, 21)
+    with pytest.raises(plots.PlotError):
+        plots.band_rms(frequency, np.ones(21), 0.1, 10.0)
+
+
+def test_step_edges_of_a_square_drive():
+    print("a drive from -15 to +15 mV at 1 us and back at 11 us")
+    time = np.linspace(0, 20e-6, 2001)
+    drive = np.where((time > 1e-6) & (time < 11e-6), 0.015, -0.015)
+    rise, fall = plots.step_edges(time, drive)
+    assert rise == pytest.approx(1e-6, abs=1e-8)
+    assert fall == pytest.approx(11e-6, abs=1e-8)
+
+
+def test_step_edges_refuse_a_drive_that_falls_first():
+    time = np.linspace(0, 20e-6, 2001)
+    drive = np.where((time > 1e-6) & (time < 11e-6), -0.015, 0.015)
+    print("a drive that falls before it rises")
+    with pytest.raises(plots.PlotError):
+        plots.step_edges(time, drive)
+
+
+def test_step_edges_refuse_a_flat_drive():
+    time = np.linspace(0, 20e-6, 201)
+    with pytest.raises(plots.PlotError):
+        plots.step_edges(time, np.full(201, 0.015))

@@ -75,11 +75,13 @@ let vth5_v = @n.xm5.nsg13_hv_nmos[vth]
 let id1_ua = @n.xm1.nsg13_hv_nmos[ids]*1e6
 let id5_ua = @n.xm5.nsg13_hv_nmos[ids]*1e6
 let id6_ua = abs(@n.xm6.nsg13_hv_pmos[ids])*1e6
+let id7_ua = @n.xm7.nsg13_hv_nmos[ids]*1e6
 echo "vth1_v = $&vth1_v"
 echo "vth5_v = $&vth5_v"
 echo "id1_ua = $&id1_ua"
 echo "id5_ua = $&id5_ua"
 echo "id6_ua = $&id6_ua"
+echo "id7_ua = $&id7_ua"
 .endc
 
 .end

@@ -51,7 +51,7 @@ The gain is taken against the bridge's open-circuit differential voltage Vd, so 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs. Every testbench of a row is simulated on the flat extraction of the assembled macro, with the wires between the blocks as drawn. The loop_gain and cm_window testbenches cut the loop at OUT in that netlist (benches/open_loop.py moves the drains of M6 and M7 and the plate of Cc to a port of their own), because OUT is one net inside the macro. The Python model (model/lervane.py) is fitted at each corner to runs of the extracted blocks, and compared with runs of the extracted macro. The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
+Every figure below comes from the whole `signoff run signoff/lervane.toml` that CI runs. Every testbench of a row is simulated on the flat extraction of the assembled macro, with the wires between the blocks as drawn. The loop_gain and cm_window testbenches cut the loop at OUT in that netlist (benches/open_loop.py moves the drains of M6 and M7 and the plate of Cc to a port of their own), because OUT is one net inside the macro. The Python model (model/amplifier.py for the amplifier's equations, model/trim.py for the trim and mismatch, model/lervane.py for the fit and the records) is fitted at each corner to runs of the extracted blocks, and compared with runs of the extracted macro. The worst value over the corners and mismatch samples of each row is given, with the corner where it occurred. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the passives at their matching extremes.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -77,6 +77,17 @@ Every figure below comes from the whole `signoff run signoff/lervane.toml` that 
 | Model DC loop gain against the loop_gain testbench (own row) | within 0.5 dB | 0.004 dB | ss_hot | model, devices' operating points |
 | Model front-end CMRR against the cmrr testbench, no mismatch (own row) | -3 to +0.5 dB | -0.55 to -0.16 dB | every corner | model, devices' operating points |
 | Model amplifier CMRR against the amplifier deck, no mismatch (own row) | within 1 dB | +0.19 dB | ff_cold | model, devices' operating points |
+| Model gain-bandwidth gm1 / (2 pi Cc) against the amplifier's (own row) | -10 to +20 % | -5.7 to +15.1 % | every corner | model, devices' operating points |
+| Model slew rate against the slower transistor edge (own row) | 0 to +35 % | +7.2 to +29.1 % | every corner | model, devices' operating points |
+| Supply rejection from VDD at 10 Hz, input-referred (own row) | at least 70 dB | 81.3 dB | ss_cold | extracted |
+| Supply rejection from VDD at 100 kHz, input-referred (own row) | at least 30 dB | 36.1 dB | ss_hot | extracted |
+| CMRR at 100 kHz, bridge return driven, worst of 12 samples (own row) | at least 60 dB | 67.9 dB | ss_hot | extracted |
+| Slew rate of a 0.96 V step, 20 to 80 %, rising and falling (own rows) | at least 1 V/us | 1.26 V/us | ss_hot, falling | extracted |
+| Settling of that step to 0.1 %, rising and falling (own rows) | at most 5 us | 2.27 us | ss_hot, falling | extracted |
+| Overshoot of that step (own row) | at most 2 % | 0.62 % | ff_cold | extracted |
+| Output swing within 1 % of the ideal line, low (own row) | at most 0.1 V | 1.7 mV | ff_cold | extracted |
+| Output swing within 1 % of the ideal line, below VDD (own row) | at most 0.1 V | 18.9 mV | ss_hot | extracted |
+| Overload recovery from +-150 mV to 1 mV at OUT (own row) | at most 10 us | 3.64 us | ss_hot | extracted |
 | Trim logic route and DRC violations | 0 | 0 | | OpenROAD flow, flow/run.sh |
 | Trim logic setup slack, 1 MHz, 5 % derate | at least 0 ns | 498.478 ns | slow | OpenROAD flow, routed |
 | Trim logic hold slack, 1 MHz, 5 % derate | at least 0 ns | 0.116 ns | fast | OpenROAD flow, routed |
@@ -90,7 +101,7 @@ The input common-mode window is found from the DC loop gain inside the macro, wi
 
 Every trim and function run starts about 10 mV off, because the testbenches centre the ladder references 160 mV above VMID (trim) or below it (function). The search then has to move about 20 codes. The function run at tt ended on code 52, against 32 at the start. The offset before trim is the amplifier's own, with that known shift taken out. The macro is extracted as one flat netlist, so each seed draws its mismatch onto other devices than it did with the blocks extracted one by one, as extraction and the power-down devices did before (doc/design_notes.rst). With the same seeds the worst trimmed offset moved from 0.513 to 0.314 mV, the worst offset before trim from 0.877 to 1.36 mV, and the worst CMRR from 67.7 to 68.9 dB.
 
-The model bench copies each device of the amplifier at its operating point and reads gm and gds from it. From these it computes Ad1 = gm1 (ro2 || ro4), the second stage's gain and the loop gain, solves the amplifier's common-mode gain from the currents at the tail, MIRROR and OUT1 with each device at its own operating point, and runs the loop_gain and cmrr testbenches and the amplifier deck's common-mode step beside them. It also prints the wake-up time from power-down as the sum of three equations (bias charging, slew and settling) beside a short transistor deck, and reads 0.72 to 1.06 us above the transistors' 1.67 to 2.99 us over the corners (doc/datasheet.rst, Power-down). The rows marked "own row" are the project's own, and their limits and tolerances are argued in signoff/lervane.toml. The latch's centre is fitted at each corner from a nominal ramp, and the latch sigma is the tt figure above. Eight planted faults are caught: a swapped decision polarity in the logic, a missing tie strip in the pair's layout, a long input leg, a sixteenth unit in the reference string, a power-down pull-up on the output in place of M6's gate, OUT's line in the macro run 0.22 um beside VMID's, and models that double gm1 or gm3.
+The model bench copies each device of the amplifier at its operating point and reads gm and gds from it. From these it computes Ad1 = gm1 (ro2 || ro4), the second stage's gain and the loop gain, solves the amplifier's common-mode gain from the currents at the tail, MIRROR and OUT1 with each device at its own operating point, and runs the loop_gain and cmrr testbenches and the amplifier deck's common-mode step beside them. It also prints the wake-up time from power-down as the sum of three equations (bias charging, slew and settling) beside a short transistor deck, and reads 0.72 to 1.06 us above the transistors' 1.67 to 2.99 us over the corners (doc/datasheet.rst, Power-down). It also puts the gain-bandwidth gm1 / (2 pi Cc) and the slew rate min(I_tail / Cc, I_stage / C_out) beside short transistor decks (benches/model/gbw.sp and slew.sp), within -5.7 to +15.1 % and +7.2 to +29.1 % over the corners. The rows marked "own row" are the project's own, and their limits and tolerances are argued in signoff/lervane.toml. The latch's centre is fitted at each corner from a nominal ramp, and the latch sigma is the tt figure above. Nine planted faults are caught: a swapped decision polarity in the logic, a missing tie strip in the pair's layout, a long input leg, a sixteenth unit in the reference string, a power-down pull-up on the output in place of M6's gate, OUT's line in the macro run 0.22 um beside VMID's, the second stage's nulling resistor shorted (caught by the step's overshoot, 1.7 to 10.7 % over the corners, while the phase margin still meets its 55 deg), and models that double gm1 or gm3.
 
 The datasheet, doc/datasheet.rst, gives every row with the run that made it, the pins, how to trim, the power-down mode and the main curves.
 
@@ -147,7 +158,7 @@ make test
 | cells/ | One SPICE subcircuit a block, and `front_end.sp`, which joins them. Every cell is hand-written except `feedback_array.sp`, which `feedback_array.py` types out |
 | benches/ | Plain ngspice testbenches, one a figure group, their shared fixtures, the script that cuts the macro's loop at OUT for the loop_gain and cm_window testbenches (open_loop.py), and the model bench with its fit decks (benches/model/) |
 | rtl/ | The trim search and its d_cosim wrapper in SystemVerilog |
-| model/ | The Python model of gain error, CMRR, offset, trim residue and noise, and the runs that fit it |
+| model/ | The Python model: the amplifier's equations (gains, CMRR, gain-bandwidth, slew, noise, wake-up) in amplifier.py, the ladder, search and mismatch in trim.py, the fit, the comparison with the transistors and the record commands in lervane.py, and the runs that fit it in spice.py |
 | flow/ | The script, configuration and constraints that put the trim logic through the stock OpenROAD flow |
 | layout/ | The klayout.db script of each drawn block, the script that assembles them into the macro (front_end.py), a small module of the kit's layers and placement calls (kit.py), the two-row drawing shared by the latch and the level shifters (channel.py), and the script that renders doc/layout.png |
 | signoff/ | The sign-off configurations (lervane.toml for every row, front_end.toml for the macro, one for each drawn block), the locked limits and corners, and the pending list |
