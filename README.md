@@ -125,7 +125,7 @@ The input pair is common-centroid (ABBA three times) and the mirror load is inte
 
 ### Run time
 
-The last `.ci/run`, on a clean clone of commit 9e80409 with an empty HOME on 8 cores, took 19.0 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took about 16 minutes of it (689 s of testbenches on the extracted macro, among them the powerdown testbench, the model bench at four corners and the OpenROAD flow of the trim logic, and 254 s for the eight planted faults). trim_ladder's sign-off spent 100 s on its 120 mismatch runs, the macro's checks took about 20 s, and the build, the tests and the other blocks' sign-offs the rest.
+The last `.ci/run`, on a clean clone of commit 1a9d6a4 with an empty HOME on 8 cores, took 22.9 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took about 19 minutes of it (830 s of testbenches on the extracted macro, among them the powerdown testbench, the model bench at four corners, the characterisation testbenches and the OpenROAD flow of the trim logic, and 308 s for the nine planted faults). trim_ladder's sign-off spent 110 s on its 120 mismatch runs, the macro's checks took about 20 s, and the build, the tests and the other blocks' sign-offs the rest.
 
 `make signoff` alone, on another clean clone with an empty HOME and before any `make test`, set up the Python environment, drew the blocks and ended in `SIGNOFF PASS` for signoff/lervane.toml.
 
