@@ -89,9 +89,9 @@ def open_front_end(text):
         lines.append(line)
         if kind:
             moved.append(kind)
-    if moved == ["stage"]:
-        pass
-    elif "stage" in moved or not ({"pmos", "nmos"} <= set(moved) and moved.count("cc") == 1):
+    schematic = moved == ["stage"]
+    flat = "stage" not in moved and {"pmos", "nmos"} <= set(moved) and moved.count("cc") == 1
+    if not (schematic or flat):
         counts = {kind: moved.count(kind) for kind in ("stage", "pmos", "nmos", "cc")}
         raise NetlistError(f"the output stage was not found on OUT: moved {counts}")
     ports = header.split()[2:]
