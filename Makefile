@@ -5,7 +5,7 @@ RTL := rtl/trim_sar.sv rtl/trim_cosim.sv
 COSIM := $(BUILD)/trim_cosim.so
 VENV := $(BUILD)/venv
 CORNERS := tt ss_hot ss_cold ff_cold
-BLOCKS := bias_mirrors diff_pair second_stage feedback_array trim_ladder strongarm_latch input_short level_up level_down
+BLOCKS := bias_mirrors diff_pair second_stage feedback_array trim_ladder strongarm_latch input_short level_up level_down chopper_in chopper_load chop_clock
 LAYOUTS := $(BLOCKS:%=$(BUILD)/layout/%.gds)
 MACRO := $(BUILD)/layout/front_end.gds
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -33,8 +33,8 @@ layout: $(LAYOUTS) $(MACRO)
 
 $(MACRO): $(LAYOUTS)
 
-# the latch and the level shifters share the two-row drawing of layout/channel.py
-$(BUILD)/layout/strongarm_latch.gds $(BUILD)/layout/level_up.gds $(BUILD)/layout/level_down.gds: layout/channel.py
+# the latch, the level shifters and the chopper clock share the two-row drawing of layout/channel.py
+$(BUILD)/layout/strongarm_latch.gds $(BUILD)/layout/level_up.gds $(BUILD)/layout/level_down.gds $(BUILD)/layout/chop_clock.gds: layout/channel.py
 
 # The kit's PCell library writes preprocessed modules into the temporary folder under fixed
 # names, so two KLayout runs that share it can delete each other's files. Give each block its own.
@@ -44,15 +44,15 @@ $(BUILD)/layout/%.gds: layout/%.py layout/kit.py
 	TMPDIR=$(BUILD)/layout/$*.tmp LAYOUT_DIR=$(BUILD)/layout $(KLAYOUT) -r layout/$*.py
 	test -f $@
 
-# Write the front end's abstract from its GDS, read as drawn
+# Write the front end's abstract from its GDS, read as drawn, with every pin's direction and use
 # Magic runs in the macro's own temporary folder, which takes whatever it leaves behind.
 lef: $(BUILD)/layout/front_end.lef
 
-$(BUILD)/layout/front_end.lef: $(MACRO)
+$(BUILD)/layout/front_end.lef: $(MACRO) layout/front_end_lef.tcl
 	rm -f $@
 	mkdir -p $(BUILD)/layout/front_end.tmp
-	cd $(BUILD)/layout/front_end.tmp && printf 'gds readonly true\ngds read %s\nload front_end\nlef write %s -hide\nquit -noprompt\n' \
-		$(CURDIR)/$< $(CURDIR)/$@ | $(MAGIC) > lef.log 2>&1
+	cd $(BUILD)/layout/front_end.tmp && MACRO_GDS=$(CURDIR)/$< MACRO_LEF=$(CURDIR)/$@ \
+		$(MAGIC) $(CURDIR)/layout/front_end_lef.tcl > lef.log 2>&1 || { tail -n 5 lef.log; exit 1; }
 	grep -q '^MACRO front_end' $@
 
 # Draw the front end with each block named

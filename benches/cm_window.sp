@@ -12,7 +12,7 @@ RBN CM BRN 1k
 
 * cut the loop at OUT
 * benches/open_loop.py writes front_end_open, whose second stage drives OUTA.
-XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 OUTA front_end_open
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL 0 OUTA front_end_open
 VINJ OUT OUTA dc 0 ac 0
 IINJ 0 OUT dc 0 ac 0
 

@@ -9,8 +9,8 @@ XMB NBIAS NBIAS 0 0 sg13_hv_nmos w=20u l=3u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40
 VCM CM 0 {vdd/2}
 VIN VP CM dc 0 ac 1
 
-* build the pair
-XDUT VP VN OUT1 NBIAS VDD 0 diff_pair
+* build the pair as the load chopper holds it in phase 1, A the diode and B on OUT1
+XDUT VN VP MIRROR OUT1 MIRROR NBIAS VDD 0 diff_pair
 
 * load OUT1 with the second stage's driver and sink
 XM6 DRIVE OUT1 VDD VDD sg13_hv_pmos w=800u l=2u ng=32 as=159.5p ad=152p ps=862.8u pd=812.2u
@@ -26,14 +26,14 @@ CSERVO HOLD 0 1
 ESERVO VN CM HOLD 0 1
 
 .control
-save v(out1) v(vn) v(xdut.tail) v(xdut.mirror)
+save v(out1) v(vn) v(xdut.tail) v(mirror)
 
 * read the operating point
-* TAIL and MIRROR carry labels in the drawn block, so v(xdut.tail) and v(xdut.mirror) reach
-* them in the extracted netlist as well as in the schematic.
+* TAIL carries a label in the drawn block, so v(xdut.tail) reaches it in the extracted netlist
+* as well as in the schematic.
 op
 let tail_v = v(xdut.tail)
-let mirror_v = v(xdut.mirror)
+let mirror_v = v(mirror)
 let out1_v = v(out1)
 echo "tail_v = $&tail_v"
 echo "mirror_v = $&mirror_v"

@@ -3,13 +3,16 @@
 .include $ROOT/benches/trim_logic.sp
 
 * front end with a forced offset
-* VOS sits in series with the pair's VP gate, so the trim sees it through the noise gain of 17.3
+* VOS sits in series with M2's gate, after the input chopper, so the trim sees it through the noise gain of 17.3
 * and the output after release through 17.0, as it would an offset of the pair itself. Every other
 * line is that of cells/front_end.sp.
-.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
-VOS VPF VP dc {vos}
+.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL VSS
+VOS G2F G2 dc {vos}
 xbias IREF PDH VDD VSS bias_mirrors
-xpair VPF VN OUT1 IREF VDD VSS diff_pair
+xpair G1 G2F A B MG IREF VDD VSS diff_pair
+xchopin VP VN G1 G2 P1 P1B P2 P2B VDD VSS chopper_in
+xchopload A B MG OUT1 P1B P2B VDD VSS chopper_load
+xclock CKH CKL P1 P1B P2 P2B VDD VSS chop_clock
 xstage OUT1 OUT IREF PDL VDD VSS second_stage
 xarray BRP BRN VP VN OUT REF VSS feedback_array
 xladder DH5 DH4 DH3 DH2 DH1 DH0 DL5 DL4 DL3 DL2 DL1 DL0 HH HL VREFH VREFL REF VDD VSS trim_ladder
@@ -26,10 +29,11 @@ xuph HALF HH HL VDDL VDD VSS level_up
 xupt TRIM TRIMH TRIML VDDL VDD VSS level_up
 xups STROBE STROBEH STROBEL VDDL VDD VSS level_up
 xupp PD PDH PDL VDDL VDD VSS level_up
+xupc CHOPCLK CKH CKL VDDL VDD VSS level_up
 .ends front_end
 
 * balanced bridge, ladder centred on VMID, start at 11 us
-.param t_start=11u t_signal=1 vd_signal=0 t_hold=1 vd_zero=0 t_sleep=1 t_wake=2 iref_asleep=0 ref_shift=0 vos=15m
+.param t_start=11u t_signal=1 vd_signal=0 t_hold=1 vd_zero=0 t_sleep=1 t_wake=2 iref_asleep=0 ref_shift=0 vos=15m t_chop=1 t_normal=2 t_rechop=3
 .include $ROOT/benches/whole_circuit.sp
 
 .tran 20n 81u

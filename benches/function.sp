@@ -5,7 +5,7 @@
 
 * trim from 11 us, then Vd of -40 mV from 71 us and +40 mV from 77 us
 * The ladder sits 160 mV low at REF, the opposite sign to the trim testbench.
-.param t_start=11u t_signal=71u t_hold=6u vd_signal=40m vd_zero=0 t_sleep=1 t_wake=2 iref_asleep=0 ref_shift=-0.16
+.param t_start=11u t_signal=71u t_hold=6u vd_signal=40m vd_zero=0 t_sleep=1 t_wake=2 iref_asleep=0 ref_shift=-0.16 t_chop=1 t_normal=2 t_rechop=3
 .include $ROOT/benches/whole_circuit.sp
 
 .tran 20n 83u

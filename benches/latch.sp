@@ -20,6 +20,7 @@ RD0 0 D0 1k
 RHALF 0 HALF 1k
 RTRIM 0 TRIM 1k
 RPD 0 PD 1k
+RCHOPCLK 0 CHOPCLK 1k
 VBRIDGE BRIDGE 0 {vdd/2}
 RBP BRIDGE BRP 1k
 RBN BRIDGE BRN 1k
@@ -29,7 +30,7 @@ VCLK CLKS 0 pulse(0 {vdd_core} 0.5u 2n 2n 498n 1u)
 RCLK CLKS STROBE 50
 CDEC DECISION 0 5f
 
-XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 front_end
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL 0 front_end
 
 * load the output
 CL OUT 0 10p

@@ -17,7 +17,7 @@ RBN ARMN 0 2k
 VDP BRP ARMP pwl(0 75m 2u 75m 2.001u 0 17u 0 17.001u -75m 27u -75m 27.001u 0)
 EDN ARMN BRN BRP ARMP 1
 
-XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 front_end
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL 0 front_end
 
 * load the output
 CL OUT 0 10p

@@ -5,7 +5,7 @@
 
 * trim from 11 us, Vd of -40 mV from 71 us, asleep from 80 us to 100 us
 * The ladder sits 160 mV low at REF, as in the function testbench.
-.param t_start=11u t_signal=71u t_hold=1 vd_signal=40m vd_zero=0 t_sleep=80u t_wake=100u iref_asleep=0 ref_shift=-0.16
+.param t_start=11u t_signal=71u t_hold=1 vd_signal=40m vd_zero=0 t_sleep=80u t_wake=100u iref_asleep=0 ref_shift=-0.16 t_chop=1 t_normal=2 t_rechop=3
 .include $ROOT/benches/whole_circuit.sp
 
 .control

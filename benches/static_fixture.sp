@@ -26,4 +26,11 @@ RHALF 0 HALF 1k
 RTRIM 0 TRIM 1k
 RSTROBE 0 STROBE 1k
 RPD 0 PD 1k
+RCHOPCLK 0 CHOPCLK 1k
+
+* start the solver with the choppers in phase 1
+* With CHOPCLK low the clock settles in phase 1, but the operating point was solved from every
+* phase node at zero, where the choppers' switches leave the pair's gates and the mirror's gates
+* floating, and at ff_cold the solve failed for one mismatch sample.
+.nodeset v(xfe.p1)={vdd} v(xfe.p1b)=0 v(xfe.p2)=0 v(xfe.p2b)={vdd}
 CDEC DECISION 0 5f

@@ -17,7 +17,7 @@ RBN ARMN 0 2k
 VDP BRP ARMP pwl(0 -15m 1u -15m 1.001u 15m 11u 15m 11.001u -15m)
 EDN ARMN BRN BRP ARMP 1
 
-XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 front_end
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL 0 front_end
 
 * load the output
 CL OUT 0 10p

@@ -6,7 +6,7 @@
 * balanced bridge, start at 11 us
 * The ladder sits 160 mV high at REF (10 mV input-referred, 20 codes), so the search must
 * move REF well beyond the trimmed-offset limit to pass. The function testbench takes the other sign.
-.param t_start=11u t_signal=1 vd_signal=0 t_hold=1 vd_zero=0 t_sleep=1 t_wake=2 iref_asleep=0 ref_shift=0.16
+.param t_start=11u t_signal=1 vd_signal=0 t_hold=1 vd_zero=0 t_sleep=1 t_wake=2 iref_asleep=0 ref_shift=0.16 t_chop=1 t_normal=2 t_rechop=3
 .include $ROOT/benches/whole_circuit.sp
 
 .tran 20n 81u

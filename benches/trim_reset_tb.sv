@@ -10,30 +10,34 @@ module trim_reset_tb;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
     logic       pd = 1'b0;
+    logic       chop = 1'b0;
     logic       decision = 1'b0;
     logic [5:0] code;
-    logic       half, trim, strobe, done;
-    logic [9:0] outputs;
+    logic       half, trim, strobe, done, chopclk;
+    logic [10:0] outputs;
 
     int unknown_bits = 0;
     int wrong_values = 0;
     int checks = 0;
     int pd_checks = 0;
+    int chop_checks = 0;
 
     trim_sar dut (
         .clk     (clk),
         .rst_n   (rst_n),
         .start   (start),
         .pd      (pd),
+        .chop    (chop),
         .decision(decision),
         .code    (code),
         .half    (half),
         .trim    (trim),
         .strobe  (strobe),
-        .done    (done)
+        .done    (done),
+        .chopclk (chopclk)
     );
 
-    assign outputs = {done, half, strobe, trim, code};
+    assign outputs = {chopclk, done, half, strobe, trim, code};
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -41,7 +45,7 @@ module trim_reset_tb;
     task automatic check_known(input string when);
         int count;
         count = 0;
-        for (int i = 0; i < 10; i++) begin
+        for (int i = 0; i < 11; i++) begin
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
         end
         checks++;
@@ -49,22 +53,31 @@ module trim_reset_tb;
         unknown_bits += count;
     endtask
 
-    // Compare with the reset state: code 32, all flags low
+    // Compare with the reset state: code 32, all flags low, chopper in phase 1
     task automatic check_reset_state(input string when);
         check_known(when);
-        if (outputs !== {4'b0000, 6'd32}) begin
+        if (outputs !== {5'b00000, 6'd32}) begin
             wrong_values++;
             $display("FAIL outputs %b %s at %0t, expected code 32 and flags low", outputs, when, $time);
         end
     endtask
 
     // Run a whole trim, check at every falling edge, and expect done at the end
-    task automatic run_trim(input string when);
+    task automatic run_trim(input string when, input int cycles = 80);
         start = 1'b1;
-        repeat (80) @(negedge clk) check_known(when);
+        repeat (cycles) @(negedge clk) check_known(when);
         if (done !== 1'b1) begin
             wrong_values++;
-            $display("FAIL done is %b after 80 cycles", done);
+            $display("FAIL done is %b after %0d cycles", done, cycles);
+        end
+    endtask
+
+    // Expect the chopping clock at a level
+    task automatic check_chopclk(input string when, input logic level);
+        check_known(when);
+        if (chopclk !== level) begin
+            wrong_values++;
+            $display("FAIL chopclk is %b %s at %0t, expected %b", chopclk, when, $time, level);
         end
     endtask
 
@@ -154,9 +167,50 @@ module trim_reset_tb;
         $display("group reset in search in power-down: %0d checks", checks);
         pd_checks = checks - pd_checks;
 
+        // Reset with chop high while the idle chopping clock is in phase 2
+        chop_checks = checks;
+        #(170ns) chop = 1'b1;
+        repeat (12) @(negedge clk) check_known("idle with chop high");
+        check_chopclk("in phase 2 of the idle clock", 1'b1);
+        #(210ns) rst_n = 1'b0;
+        #1ns check_reset_state("after reset in phase 2");
+        #(2 * PERIOD) check_reset_state("during reset with chop high");
+        rst_n = 1'b1;
+
+        // Release with chop high, which starts the clock in phase 1
+        repeat (9) @(negedge clk) check_reset_state("idle with chop high after reset");
+        repeat (8) @(negedge clk) check_chopclk("in phase 2 after reset", 1'b1);
+        @(negedge clk) check_chopclk("back in phase 1 after reset", 1'b0);
+
+        // Reset in the second search of a chopped trim
+        start = 1'b1;
+        repeat (90) @(negedge clk) check_known("during a chopped trim");
+        check_chopclk("in the second search", 1'b1);
+        #(330ns) rst_n = 1'b0;
+        #1ns check_reset_state("after reset in the second search");
+        start = 1'b0;
+        chop = 1'b0;
+        #(2 * PERIOD) rst_n = 1'b1;
+        repeat (10) @(negedge clk) check_reset_state("idle after reset in the second search");
+
+        // Whole chopped trim, then reset after done with the clock in phase 2
+        chop = 1'b1;
+        run_trim("during a whole chopped trim", 130);
+        start = 1'b0;
+        repeat (10) @(negedge clk) check_known("after a chopped trim");
+        check_chopclk("in phase 2 after a chopped trim", 1'b1);
+        #(90ns) rst_n = 1'b0;
+        #1ns check_reset_state("after reset after a chopped trim");
+        chop = 1'b0;
+        #(2 * PERIOD) rst_n = 1'b1;
+        repeat (10) @(negedge clk) check_reset_state("idle after the last reset");
+        chop_checks = checks - chop_checks;
+        $display("group chopping clock at reset: %0d checks", chop_checks);
+
         $display("reset_unknown_bits = %0d", unknown_bits);
         $display("reset_wrong_values = %0d", wrong_values);
         $display("pd_checks = %0d", pd_checks);
+        $display("chop_checks = %0d", chop_checks);
 
         // Count wrong reset values with the search's own failures
         $display("failures = %0d", wrong_values);

@@ -43,9 +43,13 @@ RSTART STARTS START 1k
 VPD PDS 0 pwl(0 0 {t_sleep} 0 {t_sleep+10n} {vdd_core} {t_wake} {vdd_core} {t_wake+10n} 0)
 RPD PDS PD 1k
 
+* chopped mode from t_chop to t_normal and again from t_rechop
+VCHOP CHOPS 0 pwl(0 0 {t_chop} 0 {t_chop+10n} {vdd_core} {t_normal} {vdd_core} {t_normal+10n} 0 {t_rechop} 0 {t_rechop+10n} {vdd_core})
+RCHOP CHOPS CHOP 1k
+
 * trim logic and front end
-XLOGIC CLK RSTN START DECISION PD D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DONE VDDL trim_logic
-XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 front_end
+XLOGIC CLK RSTN START DECISION PD CHOP D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DONE CHOPCLK VDDL trim_logic
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL 0 front_end
 
 * load
 CL OUT 0 10p

@@ -1,10 +1,15 @@
 * Lervane front end
 
-.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
+.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL VSS
 
 * bias and amplifier
 xbias IREF PDH VDD VSS bias_mirrors
-xpair VP VN OUT1 IREF VDD VSS diff_pair
+xpair G1 G2 A B MG IREF VDD VSS diff_pair
+
+* choppers around the first stage, held in phase 1 while CHOPCLK is low
+xchopin VP VN G1 G2 P1 P1B P2 P2B VDD VSS chopper_in
+xchopload A B MG OUT1 P1B P2B VDD VSS chopper_load
+xclock CKH CKL P1 P1B P2 P2B VDD VSS chop_clock
 xstage OUT1 OUT IREF PDL VDD VSS second_stage
 
 * feedback network and trim ladder
@@ -29,5 +34,6 @@ xuph HALF HH HL VDDL VDD VSS level_up
 xupt TRIM TRIMH TRIML VDDL VDD VSS level_up
 xups STROBE STROBEH STROBEL VDDL VDD VSS level_up
 xupp PD PDH PDL VDDL VDD VSS level_up
+xupc CHOPCLK CKH CKL VDDL VDD VSS level_up
 
 .ends front_end

@@ -3,8 +3,11 @@
 .subckt second_stage OUT1 OUT NBIAS PDL VDD VSS
 
 * drive the output
-XM6 OUT OUT1 VDD VDD sg13_hv_pmos w=800u l=2u ng=32 as=159.5p ad=152p ps=862.8u pd=812.2u $ 8 x M4, 80 uA
-XM7 OUT NBIAS VSS VSS sg13_hv_nmos w=320u l=3u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u $ 16 bias units, 80 uA
+* M7 sinks 65 uA, so that M6, which also feeds the load's 16.5 uA with OUT at VMID, carries eight
+* times M4's current and Vsg6 equals Vsg3. The chopper switches any difference onto the drains of
+* M1 and M2 at every swap, where it leaves an offset through their Cgd.
+XM6 OUT OUT1 VDD VDD sg13_hv_pmos w=800u l=2u ng=32 as=159.5p ad=152p ps=862.8u pd=812.2u $ 8 x M4, 81.5 uA at VMID
+XM7 OUT NBIAS VSS VSS sg13_hv_nmos w=260u l=3u ng=16 as=54.28p ad=49.4p ps=299.2u pd=266.1u $ 13 bias units in 16 fingers of 16.25 um
 
 * compensate
 * Rz is about 21 kOhm, far above 1/gm6, which puts a left-half-plane zero near 2 MHz. It recovers

@@ -1,7 +1,7 @@
 Lervane bridge-sensor front end
 ===============================
 
-Lervane amplifies the differential output of a resistive sensor bridge by 16 and nulls its own input offset with an on-chip successive-approximation trim. A Miller two-stage amplifier on sg13_hv devices sits in a four-resistor difference amplifier of rppd units, so the gain is set by a ratio of matched resistors and holds within 1 % over process, a 3.0 to 3.6 V supply and -40 to 85 C. The output drives 10 pF in parallel with 100 kOhm. At power-up a 6-bit R-2R ladder on the reference side of the difference amplifier is searched by a StrongARM latch and a small SystemVerilog state machine until the output sits at mid-supply with the bridge pins shorted, which leaves at most 1.5 mV of input-referred offset. Between reads the analog side can be put to sleep on the PD pin, where it draws nanoamperes from VDD and keeps its trim code.
+Lervane amplifies the differential output of a resistive sensor bridge by 16 and nulls its own input offset with an on-chip successive-approximation trim. A Miller two-stage amplifier on sg13_hv devices sits in a four-resistor difference amplifier of rppd units, so the gain is set by a ratio of matched resistors and holds within 1 % over process, a 3.0 to 3.6 V supply and -40 to 85 C. The output drives 10 pF in parallel with 100 kOhm. At power-up a 6-bit R-2R ladder on the reference side of the difference amplifier is searched by a StrongARM latch and a small SystemVerilog state machine until the output sits at mid-supply with the bridge pins shorted, which leaves at most 1.5 mV of input-referred offset. Between reads the analog side can be put to sleep on the PD pin, where it draws nanoamperes from VDD and keeps its trim code. With the CHOP pin high the first stage is chopped at 62.5 kHz, which moves its flicker noise and its offset drift out of the band of a slowly read bridge.
 
 The figures in this datasheet come from simulation on the IHP SG13G2 PDK. Every testbench of the sign-off is simulated on the flat extraction of the assembled macro, with the wires between the blocks as drawn, and each figure names the run that made it. The records of doc/records.rst were made before the assembly, with the blocks extracted one by one and the wires between them as estimated loads, and say so.
 
@@ -24,7 +24,7 @@ The output is OUT = REF + 16 (Vd + Vos), where Vd is the bridge's open-circuit d
 Pins
 ----
 
-Lervane is the front end (cells/front_end.sp) together with the trim logic (rtl/trim_sar.sv). The pins between the two, D5 to D0, HALF, TRIM, STROBE and DECISION, are internal.
+Lervane is the front end (cells/front_end.sp) together with the trim logic (rtl/trim_sar.sv). The pins between the two, D5 to D0, HALF, TRIM, STROBE, DECISION and CHOPCLK, are internal.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +60,9 @@ Lervane is the front end (cells/front_end.sp) together with the trim logic (rtl/
    * - PD
      - input
      - Power-down, active high, on VDDL. It switches off the bias and the second stage, and the trim code and DONE are kept.
+   * - CHOP
+     - input
+     - Chopped mode, active high, on VDDL. A trim started with CHOP high searches in both phases of the choppers (see Chopped mode).
    * - DONE
      - output
      - Asserted when the trim has ended and the code is held, on VDDL.
@@ -114,9 +117,9 @@ The table gives each figure as its lowest (min), its tt value (typ) and its high
      - Testbench
    * - Supply rejection from VDD at 10 Hz, input-referred
      - at least 70
-     - 81.3
-     - 90.3
-     - 95.2
+     - 81.9
+     - 91.5
+     - 96.8
      - dB
      - psrr
    * - Supply rejection from VDD at 100 kHz, input-referred
@@ -128,85 +131,85 @@ The table gives each figure as its lowest (min), its tt value (typ) and its high
      - psrr
    * - CMRR at 100 kHz, bridge return driven, worst of 12 samples
      - at least 60
-     - 67.9
-     - 68.4
-     - 68.7
+     - 65.0
+     - 65.5
+     - 65.9
      - dB
      - cmrr_ac
    * - Slew rate of a 0.96 V step, 20 to 80 %, rising
      - at least 1
-     - 1.30
-     - 1.80
+     - 1.32
+     - 1.82
      - 2.60
      - V/us
      - step
    * - Slew rate of a 0.96 V step, 20 to 80 %, falling
      - at least 1
-     - 1.26
-     - 1.73
-     - 2.45
+     - 1.29
+     - 1.77
+     - 2.51
      - V/us
      - step
    * - Settling of that step to 0.1 %, rising
      - at most 5
-     - 1.14
-     - 1.47
-     - 2.25
+     - 1.17
+     - 1.36
+     - 2.17
      - us
      - step
    * - Settling of that step to 0.1 %, falling
      - at most 5
-     - 1.17
-     - 1.49
-     - 2.27
+     - 1.18
+     - 1.35
+     - 2.18
      - us
      - step
    * - Overshoot of that step, worse edge
      - at most 2
      - 0.00
      - 0.00
-     - 0.62
+     - 1.09
      - %
      - step
    * - Output swing within 1 % of the ideal line, above VSS
      - at most 100
-     - 1.2
-     - 1.5
-     - 1.7
+     - 1.4
+     - 1.9
+     - 2.1
      - mV
      - swing
    * - Output swing within 1 % of the ideal line, below VDD
      - at most 100
-     - 11.3
-     - 15.3
-     - 18.9
+     - 10.3
+     - 12.7
+     - 17.5
      - mV
      - swing
    * - Overload recovery from +-150 mV to within 1 mV at OUT, worse polarity
      - at most 10
-     - 2.36
-     - 2.76
-     - 3.64
+     - 2.27
+     - 2.66
+     - 3.53
      - us
      - overload
    * - Open-loop DC gain, loaded as in the front end
      - none
-     - 90.2
-     - 91.5
-     - 92.7
+     - 89.5
+     - 90.8
+     - 92.1
      - dB
      - loop_gain
    * - Gain-bandwidth, open-loop gain times frequency at 10 kHz
      - none
-     - 6.79
-     - 8.81
+     - 6.77
+     - 8.79
      - 11.9
      - MHz
      - loop_gain
    * - Input-referred noise density at 1 Hz
      - none
      - 1,519
-     - 1,817
+     - 1,816
      - 2,098
      - nV/rtHz
      - noise
@@ -219,16 +222,16 @@ The table gives each figure as its lowest (min), its tt value (typ) and its high
      - noise
    * - Input-referred noise density at 1 kHz
      - none
-     - 51.4
-     - 61.8
-     - 71.4
+     - 51.5
+     - 61.9
+     - 71.6
      - nV/rtHz
      - noise
    * - Input-referred noise density at 10 kHz (stretch row)
      - at most 55
-     - 38.5
-     - 46.4
-     - 53.6
+     - 38.6
+     - 46.6
+     - 53.9
      - nV/rtHz
      - noise
    * - Input-referred noise, 0.1 to 10 Hz, rms
@@ -263,31 +266,31 @@ Every row of the specification is listed below with its limit, the worst figure 
      - Testbench
    * - Closed-loop gain error against Vd, \|G/16 - 1\|
      - at most 1 %
-     - 0.280 %
+     - 0.282 %
      - ff_cold
      - extracted
      - closed_loop
    * - -3 dB bandwidth, 10 pF || 100 kOhm
      - at least 200 kHz
-     - 500 kHz
+     - 512 kHz
      - ss_hot
      - extracted
      - closed_loop
    * - Phase margin of the loop, array and load in place
      - at least 55 deg
-     - 70.3 deg
+     - 69.1 deg
      - ff_cold
      - extracted
      - loop_gain
    * - Incremental gain, OUT from 0.3 to 2.7 V
      - within 1 %
-     - 0.119 %
+     - 0.117 %
      - ss_cold
      - extracted
      - linearity
    * - Input common-mode window, low edge (1 dB flatness)
      - at most 1.40 V
-     - 0.761 V
+     - 0.759 V
      - ss_cold
      - extracted
      - cm_window
@@ -299,50 +302,50 @@ Every row of the specification is listed below with its limit, the worst figure 
      - cm_window
    * - Supply current from VDD, trim idle, bridge excluded
      - at most 300 uA
-     - 124 uA
+     - 109 uA
      - tt
      - extracted
      - supply
    * - Input-referred offset after trim, 12 samples a corner
      - at most 1.5 mV
-     - 0.314 mV
-     - tt
+     - 0.331 mV
+     - ff_cold
      - extracted, logic in d_cosim
      - trim
    * - Amplifier offset before trim, 12 samples a corner (stretch)
      - at most 16 mV
-     - 1.36 mV
+     - 1.01 mV
      - ff_cold
      - extracted
      - trim
    * - Latch input offset sigma, 30 samples
      - at most 4 mV
-     - 1.82 mV
+     - 1.85 mV
      - tt
      - extracted
      - latch
    * - Front-end DC CMRR against Vd, worst of 12 samples
      - at least 60 dB
-     - 68.9 dB
+     - 66.6 dB
      - ss_hot
      - extracted
      - cmrr
    * - Whole circuit after trim, error at +-40 mV, typical
      - at most 1.9 mV
-     - 0.195 mV
+     - 0.230 mV
      - tt
      - extracted, logic in d_cosim
      - function
    * - Whole circuit after trim, error at +-40 mV
      - at most 1.9 mV
-     - 0.290 mV
+     - 0.319 mV
      - ff_cold
      - extracted, logic in d_cosim
      - function
    * - Model gain error against the transistors
      - at most 0.2 pp
-     - 0.0003 pp
-     - tt
+     - 0.0001 pp
+     - ff_cold
      - model fitted to the extracted blocks, against the extracted macro
      - model
    * - Model DC loop gain against the loop_gain testbench (own row)
@@ -353,25 +356,25 @@ Every row of the specification is listed below with its limit, the worst figure 
      - model
    * - Model front-end CMRR against the cmrr testbench, no mismatch (own row)
      - -3 to +0.5 dB
-     - -0.55 to -0.16 dB
+     - +0.59 to +0.96 dB, missed (signoff/pending)
      - every corner
      - model, devices' operating points
      - model
    * - Model amplifier CMRR against the amplifier deck, no mismatch (own row)
      - within 1 dB
-     - +0.19 dB
+     - -0.07 dB
      - ff_cold
      - model, devices' operating points
      - model
    * - Model amplifier gain-bandwidth gm1 / (2 pi Cc) against the gbw deck (own row)
      - -10 to +20 %
-     - -5.7 to +15.1 %
+     - -5.6 to +15.3 %
      - every corner
      - model, devices' operating points
      - model
    * - Model slew rate min(I_tail / Cc, I_stage / C_out) against the slew deck's slower edge (own row)
      - 0 to +35 %
-     - +7.2 to +29.1 %
+     - +4.6 to +25.0 %
      - every corner
      - model, devices' operating points
      - model
@@ -383,7 +386,7 @@ Every row of the specification is listed below with its limit, the worst figure 
      - model
    * - Input-referred noise at 10 kHz (stretch)
      - at most 55 nV/rtHz
-     - 53.6 nV/rtHz
+     - 53.9 nV/rtHz
      - ss_hot
      - .noise on the extracted netlist
      - noise
@@ -395,7 +398,7 @@ Every row of the specification is listed below with its limit, the worst figure 
      - logic
    * - Trim logic offsets tried
      - at least 64
-     - 166
+     - 214
      - none
      - RTL in Icarus
      - logic
@@ -413,7 +416,7 @@ Every row of the specification is listed below with its limit, the worst figure 
      - flow
    * - Worst setup slack, 1 MHz, 5 % derate
      - at least 0 ns
-     - 498.478 ns
+     - 496.876 ns
      - slow
      - OpenROAD flow, routed
      - flow
@@ -427,13 +430,13 @@ Every row of the specification is listed below with its limit, the worst figure 
      - 0
      - 0
      - none
-     - all nine layouts
+     - all twelve blocks and the macro
      - kit_rules
    * - Spacing faults beside wide metal
      - 0
      - 0
      - none
-     - all nine layouts
+     - all twelve blocks and the macro
      - kit_rules
 
 The model agreement row holds at every corner when the model's gain error is within 0.2 percentage points of the transistors' at the same corner. The two rows marked own row are the project's, not the specification's, as are the power-down rows (see Power-down). The model takes gm and gds of each amplifier device from its operating point, so Ad1 = gm1 (ro2 || ro4), the loop gain and the amplifier's CMRR are computed and never fitted to the figure that they are compared with. The textbook CMRR = 2 gm1 gm3 ro5 (ro2 || ro4) assumes matched halves and reads 102.8 dB at tt, where the amplifier deck's common-mode step gives 114.5 dB. The small differences between the two halves of the pair and its mirror outweigh the matched term, so the model solves the currents at the tail, MIRROR and OUT1 with each device at its own operating point, and the model_amp_cmrr row holds that within 1 dB of the amplifier deck. Stretch rows are printed and do not gate the sign-off.
@@ -441,7 +444,7 @@ The model agreement row holds at every corner when the model's gain error is wit
 Typical curves
 --------------
 
-The curves are made by ``make plots`` (doc/plots.py), which runs the named testbench with ``signoff sim`` at the named corner, with no mismatch, on the macro's flat extraction.
+The curves are made by ``make plots`` (doc/plots.py), which runs the named testbench with ``signoff sim`` at the named corner, with no mismatch, on the macro's flat extraction. They were last made before the chopped mode was added and M7 was resized to 65 uA, so their figures are those of that macro. The tables above are from the present one.
 
 .. figure:: closed_loop_gain.png
    :alt: Closed-loop gain against frequency at the four corners
@@ -537,14 +540,14 @@ A bridge read a few times a second leaves the front end idle for nearly all of t
      - 5 uA
      - low
      - follows the search, with TRIM shorting BRP and BRN
-     - 124 uA and the latch's switching
+     - 109 uA and the latch's switching
    * - Normal
      - low
      - no effect
      - 5 uA
      - high
      - REF + 16 (Vd + Vos)
-     - 124 uA
+     - 109 uA
    * - Power-down
      - high
      - ignored
@@ -604,6 +607,136 @@ Their sum, 3.10 us at tt, is above the transistors' 2.04 us, and over the four c
 
    A wake-up at tt. PD falls at 100 us, OUT first dips towards VSS as the sink turns on ahead of M6, and it is within 0.1 % of its settled 1.01 V 2.04 us later. Testbench powerdown at tt.
 
+Chopped mode
+------------
+
+Below about 8 kHz the amplifier's input noise is the flicker noise of the input pair and the mirror, 3.3 to 4.6 uV rms from 0.1 to 10 Hz over the corners, and its offset can drift after the trim. With CHOP high the first stage is chopped at 62.5 kHz (CLK/16): chopper_in swaps the pair's gates between VP and VN, and chopper_load swaps the mirror's diode between the pair's two drains and takes OUT1 from the other. The pair's and the mirror's offset, their drift and their flicker noise then sit at 62.5 kHz and its odd harmonics, where a converter that averages whole chopping periods removes them. Rz and Cc stay on OUT1 after the load chopper, so the Miller loop is not switched. With CHOP low the choppers are held in their first phase, which is the circuit of normal mode with the switches' resistance in series (at most 791 Ohm at the pair's gates and 1,135 Ohm in the mirror, ss_hot, extracted).
+
+The logic drives the macro's CHOPCLK pin, which reaches chop_clock through one more level_up. chop_clock makes two non-overlapping phases with a gap of 20.6 to 24.4 ns over the corners, so no switch of one phase is on while one of the other is. CHOPCLK runs only while CHOP is high, PD is low and no search runs, and it is held in the first phase at every other time.
+
+Trimming for chopped mode
+   A trim started with CHOP high searches twice, first with the choppers held in their first phase (code c1) and then held in their second (code c2), and DONE rises 114 to 115 us after START at 1 MHz. Each search nulls OUT in its own phase, so c1 and c2 differ by the amplifier's own offset, which changes sign with the phase, and agree on everything outside the chopper (the array, the ladder and the latch). Chopped mode applies their mean, (c1 + c2)/2 with the half-step leg on when c1 + c2 is even and (c1 + c2 + 1)/2 with it off when odd. Normal mode applies c1 with the half-step leg, as after a normal trim, so a chopped trim serves both modes and a change of mode needs no new search. A trim started with CHOP low searches once and sets c2 = c1. Its mean is then c1, which leaves the amplifier's own offset in the chopped output, because chopping averages that offset out of OUT while the code still cancels it. If your system chops, trim with CHOP high.
+
+Output ripple
+   In chopped mode the amplifier's own offset appears at OUT as a square wave of 62.5 kHz about the period average, with a peak-to-peak of about (c1 - c2) times 8 mV, since each search nulled OUT in its own phase. Read OUT as an average over whole chopping periods of 16 us, or sample it late in each half period and average the two samples of each period. Each half period of 8 us is more than three times the loop's 0.1 % settling time at ss_hot (2.2 us).
+
+Residual offset
+   At each swap the drain of M1 or M2 that joins OUT1 moves by Vsg6 - Vsg3, and the charge drawn through the pair's Cgd leaves a small offset that neither search can see, because both run with the choppers held. It is about 4 fchop Cgd1 (Vsg6 - Vsg3) (R1 || R2). The second stage's sink carries 65 uA, so M6 runs at eight times M4's current with OUT at VMID and the term is smallest there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 14 14 10 34
+
+   * - Mode
+     - PD
+     - CHOP
+     - START
+     - CHOPCLK
+     - DONE
+     - OUT
+   * - Trim
+     - low
+     - low
+     - rising edge starts one search
+     - low
+     - low
+     - follows the search, with TRIM shorting BRP and BRN
+   * - Chopped trim
+     - low
+     - high
+     - rising edge starts two searches
+     - low, then high for the second search
+     - low
+     - follows the searches, with TRIM shorting BRP and BRN
+   * - Normal
+     - low
+     - low
+     - no effect
+     - low
+     - high
+     - REF + 16 (Vd + Vos), code c1 with the half-step leg
+   * - Chopped
+     - low
+     - high
+     - no effect
+     - 62.5 kHz
+     - high
+     - REF + 16 Vd and the chopper's residue on average, code (c1 + c2)/2, with the ripple above
+   * - Power-down
+     - high
+     - either
+     - ignored
+     - low
+     - kept
+     - not driven, near 0.17 V in the rated load
+
+Both codes and DONE are kept through power-down and through a change of CHOP. The logic samples CHOP through two flip-flops on CLK, and the applied code follows it one clock later. A change of CHOP during a search does not change that search, and the number of searches is fixed when it starts. Read OUT one chopping period after a change of mode or of the bridge signal.
+
+The chopped mode's rows are the project's own, on the macro's flat extraction with the trim logic in d_cosim, and signoff/lervane.toml gives each one's reason. The whole-circuit rows run at every corner without mismatch and again on 6 mismatch samples at tt, because the amplifier's offset that the chopper must cancel comes from mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 14 22
+
+   * - Parameter (own rows)
+     - Limit
+     - Worst
+     - Corner
+     - Testbench
+   * - Error after a chopped trim at Vd = -40 and +40 mV in chopped mode, after a change to normal and after the change back, period-averaged, input-referred
+     - at most 1.9 mV
+     - 0.382 mV
+     - ff_cold
+     - chopped
+   * - The same on 6 mismatch samples
+     - at most 1.9 mV
+     - 0.425 mV
+     - tt, sample 1
+     - chopped
+   * - Chopped offset after the chopped trim, period-averaged, input-referred
+     - at most 1.5 mV
+     - 0.261 mV
+     - ff_cold
+     - chopped
+   * - The same on 6 mismatch samples
+     - at most 1.5 mV
+     - 0.263 mV
+     - tt, sample 3
+     - chopped
+   * - Ripple at OUT, phase 2's settled level less phase 1's, on 6 mismatch samples (0 at every corner without mismatch)
+     - at most 100 mV
+     - 32.1 mV
+     - tt, sample 2
+     - chopped
+   * - Ripple less (c1 - c2) times 8 mV, on 6 mismatch samples (0 at every corner without mismatch)
+     - within 8 mV
+     - 7.93 mV
+     - tt, sample 2
+     - chopped
+   * - Chopper residue, period-averaged chopped offset less the mean of the two held phases, Vd of -40, 0 and +40 mV, input-referred
+     - at most 30 uV
+     - 19.4 uV
+     - ss_hot
+     - chop_residue
+   * - Move of the chopped offset from 27 C to -40 and 85 C, codes held, 12 mismatch samples
+     - at most 20 uV
+     - 0.868 uV
+     - tt, sample 8
+     - chop_drift
+   * - Chopped input noise from 0.1 to 10 Hz, rms, an estimate
+     - at most 1 uV
+     - 0.166 uV
+     - ss_hot
+     - chop_noise
+
+Without mismatch both searches end on the same code and the two phases give the same OUT, so only the samples carry a ripple. The codes of the six samples at tt were (c1, c2) = (11, 11), (9, 14), (12, 12), (12, 11), (12, 10) and (12, 11). The second sample, with the largest amplifier offset, shows both the largest ripple and the largest difference from the codes. Each search rounds the amplifier's offset to a whole code, so the ripple and (c1 - c2) times 8 mV can differ by up to about one code. The chopped noise is 0.120 to 0.166 uV rms over the corners, against 3.30 to 4.56 uV without chopping from the same .noise runs. The chopped whole-circuit run takes about two and a half times as long as the function testbench, so its mismatch samples run at tt alone.
+
+The chopped noise is an estimate. ngspice has no periodic noise analysis, so the chop_noise testbench runs .noise in each held phase, finds M1 to M4 in the extracted netlist by their size, and replaces each one's flicker noise by its folded density, the sum over odd k of 2 (2 / (pi k))^2 times its density at k times 62.5 kHz (model/chopping.py). Their white noise and every other device's noise, the resistors, the switches, the second stage and the bias, stay as .noise gives them. The figure is the worse phase.
+
+In simulation the kit's mismatch shifts thresholds by a constant, so the offset of a normal trim moves little with temperature here too: the first phase alone, which is normal mode, moved by 3.8 to 19.7 uV over the same 12 samples, against 0.59 to 0.87 uV for the chopped mean. Silicon drifts more than the kit's mismatch model shows, and that drift is what the chopped mode removes.
+
+From the discrete matched-pair amplifier
+----------------------------------------
 From the discrete matched-pair amplifier
 ----------------------------------------
 
@@ -613,7 +746,7 @@ Two stages instead of one
    The lab's amplifier is a single stage, a differential pair with a mirror load, with Ad = gm (ro2 || ro4). At IB = 1 mA its TA notes give 36.3 dB of differential gain, 83.6 dB of CMRR and a 5.18 kHz bandwidth into 1 nF (TA notes, Preparation 2). In a difference amplifier with a gain of 16, the feedback factor is 1/17, so 36.3 dB (65) would leave a loop gain of about 4 and a gain error near 20 %. Lervane keeps the same input stage (Ad1 = gm1 (ro2 || ro4), at least 52 dB from the extracted pair) and adds a common-source second stage, which brings the open-loop gain to about 90 dB (Ad1 and the second stage's gain from the model bench, 90.2 dB at ss_hot) and the gain error under 0.3 %.
 
 Miller compensation and a small load
-   The lab's bandwidth is set by the output resistance against 1 nF at the single high-impedance node. Lervane drives 10 pF || 100 kOhm at about 124 uA in all, an eighth of the lab's bias current, and has two high-impedance nodes, so it needs compensation to be stable in the feedback loop. A 4 pF cap_cmim with a 21 kOhm rppd nulling resistor splits the poles. The loop keeps at least 69.7 deg of phase margin at every corner, and the closed-loop bandwidth is at least 500 kHz.
+   The lab's bandwidth is set by the output resistance against 1 nF at the single high-impedance node. Lervane drives 10 pF || 100 kOhm at about 109 uA in all, an eighth of the lab's bias current, and has two high-impedance nodes, so it needs compensation to be stable in the feedback loop. A 4 pF cap_cmim with a 21 kOhm rppd nulling resistor splits the poles. The loop keeps at least 69.1 deg of phase margin at every corner, and the closed-loop bandwidth is at least 512 kHz.
 
 Matching on chip
    The lab relies on two matched transistors in one package and notes that the measured common-mode gain is much worse than the calculated one because of mismatch (TA notes, Lab). On chip the input pair is drawn as a common centroid (ABBA three times) between dummies, with 900 um2 a device for offset and flicker noise, and the resistor array interleaves the two R2 strings about their common centre. CMRR then rests mostly on the array's ratio matching (at least 68.9 dB over 12 mismatch samples), not on the amplifier's own CMRR, which is above 110 dB.
@@ -627,7 +760,7 @@ Successive-approximation trim instead of a potentiometer
 Trim logic
 ----------
 
-The search (rtl/trim_sar.sv) is synthesisable SystemVerilog. In the simulations of the whole circuit it runs in ngspice through d_cosim, built with Verilator, behind a wrapper with one input and one output vector. It is checked by a self-checking Icarus testbench against its model, with one offset in every code and with PD raised after DONE, during a search and before a START, and by a reset test that fails on any unknown output, PD high or low. The kit's stock OpenROAD flow takes it from RTL to a routed block on the ihp-sg13g2 platform at 1 MHz with a 5 % derate. The detailed router and the platform's minimal KLayout DRC deck (sg13g2_minimal, density rules off for a bare block) leave no violation, and with each corner timed on its own after routing the worst setup slack is 498.478 ns (slow) and the worst hold slack 0.116 ns (fast). ``make flow`` runs the flow (flow/run.sh) in about a minute.
+The search (rtl/trim_sar.sv) is synthesisable SystemVerilog. In the simulations of the whole circuit it runs in ngspice through d_cosim, built with Verilator, behind a wrapper with one input and one output vector. It is checked by a self-checking Icarus testbench against its model, with one offset in every code, with PD raised after DONE, during a search and before a START, and with chopped trims whose two codes have odd and even sums (codes 0 and 63 in each phase, CHOP toggled during a search and while idle, power-down in each mode). A monitor checks CHOPCLK at every clock of a trim: low in the first search, high through the second and low in a normal trim. A reset test fails on any unknown output, PD high or low, with CHOPCLK among the outputs. The logic grew from 26 to 48 flip-flops with the second code, the mean and the chopping clock, so its block is now 160 um square. The kit's stock OpenROAD flow takes it from RTL to a routed block on the ihp-sg13g2 platform at 1 MHz with a 5 % derate. The detailed router and the platform's minimal KLayout DRC deck (sg13g2_minimal, density rules off for a bare block) leave no violation, and with each corner timed on its own after routing the worst setup slack is 496.876 ns (slow) and the worst hold slack 0.116 ns (fast). ``make flow`` runs the flow (flow/run.sh) in about a minute.
 
 Layout
 ------
@@ -635,11 +768,11 @@ Layout
 .. image:: layout.png
    :alt: The assembled front end with its blocks named
 
-The picture shows the assembled macro, front_end, 292 um by 331 um (96,652 um2), made by ``make layout`` and ``make picture``. Each block is drawn by one klayout.db script, and layout/front_end.py places the nine blocks at written coordinates and draws every wire between them as an explicit segment. The amplifier (bias_mirrors, diff_pair, second_stage and feedback_array) sits beside the trim ladder, so that VP, VN, REF and OUT1 are short and no switching line runs beside them. The ten level shifters and level_down stand in a row along the top edge on their own VDDL rail, and their outputs run down channels at the sides to the ladder, the switch and the latch. BRP and BRN rise from the bottom edge as mirror-image legs of equal length through input_short into the array. Every pin is on the top or the bottom edge, on Metal4 except BRP and BRN on Metal2, and ``make lef`` writes the macro's LEF abstract with Magic.
+The picture shows the assembled macro, front_end, 292 um by 356 um (103,952 um2), made by ``make layout`` and ``make picture``. Each block is drawn by one klayout.db script, and layout/front_end.py places the twelve blocks at written coordinates and draws every wire between them as an explicit segment. The amplifier (bias_mirrors, diff_pair, second_stage and feedback_array) sits beside the trim ladder, so that VP, VN, REF and OUT1 are short and no switching line runs beside them. The input chopper sits between the array's VP and VN straps and the pair's gate buses, with both legs straight and of equal length, and the load chopper sits beside the mirror with the chopping clock above it. The four phases come down the gap between the ladder and the pair and cross no amplifier net. The eleven level shifters and level_down stand in a row along the top edge on their own VDDL rail, and their outputs run down channels at the sides to the ladder, the switch and the latch. CHOPCLK's two levels cross from the right end of the row to the clock on Metal5. BRP and BRN rise from the bottom edge as mirror-image legs of equal length through input_short into the array. Every pin is on the top or the bottom edge, on Metal4 except BRP and BRN on Metal2, and ``make lef`` writes the macro's LEF abstract with Magic, with every pin's direction and use (VDD and VDDL power, VSS ground).
 
-The macro has no DRC error in the kit's KLayout deck, its flat extraction matches cells/front_end.sp (242 devices and 21 ports), and its LEF agrees with the layout (``signoff run signoff/front_end.toml``). The two kit rules that the deck leaves out (LU.b and the spacing beside wide metal) are measured by tools/kit_rules.py with no fault on every block and on the macro. Every figure of this datasheet that the sign-off run makes is simulated on the macro's flat extraction, with the wires between the blocks as drawn (3.19 pF of wiring in all).
+The macro has no DRC error in the kit's KLayout deck, its flat extraction matches cells/front_end.sp (284 devices and 22 ports), and its LEF agrees with the layout (``signoff run signoff/front_end.toml``). The two kit rules that the deck leaves out (LU.b and the spacing beside wide metal) are measured by tools/kit_rules.py with no fault on every block and on the macro. Every figure of this datasheet that the sign-off run makes is simulated on the macro's flat extraction, with the wires between the blocks as drawn (3.47 pF of wiring in all).
 
 Later work
 ----------
 
-A chopped first stage is the next step. It would move the pair's flicker noise, the larger part of the amplifier's noise below about 1 kHz, out of the signal band, and the drift of the pair's offset with it, which the model's record over temperature does not cover.
+The chopped mode leaves the amplifier's offset at OUT as a ripple at 62.5 kHz, which the converter must average. A ripple reduction loop that senses it and nulls it is the next step. The model's equations of the chopped mode, its curves and the records of doc/records.rst on the macro are not made yet.

@@ -217,6 +217,36 @@ Characterisation
 The open-loop gain read 14 dB high from one injection
    The loop_gain testbench first took the amplifier's open-loop gain as OUTA over VP - VN in the voltage run of Tian's method, and read 105.6 dB at tt against 66.9 dB of loop gain and a feedback factor of 0.0588 (-24.6 dB). That run's return ratio counts the second stage's output resistance against the load and the array, which made OUTA over OUT 5.1 times the loop gain. The testbench now divides the loop gain of both runs by the feedback factor, VN - VP over OUT, and reads 91.5 dB at tt.
 
+Chopped mode
+------------
+
+The clock's phases were 2.4 to 4.8 ns apart
+   The first cut of chop_clock delayed each phase's release of the other with long-channel inverters, which gave 2.4 to 4.8 ns between the phases against at least 10 ns (chop_clock testbench). Each phase now releases the other through 73 kOhm of rppd into 0.28 pF of thick-oxide gate, which gives 20.6 to 24.4 ns over the corners on the extracted cell. The kit's MIM capacitor needs Metal5 and TopMetal1, which the cell leaves free for the macro's wiring.
+
+The clock drew 0.98 uA at ff_cold
+   With 0.45 um inverters after the RC, both devices conducted while the slow edge passed the threshold. Inverters of 2 um channels take the clock's supply current at 62.5 kHz to 0.42 uA at ff_cold (clock_supply row).
+
+The rppd PCell stopped for some bend settings
+   The kit's rppd PCell stopped with an undefined name for b=8 with ps=0.4u and for b=7 with ps=0.4u. Every spacing from 0.36 to 0.67 um with more than two stripes failed. The clock's resistors use ps=0.18u with an odd number of bends, which extracts with the PCell's own parameters.
+
+G2 saw twice G1's coupling to P1
+   Magic couples wires up to 8 um apart, so the lower of the two crossing tracks in chopper_in saw the phase tracks across the empty middle of the cell, 0.308 fF from P1 to G2 against 0.145 fF to G1. Two VSS tracks on Metal2 now shield the crossing, and the extraction gives 0.152 and 0.145 fF.
+
+The trim logic outgrew the flow's die
+   With the second code, the mean and the chopping clock the logic grew from 26 to 48 flip-flops and 5,361 um2 after synthesis, and placement stopped at 101 % utilisation of the 120 x 120 um die. The die is now 160 x 160 um on the same track grid, at 40 % utilisation.
+
+The chopper's residue was over 30 uV at three corners
+   On the extracted macro the chopper_residue testbench read 27.5 to 40 uV over the corners, growing with OUT (17, 29 and 40 uV at ss_hot for Vd of -40, 0 and +40 mV). It followed M6's current above eight times M4's, 1.9 uV for each uA, because at each swap the drains of M1 and M2 move by Vsg6 - Vsg3. M7 sank 80 uA and the load 16.5 uA more with OUT at VMID. M7 now sinks 13 bias units in sixteen fingers of 16.25 um, so M6 runs at eight times M4's current with OUT at VMID, and the residue is 16.1 to 19.4 uV. The phase margin at ff_cold moved from 70.3 to 69.1 deg and the step's overshoot from 0.62 to 1.09 %.
+
+Operating points of the macro at the cold corners
+   With the choppers and their clock in the macro, ngspice's Newton solve of the operating point fails at ss_cold and ff_cold, and the run continues from its transient operating point (the closed_loop testbench's log). The schematic and the clock alone converge directly. The figures agree with the schematic's, and the chopped-mode decks start with ``option noopiter``, which reaches the same point faster. The cause was not traced further.
+
+The residue testbench stopped at a CHOPCLK edge
+   With a 50 ns step limit the residue deck stopped with a time step too small at tt and ff_cold on the clock's edges. It now runs with a 20 ns limit.
+
+ngspice lost the drift testbench's results between operating points
+   A vector made with ``let`` belongs to the plot of the last analysis, so each ``op`` of the search dropped the results before it. The drift deck keeps them in control-language variables, clears the code sources before each search, and prints its figure only when every read ran.
+
 Planted faults
 --------------
 
@@ -237,6 +267,9 @@ A strobe line beside the amplifier's inputs slipped past the whole-circuit rows
 
 The reference-string fault broke the macro's wiring
    The first sign-off of the assembled macro caught the sixteenth-unit fault with a CMRR of 7.6 dB, not 49 dB. The extra unit in the middle of the array moved every pin of the array by 0.75 um and the string's end to the array's top, so the macro's wires missed the pins, and the macro no longer matched its schematic. The patch now draws the unit in place of the right-hand dummy, so the array keeps its size and pins, and moves the macro's REF wire to the top end. The patched macro matches its schematic, and the cmrr testbench read 49.1 dB at tt with no mismatch.
+
+A widened input switch needed a drawing to match
+   The planted chopper fault widens the switch that joins VP to G2 in phase 1 to three times the others. In the schematic that is one wider device, and the drawing adds four fingers of each type beside the chopper's right arm in parallel with it, so the extracted cell still matches its patched schematic and the residue row sees the slip on the macro.
 
 A shorted nulling resistor slipped past the phase-margin and settling rows
    With Rz shorted in the second stage's schematic and drawing, the zero moves into the right half-plane, but the phase margin stayed at 56.4 deg at ff_cold (limit 55) and the 0.96 V step settled within 1.82 to 2.03 us over the corners (limit 5 us). The step's overshoot rose from 0.62 % at most to 1.7 to 10.7 %, so the step_overshoot row holds the loop's damping at 2 %, and the fault (tests/faults/rz_shorted.patch) is aimed at it.

@@ -168,3 +168,57 @@ The six blocks drawn last, their configurations, testbenches and the model's new
      - Minor
      - channel.py refuses two nets on one track whose Metal2 bars would touch, and names both nets and the track. The assembled macro's wires are drawn as explicit segments in layout/front_end.py, without channel.py.
      - tests/test_channel.py, and ``make layout`` with LVS of the latch and both level shifters, whose GDS files did not change.
+
+The assembled macro and its characterisation were then reviewed from a clean CI run, the report's figures, the macro's picture and LEF, the new testbenches and the datasheet, with held-out runs of the trim, a 10 mV step, IREF 30 % off and power-down in the middle of a search. They all held. The fault below is in what the LEF tells a placing flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The macro's LEF gave no pin a DIRECTION, and VDDL no USE POWER, because Magic takes VDD and VSS for supplies by their names alone. A placing flow would take VDDL for a signal and never reach it with its power grid, and OUT, DECISION and the control pins carried no direction for an integrator's checks.
+     - Costs integration
+     - layout/front_end_lef.tcl gives Magic every port's class and use from one table before it writes the LEF, and stops on a port that the table does not name or a name that the layout lacks. VDD and VDDL are POWER, VSS is GROUND, and the README's pins table gives every pin's direction and use.
+     - tests/test_lef.py, which reads build/layout/front_end.lef and fails on any pin whose DIRECTION or USE differs from the README's pins table, with cases for a pin that lacks both, a supply marked as a signal and a garbled file. The lef check of ``signoff run signoff/front_end.toml`` still passes with the new fields.
+
+The chopped mode was reviewed before design work from its plan, the cells, the logic and the measured figures, by hand calculation. The loop's sign in both phases, the switches' conduction at ss_cold and ff_cold, the mirror's poles with a switch in the diode path, settling within a half period, the mean-code arithmetic (sums 0, 1, 125 and 126), the trim range in each phase, the trim time, the non-overlap, charge sharing on MG, the ripple, the supply current, the 0.1 to 10 Hz estimate, power-down, overload and normal-mode CMRR held. The faults below were found, and each fix is in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - No row could fail when the chopper did not chop. With CHOPCLK held in phase 1 through both searches, c2 equals c1 and the chopped mean sits at -Vos_amp, about 1 to 1.2 mV at the worst of 12 samples, under the 1.5 mV row. A CHOPCLK that never toggles gives the same error with no ripple, which an upper bound on the ripple passes.
+     - Blocks the mode
+     - The logic holds CHOPCLK in phase 2 through the whole second search, settling included. A row holds the signed ripple, phase 2's settled level less phase 1's, against (c1 - c2) times 8 mV on every run, within 8 mV.
+     - chopped_ripple_codes and chopped_ripple_codes_mismatch (6 samples at tt) in the chopped testbench. The logic testbench checks CHOPCLK at every clock of a trim (low in the first search, high through the second, low in a normal trim).
+   * - 28
+     - The chopper leaves a residual offset that neither search can see, because both run with the chopper held. At each swap the drain that joins OUT1 falls by Vsg6 - Vsg3 and the other rises, and both pull charge through Cgd of M1 and M2 in the same sense, 4 fchop Cgd (Vsg6 - Vsg3) (R1 || R2). With M7 at 80 uA and the load's 16.5 uA on top, M6 ran 20 % above eight times M4's current.
+     - Costs margin
+     - M7 now sinks 13 bias units (65 uA, sixteen fingers of 16.25 um), so M6 carries eight times M4's current with OUT at VMID and the two source-gate voltages agree. On the extracted macro the residue fell from 27.5 to 40 uV over the corners (three over the 30 uV row) to 16.1 to 19.4 uV.
+     - chopper_residue, a short clocked testbench without mismatch at every corner, Vd of -40, 0 and +40 mV. The planted fault tests/faults/chopper_arm_wide.patch, which widens one switch of the input chopper, must fail it.
+   * - 29
+     - A trim with two searches in every run would add about 36 core-minutes to the locked trim row alone, and a chopper fault aimed at a whole-circuit row would rerun it at every corner, against CI's 30 minute aim and a later machine of 2 cores.
+     - Costs the CI aim
+     - The second search runs only in a trim started with CHOP high. The trim, function and powerdown testbenches keep their single search and length. The chopped whole-circuit testbench runs at every corner without mismatch and on 6 samples at tt, and the planted chopper slip is aimed at the short residue testbench.
+     - The README's CI wall time and CPU time on a clean clone, and the fault's row.
+   * - 30
+     - Both searches stop at the latch's trip point, so the mean code carries the latch's offset over 16 as well as the rounding, 0.48 mV at two sigma of the macro's 1.82 mV, over the 0.3 mV first aimed.
+     - Minor
+     - The chopped offset's budget carries the latch's offset over 16 and aims at 0.6 mV within the 1.5 mV row.
+     - chopped_offset at every corner and chopped_offset_mismatch on 6 samples at tt.
+   * - 31
+     - A transmission gate at VDD/2 is at its weakest, with about 0.6 V of overdrive on each device at ss_hot, so gates sized to 2 kOhm over the window sit near 2 kOhm at the operating point. Two of them add 8.9 nV/rtHz at 85 C and take the normal-mode noise from 53.6 to 54.4 nV/rtHz against 55.
+     - Minor (stretch row)
+     - chopper_in is sized for at most 1 kOhm at ss_hot at VDD/2 (6u NMOS beside 12u PMOS, 791 Ohm extracted), and the switches' noise is in the normal-mode noise row, which runs with them in place.
+     - gate_resistance_mid and gate_resistance_window in ``signoff run signoff/chopper_in.toml``, and the noise row at ss_hot.

@@ -14,8 +14,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan
 # The core's lower-left corner sits on the track grid (0.48 um by 0.42 um), so
 # the tracks below line up with the cells' pins.
-export DIE_AREA = 0 0 120 120
-export CORE_AREA = 20.16 20.16 100.32 99.54
+export DIE_AREA = 0 0 160 160
+export CORE_AREA = 20.16 20.16 139.68 139.86
 export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = $(TRIM_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(TRIM_FLOW_DIR)/fastroute.tcl

@@ -142,16 +142,16 @@ for index, side in enumerate(PAIR_FINGERS):
     drain = pair_strips[2 * index + 2]
     tap(top, drain, mirror_bus if side == "A" else out_bus)
 
-# join the pair's gates, VN above and VP below
-vn_spans = [pair_gates[2 * index + 1:2 * index + 3] for index, side in enumerate(PAIR_FINGERS) if side == "A"]
-vp_spans = [pair_gates[2 * index + 1:2 * index + 3] for index, side in enumerate(PAIR_FINGERS) if side == "B"]
-for spans in vn_spans:
-    vn_bus = gate_bar(top, spans, pair_y + pair_h, +1)
-for spans in vp_spans:
-    vp_bus = gate_bar(top, spans, pair_y, -1)
+# join the pair's gates, G1 above and G2 below
+g1_spans = [pair_gates[2 * index + 1:2 * index + 3] for index, side in enumerate(PAIR_FINGERS) if side == "A"]
+g2_spans = [pair_gates[2 * index + 1:2 * index + 3] for index, side in enumerate(PAIR_FINGERS) if side == "B"]
+for spans in g1_spans:
+    g1_bus = gate_bar(top, spans, pair_y + pair_h, +1)
+for spans in g2_spans:
+    g2_bus = gate_bar(top, spans, pair_y, -1)
 port_x = ring_left - 2.5
-bus(top, "Metal2", port_x, pair_gates[-2][1], vn_bus, 0.25)
-bus(top, "Metal2", port_x, pair_gates[-2][1], vp_bus, 0.25)
+bus(top, "Metal2", port_x, pair_gates[-2][1], g1_bus, 0.25)
+bus(top, "Metal2", port_x, pair_gates[-2][1], g2_bus, 0.25)
 
 # tie off the pair's dummy fingers below the row
 # Each dummy shares a source strip with the pair, so its gate and outer strip go to TAIL too. A gate
@@ -173,7 +173,7 @@ for index, side in enumerate(LOAD_FINGERS):
     drain = load_strips[2 * index + 2]
     tap(top, drain, load_mirror_bus if side == "A" else load_out_bus)
 
-# join the active load gates below the row onto MIRROR
+# join the active load gates below the row onto MG
 active_gates = load_gates[1:-1]
 load_gate_bus = gate_bar(top, active_gates, load_y, -1)
 bus(top, "Metal2", active_gates[0][0], active_gates[-1][1], load_gate_bus, 0.25)
@@ -189,12 +189,16 @@ kit.box(top, "NWell", tap_left - 0.5, tap_bottom - 0.5, tap_right + 1.5, tap_top
 for x in (tap_left + 0.5, tap_right + 0.5):
     kit.via(top, x, vdd_bus, "Metal1", "Metal2", 2, 2)
 
-# rise from the pair to the load, MIRROR and OUT1 side by side
-# Both risers climb the same 31 um at the same distance from the centre line, and each row places
-# its OUT1 and MIRROR buses at the same heights, so neither side carries more wire.
+# rise from the pair through the load to the chopper side, A and B either side of MG
+# Both drain risers run at the same distance from the centre line to the same end beyond the
+# load row, and each row places its A and B buses at the same heights, so neither side carries
+# more wire. The mirror's gates leave between them on a riser of their own.
 riser(top, centre - 2.0, mirror_bus, load_mirror_bus)
 riser(top, centre + 2.0, out_bus, load_out_bus)
-kit.via(top, centre - 2.0, load_gate_bus, "Metal2", "Metal3", 2, 1)
+port_y = load_y + load_h + 4.0
+for x, y in ((centre - 2.0, load_mirror_bus), (centre + 2.0, load_out_bus), (centre, load_gate_bus)):
+    kit.box(top, "Metal3", x - 0.4, y - 0.4, x + 0.4, port_y + 1.0)
+kit.via(top, centre, load_gate_bus, "Metal2", "Metal3", 2, 1)
 
 # wire each tail half
 # The outer strip of each half faces its own substrate tie, and the sources and both dummy
@@ -218,18 +222,16 @@ for number, x in enumerate(tail_xs):
 # join both halves over the load onto NBIAS
 bus(top, "Metal2", port_x, tail_xs[1] + tail_w / 2 + 0.25, nbias_y, 0.25)
 
-# label the ports and the two inner nets
+# label the ports and the tail
 kit.pin(top, "Metal2", "NBIAS", port_x, nbias_y - 0.25, port_x + 1.5, nbias_y + 0.25)
-kit.pin(top, "Metal2", "VP", port_x, vp_bus - 0.25, port_x + 1.5, vp_bus + 0.25)
-kit.pin(top, "Metal2", "VN", port_x, vn_bus - 0.25, port_x + 1.5, vn_bus + 0.25)
-out_end = tap_right + 3.0
-bus(top, "Metal2", load_strips[-3], out_end, load_out_bus)
-kit.pin(top, "Metal2", "OUT1", out_end - 1.5, load_out_bus - 0.4, out_end, load_out_bus + 0.4)
+kit.pin(top, "Metal2", "G2", port_x, g2_bus - 0.25, port_x + 1.5, g2_bus + 0.25)
+kit.pin(top, "Metal2", "G1", port_x, g1_bus - 0.25, port_x + 1.5, g1_bus + 0.25)
+for net, x in (("A", centre - 2.0), ("MG", centre), ("B", centre + 2.0)):
+    kit.pin(top, "Metal3", net, x - 0.4, port_y, x + 0.4, port_y + 1.0)
 kit.pin(top, "Metal2", "VDD", tap_left - 2.0, vdd_bus - 0.4, tap_left + 0.1, vdd_bus + 0.4)
 middle = pair_y + pair_h / 2
 kit.via(top, ring_left + 0.5, middle, "Metal1", "Metal2", 2, 2)
 kit.pin(top, "Metal2", "VSS", port_x, middle - 0.4, ring_left + 0.85, middle + 0.4)
 label(top, "Metal2", "TAIL", centre, tail_bus)
-label(top, "Metal2", "MIRROR", centre, load_mirror_bus)
 
 kit.write(layout)

@@ -8,7 +8,8 @@ import klayout.lay as lay
 NAMES = (1000, 0)
 WIDTH_PX = 900
 BLOCKS = ["bias_mirrors", "diff_pair", "second_stage", "feedback_array", "trim_ladder",
-          "strongarm_latch", "input_short", "level_up", "level_down"]
+          "strongarm_latch", "input_short", "level_up", "level_down", "chopper_in", "chopper_load",
+          "chop_clock"]
 
 
 def label(text, box):
@@ -46,7 +47,7 @@ for instance in top.each_inst():
         shifters += box
     elif instance.cell.name in BLOCKS:
         top.shapes(names).insert(label(instance.cell.name, box))
-top.shapes(names).insert(label("level_up x10", shifters))
+top.shapes(names).insert(label("level_up x11", shifters))
 
 # show the names over every other layer
 node = lay.LayerPropertiesNode()

@@ -102,14 +102,15 @@ def tie_strip(x1, x2, y_centre, net):
 
 
 # place the sink M7 with its gate bar below
-M7_WIDTH, M7_LENGTH = 20.0, 3.0
+# Sixteen fingers of 16.25 um carry 13 bias units of 20 um.
+M7_WIDTH, M7_LENGTH = 16.25, 3.0
 m7 = row("nmosHV", 0, M7_WIDTH, -1, M7_WIDTH, M7_LENGTH, "VSS")
 m7_right = m7["active"] + 2.6
 tie_strip(-2.6, m7_right, m7["drain_tie"], "VSS")
 tie_strip(-2.6, m7_right, m7["gate_tie"], "VSS")
 
 # place the driver M6 in two rows that face across the middle tie
-# Row A clears the sink's top tie by 1.3 um of NWell spacing.
+# Row A clears the sink's top tie by more than the 1.3 um of NWell spacing.
 M6_WIDTH, M6_LENGTH = 25.0, 2.0
 ROW_A = 27.2
 ROW_B = ROW_A + 2 * M6_WIDTH + 3.8

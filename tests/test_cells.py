@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases"
 
 PORTS = {
     "bias_mirrors": "NBIAS PDH VDD VSS",
-    "diff_pair": "VP VN OUT1 NBIAS VDD VSS",
+    "diff_pair": "G1 G2 A B MG NBIAS VDD VSS",
     "second_stage": "OUT1 OUT NBIAS PDL VDD VSS",
     "feedback_array": "BRP BRN VP VN OUT REF VSS",
     "trim_ladder": "D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 H HB VREFH VREFL REF VDD VSS",
@@ -19,6 +19,9 @@ PORTS = {
     "input_short": "BRP BRN EN ENB VDD VSS",
     "level_up": "A Y YB VDDL VDD VSS",
     "level_down": "A Y VDDL VSS",
+    "chopper_in": "VP VN G1 G2 P1 P1B P2 P2B VDD VSS",
+    "chopper_load": "A B MG OUT1 P1B P2B VDD VSS",
+    "chop_clock": "CK CKB P1 P1B P2 P2B VDD VSS",
 }
 HV_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
 LV_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -175,19 +178,19 @@ def front_end_instances():
 
 
 def forced_offset_differences(deck_text):
-    """Where the forced-offset deck's front end leaves front_end, once VOS is taken out of the pair's VP."""
+    """Where the forced-offset deck's front end leaves front_end, once VOS is taken out of M2's gate."""
     expected = front_end_instances()
     parts = subcircuits(deck_text)
     if "front_end" not in parts:
         return ["front_end: missing"]
     _, lines = parts["front_end"]
     sources = [words for words in lines if words[0].lower() == "vos"]
-    if len(sources) != 1 or [net.upper() for net in sources[0][1:3]] != ["VPF", "VP"]:
-        return ["vos: not exactly one source from VPF to VP"]
+    if len(sources) != 1 or [net.upper() for net in sources[0][1:3]] != ["G2F", "G2"]:
+        return ["vos: not exactly one source from G2F to G2"]
     found = {words[0].lower(): instance(words) for words in lines if words[0].lower() != "vos"}
     if "xpair" in found:
         nets, cell, values = found["xpair"]
-        found["xpair"] = (tuple("VP" if net == "VPF" else net for net in nets), cell, values)
+        found["xpair"] = (tuple("G2" if net == "G2F" else net for net in nets), cell, values)
     differences = [f"{name}: missing" for name in expected if name not in found]
     differences += [f"{name}: not in front_end" for name in found if name not in expected]
     differences += [f"{name}: {found[name]} against {expected[name]}" for name in expected if name in found and found[name] != expected[name]]
@@ -201,8 +204,8 @@ def test_forced_offset_is_front_end():
 
 def test_forced_offset_check_catches_a_change():
     text = (ROOT / "benches" / "forced_offset.sp").read_text()
-    print("checking a forced-offset deck with the source on VN")
-    moved = text.replace("VOS VPF VP", "VOS VNF VN").replace("xpair VPF VN", "xpair VP VNF")
+    print("checking a forced-offset deck with the source on M1's gate")
+    moved = text.replace("VOS G2F G2", "VOS G1F G1").replace("xpair G1 G2F", "xpair G1F G2")
     assert forced_offset_differences(moved) != []
     print("checking a forced-offset deck without the decision's level shifter")
     assert "xdown: missing" in forced_offset_differences(text.replace("xdown Q DECISION VDDL VSS level_down\n", ""))

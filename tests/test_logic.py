@@ -55,6 +55,7 @@ def test_reset_leaves_no_unknown_output(tmp_path, say):
     assert values.get("reset_unknown_bits") == 0, values
     assert values.get("reset_wrong_values") == 0, values
     assert values.get("pd_checks", 0) >= 294, values
+    assert values.get("chop_checks", 0) >= 287, values
     assert values.get("failures") == 0, values
 
 
@@ -63,12 +64,13 @@ def test_search_finds_every_code(tmp_path, say):
     values = icarus(ROOT / "benches" / "trim_sar_tb.sv", tmp_path, say)
     assert values.get("cases", 0) >= 64, values
     assert values.get("pd_cases", 0) >= 34, values
+    assert values.get("chop_cases", 0) >= 35, values
     assert values.get("failures") == 0, values
 
 
 def test_make_builds_cosim_library(tmp_path, say):
     need_tools("make", "ngspice", "verilator", "g++")
-    need_files(*(ROOT / part for part in BUILD_PARTS), CASES / "trim_cosim_check.sp")
+    need_files(*(ROOT / part for part in BUILD_PARTS), CASES / "trim_cosim_check.sp", CASES / "trim_cosim_chopped.sp")
 
     # Build from a copy so that the work tree's build/ is left alone
     for part in BUILD_PARTS:
@@ -91,6 +93,27 @@ def test_make_builds_cosim_library(tmp_path, say):
     assert values.get("last_strobe_us", 1e9) < values["done_us"], values
     assert values.get("half_v", 0) > 1.1, values
     assert values.get("trim_v", 1) < 0.1, values
+    assert values.get("chopclk_v", 1) < 0.1, values
+
+    # Chopped trim with codes 27 and 40, whose mean is 34 without the half step
+    say("  chopped trim in ngspice through d_cosim")
+    shutil.copy(CASES / "trim_cosim_chopped.sp", tmp_path)
+    values = figures(run(["ngspice", "-b", "trim_cosim_chopped.sp"], tmp_path, 120))
+    say(f"  codes {values.get('code_chopped')} chopped and {values.get('code_normal')} normal, "
+        f"phase 2 from {values.get('phase2_start_us')} to {values.get('phase2_end_us')} us, "
+        f"period {values.get('chop_period_us')} us")
+    assert values.get("code_chopped") == 34, values
+    assert values.get("half_chopped_v", 1) < 0.1, values
+    assert values.get("code_normal") == 27, values
+    assert values.get("half_normal_v", 0) > 1.1, values
+    assert values.get("phase2_start_us") == pytest.approx(63.5, abs=0.1), values
+    assert values.get("phase2_end_us") == pytest.approx(119.5, abs=0.1), values
+    assert values.get("done_us") == pytest.approx(values.get("phase2_end_us"), abs=0.01), values
+    assert values.get("trim_end_us") == pytest.approx(values.get("phase2_end_us"), abs=0.01), values
+    assert values.get("last_strobe_us", 1e9) < values["done_us"], values
+    assert values.get("first_low_us") == pytest.approx(8, abs=0.05), values
+    assert values.get("chop_period_us") == pytest.approx(16, abs=0.05), values
+    assert values.get("chopclk_normal_v", 1) < 0.1, values
 
     say("  make clean")
     run(["make", "clean"], tmp_path, 60)

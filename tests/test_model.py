@@ -976,8 +976,8 @@ def test_wake_parts_of_the_cells():
     print("gate area on NBIAS, Cc and IREF from the schematics and the amplifier deck")
     parts = spice.wake_parts()
 
-    # XM0 is one 20u x 3u unit, the tail 4 and the sink 16
-    assert parts["nbias_gate_area"] == pytest.approx(21 * 20e-6 * 3e-6, rel=1e-12)
+    # XM0 is one 20u x 3u unit, the tail 4 and the sink 13
+    assert parts["nbias_gate_area"] == pytest.approx(18 * 20e-6 * 3e-6, rel=1e-12)
     assert (parts["cc_width"], parts["cc_length"]) == pytest.approx((51.6e-6, 51.6e-6), rel=1e-12)
     assert parts["iref"] == pytest.approx(5e-6, rel=1e-12)
 
@@ -1090,7 +1090,7 @@ def test_source_of_a_missing_deck_fails(tmp_path):
 # OUT follows TARGET through 1 kOhm into the deck's 10 pF || 100 kOhm and its own 100 pF, so the wake is
 # a single pole of 1k || 100k times 110 pF. IREF and DECISION get a DC path, which the deck leaves to the cells.
 STAND_IN = """* Stand-in front end
-.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
+.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL VSS
 RIREF IREF VSS 100k
 RDECISION DECISION VSS 1meg
 BTARGET TARGET VSS v = v(PD) > 0.6 ? {asleep} : {awake}
@@ -1150,15 +1150,16 @@ def test_wake_deck_of_an_output_that_does_not_wake_fails(case, change, message, 
 
 # GBW and slew decks on stand-ins
 
-# The pair is 100 uS into 10 MOhm at OUT1, and the stage an inverting gain of 1000 with 1 pF from OUT1 to
+# The pair is 100 uS into 10 MOhm at B (OUT1), and the stage an inverting gain of 1000 with 1 pF from OUT1 to
 # its output, so GBW = 100 uS / (2 pi 1 pF) times 1000/1001. LAG puts one more pole after the Miller loop.
 STAND_IN_AMPLIFIER = """* Stand-in amplifier
 .subckt bias_mirrors NBIAS PDH VDD VSS
 RNBIAS NBIAS VSS 100k
 .ends bias_mirrors
-.subckt diff_pair VP VN OUT1 NBIAS VDD VSS
-GPAIR OUT1 VSS VP VN 100u
-ROUT1 OUT1 VSS 10meg
+.subckt diff_pair G1 G2 A B MG NBIAS VDD VSS
+GPAIR B VSS G2 G1 100u
+ROUT1 B VSS 10meg
+RMIRROR A VSS 1meg
 .ends diff_pair
 .subckt second_stage OUT1 OUT NBIAS PDL VDD VSS
 ESTAGE DRIVE VSS VSS OUT1 1000
@@ -1199,13 +1200,17 @@ def test_gbw_deck_with_a_pole_in_the_decade_fails(tmp_path):
 # OUT is a buffered ramp that a current of {rise} or {fall} charges into 1 pF toward 16 Vd from VMID,
 # held 50 mV inside the rails, so each edge has a known slope.
 STAND_IN_SLEW = """* Stand-in front end
-.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
+.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL VSS
 RIREF IREF VSS 100k
 RDECISION DECISION VSS 1meg
 BTARGET TARGET VSS v = min(max(v(VMID) + 16 * (v(BRP) - v(BRN)), 0.05), v(VDD) - 0.05)
 BRAMP VSS RAMP i = {rise} * max(tanh((v(TARGET) - v(RAMP)) / 0.01), 0) + {fall} * min(tanh((v(TARGET) - v(RAMP)) / 0.01), 0)
 CRAMP RAMP VSS 1p
 EOUT OUT VSS RAMP VSS 1
+RP1 P1 VSS 1meg
+RP1B P1B VSS 1meg
+RP2 P2 VSS 1meg
+RP2B P2B VSS 1meg
 .ends front_end
 """
 

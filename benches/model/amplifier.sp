@@ -24,7 +24,7 @@ ESERVO VN CMIN HOLD 0 1
 
 * build the amplifier
 XBIAS NBIAS 0 VDD 0 bias_mirrors
-XPAIR VP VN OUT1 NBIAS VDDP 0 diff_pair
+XPAIR VN VP MIRROR OUT1 MIRROR NBIAS VDDP 0 diff_pair
 XSTAGE OUT1 OUT NBIAS VDD VDD 0 second_stage
 
 * test currents into OUT1 and OUT
@@ -42,7 +42,7 @@ let vp_v = v(vp)
 let vn_v = v(vn)
 let out_v = v(out)
 let tail_v = v(xpair.tail)
-let mirror_v = v(xpair.mirror)
+let mirror_v = v(mirror)
 let nbias_v = v(nbias)
 let out1_v = v(out1)
 let tail_ua = -i(vddp)*1e6
@@ -90,7 +90,7 @@ alter itest2 ac = 0
 alter vcmac ac = 1
 ac lin 1 1 1
 let cm_tail = abs(v(xpair.tail))
-let cm_mirror = abs(v(xpair.mirror))
+let cm_mirror = abs(v(mirror))
 let cm_current = abs(i(vddp))
 let cm_out1 = abs(v(out1))
 echo "cm_tail = $&cm_tail"

@@ -22,7 +22,7 @@ ESERVO VN CM HOLD 0 1
 
 * build the amplifier
 XBIAS NBIAS 0 VDD 0 bias_mirrors
-XPAIR VP VN OUT1 NBIAS VDDP 0 diff_pair
+XPAIR VN VP MIRROR OUT1 MIRROR NBIAS VDDP 0 diff_pair
 XSTAGE OUT1 OUT NBIAS VDD VDD 0 second_stage
 
 * load the output

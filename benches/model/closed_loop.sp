@@ -18,7 +18,7 @@ RBN ARMN 0 2k
 VDP BRP ARMP dc 0 ac 0.5
 VDN ARMN BRN dc 0 ac 0.5
 
-XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 front_end
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL 0 front_end
 
 * load the output
 CL OUT 0 10p

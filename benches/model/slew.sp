@@ -20,7 +20,7 @@ RBN ARMN 0 2k
 VDP BRP ARMP pwl(0 -35m 1u -35m 1.01u 150m 6u 150m 6.01u 35m 11u 35m 11.01u -150m)
 VDN ARMN BRN pwl(0 -35m 1u -35m 1.01u 150m 6u 150m 6.01u 35m 11u 35m 11.01u -150m)
 
-XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 front_end
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL 0 front_end
 
 * load the output
 CL OUT 0 10p

@@ -15,6 +15,7 @@ VDDL VDDL 0 {vdd_core}
 IREF VDD IREF pwl(0 5u 1u 5u 1.01u 0 11u 0 11.01u 5u)
 VPD PDS 0 pwl(0 0 1u 0 1.01u {vdd_core} 11u {vdd_core} 11.01u 0)
 RPD PDS PD 1k
+RCHOPCLK 0 CHOPCLK 1k
 
 * mid-supply and ladder references, centred on VMID
 VMIDS MIDS 0 {vdd/2}
@@ -47,7 +48,7 @@ RBN ARMN 0 2k
 VDP BRP ARMP -20m
 VDN ARMN BRN -20m
 
-XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL 0 front_end
+XFE BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL 0 front_end
 
 * load the output
 CL OUT 0 10p

@@ -1,6 +1,6 @@
 * Linear stand-in for front_end with known gains
 
-.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD VDD VDDL VSS
+.subckt front_end BRP BRN OUT IREF VMID VREFH VREFL D5 D4 D3 D2 D1 D0 HALF TRIM STROBE DECISION PD CHOPCLK VDD VDDL VSS
 
 * differential gain of 16 with a pole at 159.15 kHz
 EDIFF DIFF VSS BRP BRN {gain_vd}
@@ -45,5 +45,11 @@ RTRIM TRIM VSS 10k
 RSTROBE STROBE VSS 10k
 RDECISION DECISION VSS 10k
 RPD PD VSS 10k
+RCHOPCLK CHOPCLK VSS 10k
 RVDDL VDDL VSS 10k
+* phase nodes that the static fixture's nodeset names
+RP1 P1 VSS 1meg
+RP1B P1B VSS 1meg
+RP2 P2 VSS 1meg
+RP2B P2B VSS 1meg
 .ends

@@ -17,8 +17,9 @@ vdec answer 0 pwl(0 0 22.6u 0 22.602u {vdd_core} 23.8u {vdd_core} 23.802u 0
 + 46.6u 0 46.602u {vdd_core} 47.8u {vdd_core} 47.802u 0)
 rdec answer decision 1k
 vpd pd 0 0
+vchop chop 0 0
 
-xlogic clk rstn start decision pd d5 d4 d3 d2 d1 d0 half trim strobe done vddl trim_logic
+xlogic clk rstn start decision pd chop d5 d4 d3 d2 d1 d0 half trim strobe done chopclk vddl trim_logic
 
 * level shifter inputs as loads
 c5 d5 0 20f
@@ -31,21 +32,22 @@ ch half 0 20f
 ct trim 0 20f
 cs strobe 0 20f
 cd done 0 20f
+cc chopclk 0 20f
 
 .control
 tran 10n 80u
 meas tran t_done when v(done)=0.6 rise=1
 meas tran t_strobe when v(strobe)=0.6 rise=6
 let level = 0.6
-let code = 0
-let weight = 1
 foreach node d0 d1 d2 d3 d4 d5
   meas tran v_$node find v($node) at=79u
-  let code = code + weight * (v_$node gt level)
-  let weight = 2 * weight
 end
+* A bit whose measure failed leaves the code undefined, so no figure is printed
+let code = (v_d0 gt level) + 2 * (v_d1 gt level) + 4 * (v_d2 gt level)
++ + 8 * (v_d3 gt level) + 16 * (v_d4 gt level) + 32 * (v_d5 gt level)
 meas tran v_half find v(half) at=79u
 meas tran v_trim find v(trim) at=79u
+meas tran v_chopclk max v(chopclk) from=5u to=79u
 echo "code = $&code"
 let done_us = 1e6 * t_done
 let last_strobe_us = 1e6 * t_strobe
@@ -53,5 +55,6 @@ echo "done_us = $&done_us"
 echo "last_strobe_us = $&last_strobe_us"
 echo "half_v = $&v_half"
 echo "trim_v = $&v_trim"
+echo "chopclk_v = $&v_chopclk"
 .endc
 .end
