@@ -320,7 +320,7 @@ Every row of the specification is listed below with its limit, the worst figure 
      - trim
    * - Latch input offset sigma, 30 samples
      - at most 4 mV
-     - 1.85 mV
+     - 1.83 mV
      - tt
      - extracted
      - latch

@@ -78,7 +78,7 @@ Every figure below comes from the whole `signoff run signoff/lervane.toml` that 
 | Supply current, trim idle, bridge excluded | at most 300 uA | 109 uA | tt | extracted |
 | Input-referred offset after trim, 12 samples | at most 1.5 mV | 0.331 mV | ff_cold | extracted, with the trim logic |
 | Amplifier offset before trim, 12 samples (stretch) | at most 16 mV | 1.01 mV | ff_cold | extracted |
-| Latch input offset sigma, 30 samples | at most 4 mV | 1.85 mV | tt | extracted |
+| Latch input offset sigma, 30 samples | at most 4 mV | 1.83 mV | tt | extracted |
 | Front-end DC CMRR, worst of 12 samples | at least 60 dB | 66.6 dB | ss_hot | extracted |
 | Whole circuit after trim, error at +-40 mV, tt | at most 1.9 mV | 0.230 mV | tt | extracted, with the trim logic |
 | Whole circuit after trim, error at +-40 mV | at most 1.9 mV | 0.319 mV | ff_cold | extracted, with the trim logic |
@@ -150,11 +150,11 @@ The input pair is common-centroid (ABBA three times) and the mirror load is inte
 
 ### Run time
 
-The last `.ci/run`, on a clean clone of commit 1a9d6a4 with an empty HOME on 8 cores, took 22.9 minutes, against the aim of 30 minutes. The sign-off of signoff/lervane.toml took about 19 minutes of it (830 s of testbenches on the extracted macro, among them the powerdown testbench, the model bench at four corners, the characterisation testbenches and the OpenROAD flow of the trim logic, and 308 s for the nine planted faults). trim_ladder's sign-off spent 110 s on its 120 mismatch runs, the macro's checks took about 20 s, and the build, the tests and the other blocks' sign-offs the rest.
+The last `.ci/run`, on a clean clone of commit 56e6860 with an empty HOME on 8 cores, exited 0 in 32.6 minutes of wall time and 221.5 minutes of CPU time (user 220.4 and sys 1.1), against the aim of 30 minutes. The run before the chopped mode took 27.1 minutes and 166 CPU minutes. The sign-off of signoff/lervane.toml took 28.1 minutes of it (1,261 s of testbenches on the extracted macro and 425 s for the ten planted faults), trim_ladder's sign-off 2.3 minutes, and the build, the tests and the other blocks' sign-offs the rest. The chopped mode's own runs (the chopped whole-circuit testbench at four corners and on six samples, the residue, drift and noise testbenches and the chopper fault) come to about 39 CPU minutes, an estimate from each testbench's run time on the schematic (92, 31, 10 and 6 s) times the 1.8 by which the function testbench is slower on the macro than on the schematic. The rest of the growth is the existing whole-circuit runs on the larger macro (signoff/pending).
 
 `make signoff` alone, on another clean clone with an empty HOME and before any `make test`, set up the Python environment, drew the blocks and ended in `SIGNOFF PASS` for signoff/lervane.toml.
 
-A whole-circuit run (the function testbench, about 83 us of transient with the logic in d_cosim) took 39.3 s and 39.1 s of analysis time in two runs on one thread at tt on the assembled macro, against its 45 s budget. With the blocks extracted one by one it took 43.4 s and 48.5 s, and the extracted trim ladder costs the most. The whole-circuit testbenches solve with KLU. doc/design_notes.rst has the details.
+A whole-circuit run (the function testbench, about 83 us of transient with the logic in d_cosim) took 59.2 s of analysis time on one thread at tt on the assembled macro with the choppers, on an otherwise idle machine, against its 45 s budget (signoff/pending). Before the chopped mode it took 39.3 s and 39.1 s. The choppers, their clock and its level shifter add 42 devices to the macro's 242, and the device evaluation takes most of the time. The whole-circuit testbenches solve with KLU. doc/design_notes.rst has the details.
 
 ## Getting started
 
