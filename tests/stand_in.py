@@ -10,12 +10,15 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 INCLUDE = ".include $ROOT/cells/front_end.sp"
 
 
-def run_deck(bench, folder, stand_in, header):
+def run_deck(bench, folder, stand_in, header, edit=None, timeout=120):
     """Run benches/BENCH.sp with front_end swapped for stand_in after the header lines.
 
-    Returns ngspice's result and its "name = value" lines, as floats where they read as numbers.
+    edit, where given, takes the deck's text first. Returns ngspice's result and its
+    "name = value" lines, as floats where they read as numbers.
     """
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    if edit:
+        deck = edit(deck)
     assert INCLUDE in deck, f"benches/{bench}.sp does not include cells/front_end.sp"
     title, body = deck.split("\n", 1)
     body = body.replace(INCLUDE, f".include {stand_in}").replace("$ROOT", str(ROOT))
@@ -23,7 +26,7 @@ def run_deck(bench, folder, stand_in, header):
 
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on the PATH"
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)

@@ -1,16 +1,13 @@
 # Chopped-mode decks on a stand-in with known offsets
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import stand_in
+
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = ROOT / "tests" / "cases" / "chop_front_end.sp"
-INCLUDE = ".include $ROOT/cells/front_end.sp"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # the stand-in's offsets: 1.1 mV common to both phases and +-0.55 mV that the chopper swaps
 OFFSETS = {"vos_common": 1.1e-3, "vos_chopped": 0.55e-3, "vos_common_per_k": 0.0, "vos_chopped_per_k": 0.0,
@@ -22,30 +19,17 @@ def run_deck(bench, folder, edit=None, library=ROOT / "build" / "trim_cosim.so",
     values = {**OFFSETS, **changes}
     header = "".join(f".param {name}={value!r}\n" for name, value in values.items())
     header = f".param vdd=3.3\n.param vdd_core=1.2\n{header}.temp 27\n.option method=gear reltol=1e-4\n"
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    if edit:
-        deck = edit(deck)
-    assert INCLUDE in deck, f"benches/{bench}.sp does not include cells/front_end.sp"
     logic = (ROOT / "benches" / "trim_logic.sp").read_text()
     (folder / "trim_logic.sp").write_text(logic.replace("$ROOT/build/trim_cosim.so", str(library)))
-    title, body = deck.split("\n", 1)
-    body = body.replace(INCLUDE, f".include {STAND_IN}").replace("$ROOT/benches/trim_logic.sp", "trim_logic.sp")
-    body = body.replace("$ROOT", str(ROOT))
-    (folder / "run.sp").write_text(f"{title}\n{header}{body}")
 
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH"
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    # take the logic from the folder, where it names the library under test
+    def local_logic(deck):
+        deck = edit(deck) if edit else deck
+        return deck.replace("$ROOT/benches/trim_logic.sp", "trim_logic.sp")
+
+    result, figures = stand_in.run_deck(bench, folder, STAND_IN, header, edit=local_logic, timeout=300)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
+    return {name: value for name, value in figures.items() if isinstance(value, float)}
 
 
 def need_logic():
