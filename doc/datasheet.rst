@@ -41,7 +41,7 @@ Lervane is the front end (cells/front_end.sp) together with the trim logic (rtl/
      - Amplifier output, REF + 16 (Vd + Vos). Rated for 10 pF in parallel with 100 kOhm to VSS.
    * - VMID
      - input
-     - Mid-supply reference, VDD/2. The latch compares OUT with it during trim.
+     - Mid-supply reference, VDD/2. The latch compares OUT with it during trim. Drive VMID from 1 kOhm or less with 10 pF to VSS, as the testbenches do. The latch kicks back onto it at every strobe, and through 100 kOhm with no capacitor the trim fails.
    * - VREFH, VREFL
      - input
      - Ladder references, VMID + 256 mV and VMID - 256 mV. They set the trim range and the output's zero.

@@ -222,3 +222,20 @@ The chopped mode was reviewed before design work from its plan, the cells, the l
      - Minor (stretch row)
      - chopper_in is sized for at most 1 kOhm at ss_hot at VDD/2 (6u NMOS beside 12u PMOS, 791 Ohm extracted), and the switches' noise is in the normal-mode noise row, which runs with them in place.
      - gate_resistance_mid and gate_resistance_window in ``signoff run signoff/chopper_in.toml``, and the noise row at ss_hot.
+
+The fault below was found after that review, in a trim run outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A trim of the extracted macro with VMID through 100 kOhm, no capacitor, ended on code 0, -15.8 mV, at tt and ff_cold, from latch kickback.
+     - Costs integration
+     - The datasheet states VMID's drive.
+     - No run in CI.
