@@ -150,7 +150,7 @@ The input pair is common-centroid (ABBA three times) and the mirror load is inte
 
 ### Run time
 
-The last `.ci/run`, on a clean clone of commit 56e6860 with an empty HOME on 8 cores, exited 0 in 32.6 minutes of wall time and 221.5 minutes of CPU time (user 220.4 and sys 1.1), against the aim of 30 minutes. A second clean-clone run, on commit 3ace9d8, which changed only a test's runner, exited 0 with the same figures in 35.2 minutes and 240.8 CPU minutes (user 239.1 and sys 1.1). The run before the chopped mode took 27.1 minutes and 166 CPU minutes. The sign-off of signoff/lervane.toml took 28.1 minutes of it (1,261 s of testbenches on the extracted macro and 425 s for the ten planted faults), trim_ladder's sign-off 2.3 minutes, and the build, the tests and the other blocks' sign-offs the rest. The chopped mode's own runs (the chopped whole-circuit testbench at four corners and on six samples, the residue, drift and noise testbenches and the chopper fault) come to about 39 CPU minutes, an estimate from each testbench's run time on the schematic (92, 31, 10 and 6 s) times the 1.8 by which the function testbench is slower on the macro than on the schematic. The rest of the growth is the existing whole-circuit runs on the larger macro (signoff/pending).
+The last `.ci/run`, on a clean clone of commit 56e6860 with an empty HOME on 8 cores, exited 0 in 32.6 minutes of wall time and 221.5 minutes of CPU time (user 220.4 and sys 1.1), against the aim of 30 minutes. A second clean-clone run, on commit 3ace9d8, which changed only a test's runner, exited 0 with the same figures in 35.2 minutes and 240.8 CPU minutes (user 239.1 and sys 1.1). A third, on commit 59595fe, which changed only the datasheet and the design review, also on 8 cores, exited 0 with 367 tests passed, every block and the macro signed off, signoff/lervane.toml open on model_cmrr alone (0.963 dB, 50 of 51 rows) and 10 of 10 faults caught, in 50.9 minutes and 343.0 CPU minutes (user 340.5 and sys 2.6). Its lervane.toml rows took 1,994 s of testbenches and the faults 692 s. The circuits, testbenches and tests were those of the second run, so the difference lies in the machine or its load, which was not measured. The run before the chopped mode took 27.1 minutes and 166 CPU minutes. The sign-off of signoff/lervane.toml took 28.1 minutes of the first (1,261 s of testbenches on the extracted macro and 425 s for the ten planted faults), trim_ladder's sign-off 2.3 minutes, and the build, the tests and the other blocks' sign-offs the rest. The chopped mode's own runs (the chopped whole-circuit testbench at four corners and on six samples, the residue, drift and noise testbenches and the chopper fault) come to about 39 CPU minutes, an estimate from each testbench's run time on the schematic (92, 31, 10 and 6 s) times the 1.8 by which the function testbench is slower on the macro than on the schematic. The rest of the growth is the existing whole-circuit runs on the larger macro (signoff/pending).
 
 `make signoff` alone, on another clean clone with an empty HOME and before any `make test`, set up the Python environment, drew the blocks and ended in `SIGNOFF PASS` for signoff/lervane.toml.
 
